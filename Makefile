@@ -1,0 +1,68 @@
+# DOMAS build
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HD_CDL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all deps netlist ctrl main blocks plots test clean
+all: deps netlist ctrl main
+
+deps:
+	@$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+netlist: $(NETLISTS)
+
+# netlist one xschem leaf cell as a subcircuit
+build/spice/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/spice build/xhome/.xschem
+	@echo "netlist $*"
+	@cd cells && HOME=$(abspath build/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/spice -N $*.spice $*.sch >/dev/null
+	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# synthesise ctrl and write its transistor netlist
+HD_REF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CTRL_PORTS := CLK EN CLK_OK TXEN BOOST DEC TX_ON RX_ON PUMP_PH RAIL_GND COMP_CLK COMP_SET READY VPWR VGND
+
+ctrl: build/ctrl/ctrl.spice
+
+build/ctrl/ctrl.spice: rtl/ctrl.sv tools/synth_ctrl.tcl tools/ctrl_cdl.tcl
+	@mkdir -p build/ctrl
+	@echo "synthesise ctrl"
+	@TMPDIR=/tmp HD_LIB=$(HD_LIB) CTRL_OUT=build/ctrl \
+	  yosys -q -l build/ctrl/yosys.log -c tools/synth_ctrl.tcl
+	@echo "write $@"
+	@HD_TLEF=$(HD_REF)/techlef/sky130_fd_sc_hd__nom.tlef HD_LEF=$(HD_REF)/lef/sky130_fd_sc_hd.lef \
+	  HD_LIB=$(HD_LIB) HD_CDL=$(HD_CDL) CTRL_OUT=build/ctrl \
+	  openroad -exit -no_init -no_splash tools/ctrl_cdl.tcl > build/ctrl/openroad.log 2>&1 \
+	  || { tail -20 build/ctrl/openroad.log; rm -f $@; exit 1; }
+	@grep -qx '\.subckt ctrl $(CTRL_PORTS)' $@ || { echo "wrong ports in $@"; rm -f $@; exit 1; }
+	@tail -1 build/ctrl/openroad.log
+
+# whole circuit at tt
+main: netlist ctrl
+	signoff sim signoff/domas.toml boost --corner tt --samples 0
+
+# datasheet plots, written into doc/ from the tt runs
+plots: netlist ctrl
+	signoff sim signoff/domas.toml compress --corner tt
+	signoff sim signoff/domas.toml boost --corner tt --samples 0
+	$(PYTHON) tools/plot_datasheet.py
+
+# block decks that are not rows
+blocks: netlist
+	signoff sim bench/blocks.toml arm_drv_dc --corner ff_hot
+	signoff sim bench/blocks.toml arm_drv_dc --corner tt
+	signoff sim bench/blocks.toml cp_neg_junction --corner ss_cold
+	signoff sim bench/blocks.toml cp_neg_junction --corner ff_hot
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

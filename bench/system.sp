@@ -1,0 +1,66 @@
+DOMAS system: every mode and transition with tones, a transmit burst and a clock stop
+.include spice/coil.spice
+.include spice/rf_front.spice
+.include spice/arm_drv.spice
+.include spice/pump.spice
+.include spice/domas.spice
+
+* supply and reference
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 0.5
+vref vref_src 0 {vref}
+rref vref_src vref 1k
+
+* pump clock, stopped from 33 us to 63 us
+vunit clk_unit 0 pulse(0 1 50n 200p 200p 49.8n 100n)
+vgate clk_gate 0 pwl(0 1 33u 1 33.0002u 0 63u 0 63.0002u 1)
+bclk clk_src 0 v = {vdd} * v(clk_unit) * v(clk_gate)
+rclk clk_src clk 200
+
+* mode inputs
+ven en_src 0 pwl(0 0 0.5u 0 0.5002u {vdd})
+ren en_src en 200
+vtxen txen_src 0 pwl(0 0 4.1u 0 4.1002u {vdd} 17.7u {vdd} 17.7002u 0)
+rtxen txen_src txen 200
+vboost boost_src 0 pwl(0 0 7.1u 0 7.1002u {vdd} 19.7u {vdd} 19.7002u 0 22.5u 0 22.5002u {vdd})
+rboost boost_src boost 200
+
+* tone envelopes, open-circuit amplitude: 0.2 V is -10 dBm and 2 V is 10 dBm into 50 ohm
+vantenv antenv 0 pwl(0 0 4.0u 0 4.001u 0.2 4.06u 0.2 4.061u 0
++ 19.5u 0 19.501u 0.2 19.56u 0.2 19.561u 0 75.0u 0 75.001u 0.2 75.06u 0.2 75.061u 0)
+vtxenv txenv 0 pwl(0 0 7.0u 0 7.001u 0.2 7.06u 0.2 7.061u 0
++ 17.1u 0 17.101u 0.2 17.16u 0.2 17.161u 0 17.2u 0 17.201u 2 17.26u 2 17.261u 0)
+bant ant_src 0 v = v(antenv) * sin(2 * pi * 2.42e9 * time)
+rant ant_src ant 50
+btx tx_src 0 v = v(txenv) * sin(2 * pi * 2.42e9 * time)
+rtx tx_src tx 50
+rrx rx 0 50
+
+xdut ant tx rx vdd 0 clk vref en txen boost ready domas
+cready ready 0 20f
+
+* start powered with the clamp trigger charged, so the run needs no operating point
+.ic v(xdut.xclamp.trigger)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(txen) v(boost) v(xdut.vneg) v(xdut.tx_gs) v(xdut.rx_gs) v(ready) v(antenv) v(txenv) v(ant_src) v(tx_src) v(ant) v(rx) v(vdd)
+tran 10n 75.1u uic
+let supply = v(vdd)
+let en = v(en)
+let txen = v(txen)
+let boost = v(boost)
+let vneg = v(xdut.vneg)
+let txgs = v(xdut.tx_gs)
+let rxgs = v(xdut.rx_gs)
+let readyout = v(ready)
+let antenv = v(antenv)
+let txenv = v(txenv)
+let antsrc = v(ant_src)
+let txsrc = v(tx_src)
+let antout = v(ant)
+let rxout = v(rx)
+wrdata system.txt supply en txen boost vneg txgs rxgs readyout antenv txenv antsrc txsrc antout rxout
+.endc
+.end

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 80 {}
+T {@symname} -50 -40 0 0 0.3 0.3 {}
+T {@name} -50 -60 0 0 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=CLK dir=in}
+T {CLK} -55 -6 0 0 0.2 0.2 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=CLK_OK dir=out}
+T {CLK_OK} 55 -6 0 1 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=VDD dir=inout}
+T {VDD} -55 34 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=VSS dir=inout}
+T {VSS} -55 54 0 0 0.2 0.2 {}

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each failure met while designing DOMAS, with its cause and fix.
+
+Negative rail
+-------------
+
+Pump plates driven from a sensed non-overlap
+   One bottom plate fell before the other rose, so its transfer device stayed off and the top plate dropped 0.4 to 0.9 V below its well. Both plates are now driven on the same edge, with a strong pull-up and a weak pull-down so that the rising plate leads.
+
+Well diodes on floating transfer wells
+   The PDK's p-well-to-deep-n-well diode on the switched transfer wells broke charge conservation in ngspice, and the rail ran away to -4 V and then -10 V with no supply current. The diodes are left out of ``cp_neg``, and ``bench/cp_neg_junction.sp`` measures the well-to-deep-n-well bias from node voltages instead.
+
+Reservoir as one multiplied MIM
+   The 50 pF reservoir written as one MIM with m=10 was suspected of being cut to 5 pF. A later check showed the values were right and the runaway above was the cause. Ten 5 pF MIMs are kept, so that each copy has its own mismatch draw.
+
+Comparator kickback
+   About 30 fC of input-pair channel charge moved TAP by 40 mV at the decision, so the comparator always asked for charge. The reference input now goes through a copy of the TAP source impedance (125 kohm and 0.3 pF), so the kick is common mode.
+
+Slow reset-delay chain
+   With L = 4 um and 0.1 pF loads the reset delay never settled within a 100 ns half-period, so one plate never reset. The chain now uses L = 2 um with 36 fF loads, about 20 ns.
+
+Reset node pulled below VNEG
+   A node between the two series NMOS of the reset logic in the VNEG p-well was pulled 0.28 V below VNEG when the phase fell. The fast input now drives the bottom device and the slow one the top.
+
+Clock detector at power-up
+   The Schmitt output followed VDD too slowly during the supply ramp, so CLK_OK rose to 0.84 V at power-up, and its strong feedback set the falling threshold under 0.4 V, so the drop never came. A small MIM from the Schmitt output to VDD, another on the next stage to VSS, and weak feedback devices (L = 2 um) fixed both.
+
+Drivers and control
+-------------------
+
+Kit diodes on resistor-fed nodes
+   A reverse-biased PDK diode (pw2dn, pw2nd_05v5, ps2dn or pd2nw_05v5) on a node fed through 20 kohm from -1.2 V settled at -1.31 V in ngspice, drawing 5.5 uA that did not come out of its cathode, a false operating point. The p-well-to-deep-n-well junctions are left out of ``ls_neg`` and ``body_drv``, with a note on each schematic.
+
+Case-blind net names in the control netlist
+   SPICE ignores case, so the internal net ``txen`` was the same node as the port ``TXEN`` and the synchroniser was bypassed. The RTL signals were renamed, and the netlist step now fails on any such clash.
+
+Body-driver leakage read from a transient
+   A transient average read tens of nA into VNEG because the 20 kohm feeds were still settling after 2 us. The static currents in ``bench/arm_drv_dc.sp`` come from an operating point, and the printed levels confirm the latch state.
+
+RF path
+-------
+
+Symbol and schematic pin directions
+   xschem wrote the netlist but returned exit code 10, because a symbol declared the gate and body pins as inputs while the schematic used bidirectional pins. The schematic pins are now inputs, and the build fails on any such mismatch.
+
+Plain diode models on the ESD string
+   The operating point went singular with the four-diode string, whose inner nodes float at DC. The string and D1 use the PDK's ``_esd`` diode models, which add a series resistance.
+
+Diode sidewall on floating string nodes
+   The transient stopped with "timestep too small" on the string diodes. The pw2nd_05v5 sidewall term was the cause, so the string diodes are given no perimeter. This drops about 4 fF and a third of the reverse current.
+
+D1 forward-biased hard
+   The transient failed when D1 conducted hard (17 dBm at tt, 15 dBm at ss_hot). D1 now uses the ``_esd`` model as well.
+
+P-well to deep n-well diodes in the switch
+   The operating point hung at ff_hot with VNEG below zero. The four p-well-to-deep-n-well junctions of ``rf_switch`` are now estimated capacitors (80 fF for each series well, 44 fF for each shunt well). The deep-n-well-to-substrate junction is still the PDK diode.
+
+Series Ron at ss_hot
+   The 240 um series devices gave 4.83 ohm at ss_hot, over the 4.5 ohm budget. Both series devices are 280 um (28 fingers), 4.14 ohm at ss_hot.
+
+Repeated time points in the compression table
+   The compression measurement rejected the repeated time points that ngspice writes at breakpoints. It now keeps the last of each repeated point and fails only if time runs backwards.
+
+Whole circuit
+-------------
+
+Operating point of the whole circuit
+   The operating point of the whole circuit failed through gmin and source stepping, and the transient operating point that ngspice falls back to ran for over ten minutes. The whole-circuit benches start from initial conditions (``uic``) with the supply present and the clamp trigger charged, so no operating point is needed. The control logic is reset by EN low and the clock detector at the start of each run.
