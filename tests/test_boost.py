@@ -23,6 +23,14 @@ def run_script(script, folder):
     return done.returncode, figures
 
 
+def errors_of(folder, bench, table):
+    """Write a bench table, run its check script and return the error count."""
+    write_table(folder / f"{bench}.txt", table)
+    code, figures = run_script(f"{bench}.py", folder)
+    assert code == 0
+    return figures["errors"]
+
+
 def run(folder):
     return run_script("boost.py", folder)
 

@@ -5,8 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from test_boost import run_script  # noqa: E402
-from test_waveform import write_table  # noqa: E402
+from test_boost import errors_of, run_script  # noqa: E402
 
 
 def good_run():
@@ -19,33 +18,28 @@ def good_run():
     return {"time": time, "supply": supply, "vneg": vneg, "txgs": txgs, "rxgs": rxgs, "readyout": ready}
 
 
-def errors_of(folder, table):
-    write_table(folder / "startup.txt", table)
-    code, figures = run_script("startup.py", folder)
-    assert code == 0
-    return figures["errors"]
 
 
 def test_good_run_has_no_error(tmp_path):
-    assert errors_of(tmp_path, good_run()) == 0
+    assert errors_of(tmp_path, "startup", good_run()) == 0
 
 
 def test_joined_arms_count_once(tmp_path):
     table = good_run()
     table["txgs"] = np.where((table["time"] > 13e-6) & (table["time"] < 14e-6), 1.5, table["txgs"])
-    assert errors_of(tmp_path, table) == 1
+    assert errors_of(tmp_path, "startup", table) == 1
 
 
 def test_early_ready_is_caught(tmp_path):
     table = good_run()
     table["readyout"] = np.where(table["time"] > 14e-6, table["supply"], 0.0)
-    assert errors_of(tmp_path, table) == 1
+    assert errors_of(tmp_path, "startup", table) == 1
 
 
 def test_rail_out_of_window_late(tmp_path):
     table = good_run()
     table["vneg"] = np.where(table["time"] > 29e-6, -0.7, table["vneg"])
-    assert errors_of(tmp_path, table) == 2
+    assert errors_of(tmp_path, "startup", table) == 2
 
 
 def test_missing_table_fails(tmp_path):

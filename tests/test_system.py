@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from test_boost import run_script  # noqa: E402
+from test_boost import errors_of, run_script  # noqa: E402
 from test_waveform import write_table  # noqa: E402
 
 US = 1e-6
@@ -44,29 +44,24 @@ def good_run(burst_gain=0.43, restart_gain=0.45):
             "antsrc": antsrc, "txsrc": txsrc, "antout": gain * txsrc, "rxout": rx_gain * antsrc}
 
 
-def errors_of(folder, table):
-    write_table(folder / "system.txt", table)
-    code, figures = run_script("system.py", folder)
-    assert code == 0
-    return figures["errors"]
 
 
 def test_good_run_has_no_error(tmp_path):
-    assert errors_of(tmp_path, good_run()) == 0
+    assert errors_of(tmp_path, "system", good_run()) == 0
 
 
 def test_compressed_burst_is_one_error(tmp_path):
-    assert errors_of(tmp_path, good_run(burst_gain=0.45 / 10 ** (2 / 20))) == 1
+    assert errors_of(tmp_path, "system", good_run(burst_gain=0.45 / 10 ** (2 / 20))) == 1
 
 
 def test_lossy_restart_is_one_error(tmp_path):
-    assert errors_of(tmp_path, good_run(restart_gain=0.3)) == 1
+    assert errors_of(tmp_path, "system", good_run(restart_gain=0.3)) == 1
 
 
 def test_ready_during_clock_stop_is_caught(tmp_path):
     table = good_run()
     table["readyout"] = np.where(spans(table["time"], [(40, 41)]), 1.8, table["readyout"])
-    assert errors_of(tmp_path, table) == 2
+    assert errors_of(tmp_path, "system", table) == 2
 
 
 def test_missing_tone_window_fails(tmp_path):

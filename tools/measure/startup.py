@@ -42,11 +42,7 @@ def checks(data):
 
 def measure(folder):
     data = waveform.load(os.path.join(folder, "startup.txt"), ["supply", "vneg", "txgs", "rxgs", "readyout"])
-    errors = 0
-    for name, passed, detail in checks(data):
-        print(f"check {name}: {'pass' if passed else 'FAIL'} {detail}".rstrip(), flush=True)
-        errors += not passed
-    waveform.report("errors", errors)
+    waveform.count_errors(checks(data))
 
 
 if __name__ == "__main__":

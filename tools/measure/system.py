@@ -154,11 +154,7 @@ def checks(data):
 def measure(folder):
     data = waveform.load(os.path.join(folder, "system.txt"), COLUMNS)
     print(f"read {len(data['time'])} points to {data['time'][-1] * 1e6:.3f} us", flush=True)
-    errors = 0
-    for name, passed, detail in checks(data):
-        print(f"check {name}: {'pass' if passed else 'FAIL'} {detail}".rstrip(), flush=True)
-        errors += not passed
-    waveform.report("errors", errors)
+    waveform.count_errors(checks(data))
 
 
 if __name__ == "__main__":

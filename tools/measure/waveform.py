@@ -134,6 +134,15 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def count_errors(checks):
+    """Print each (name, passed, detail) check and report the number that failed."""
+    errors = 0
+    for name, passed, detail in checks:
+        print(f"check {name}: {'pass' if passed else 'FAIL'} {detail}".rstrip(), flush=True)
+        errors += not passed
+    report("errors", errors)
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if not os.path.isdir(folder):

@@ -17,7 +17,34 @@ DOMAS is a 2.4 GHz antenna transmit/receive switch with pad ESD for the body-are
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from `signoff sim` runs of `signoff/domas.toml` at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high) and ff_hot (1.98 V, 70 C, low). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| rx_loss, receive insertion loss (dB) | at most 1.5 | 0.472 | 0.503 | 0.559 | 0.486 | sparam |
+| s11_rx, antenna S11 in receive (dB) | at most -10 | -26.7 | -25.9 | -24.9 | -25.3 | sparam |
+| s11_tx, antenna S11 in transmit (dB) | at most -10 | -26.7 | -25.9 | -24.9 | -25.3 | sparam |
+| iso_ant_tx, ANT to TX isolation in receive (dB) | at least 20 | 38.9 | 37.7 | 36.2 | 39.1 | sparam |
+| ip1db_boost, VNEG -0.8 V (dBm) | at least 10 | 18 or more | 18 or more | 18 or more | 18 or more | compress |
+| ip1db_boost_stretch (dBm) | at least 13, stretch | 18 or more | 18 or more | 18 or more | 18 or more | compress |
+| ip1db_normal, VNEG 0 (dBm) | at least 5, tt only | 15.1 | 15.8 | 16.2 | 14.4 | compress |
+| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.940 | -0.967 | -0.949 | -0.944 | boost |
+| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.022 | -1.018 | -1.012 | -1.032 | boost |
+| vneg_settle, EN to rail in window (us) | at most 10 | 3.26 | 3.87 | 3.76 | 3.06 | boost |
+| idd_boost, boosted supply current (uA) | at most 80, tt only | 14.5 | 12.5 | 12.1 | 18.8 | boost |
+| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.481 | 0.510 | 0.562 | 0.498 | boost |
+| function_tt, failed steps of the mode sequence | 0, tt only | 0 | | | | system |
+| startup, failed power-up checks | 0 | 0 | 0 | STARTUP_SS_HOT | STARTUP_FF_HOT | startup |
+
+MISMATCH_LINE
+
+The boosted compression point lies beyond the largest step of the bench (18 dBm), so it is printed as that step, a lower bound. Figures outside a row's corners (ip1db_normal and idd_boost away from tt) are printed for information. The model agreement, logic bench, reset test and flow rows are not built yet and stand in `signoff/pending`.
+
+![Rail from enable at tt](doc/rail_boost_tt.png)
+
+![Compression at tt](doc/compress_tt.png)
+
+The two plots are written by `make plots` (`tools/plot_datasheet.py`) from the tt runs of `boost` and `compress` on the schematic.
 
 ## Getting started
 
@@ -102,18 +129,32 @@ Every bench is a plain ngspice deck in `bench/` that prints the figure names of 
 | `sparam` | `rf_front` with both arm drivers, VNEG from the row, S-parameters over 2.36 to 2.48 GHz in both states | rx_loss_db, s11_rx_db, s11_tx_db, iso_ant_tx_db |
 | `compress` | Same circuit in transmit, TX driven through 50 ohm at 2.42 GHz in 14 amplitude steps from -4 to 18 dBm | ip1db_dbm and the gate and body follow ratios of both off devices |
 | `boost` | Whole `domas`, EN rising at 0.2 us in boosted receive, TXEN to transmit at 10.2 us and back at 11.0 us, current averaged from 11.8 to 13.8 us, a -10 dBm tone from ANT to RX from 13.85 us to the end at 14 us | settle_us, vneg_high_v, vneg_low_v (from 10 us after EN), idd_ua, rx_loss_db |
-| `startup` | Whole `domas`, VDD ramped from 0 in 20 us with EN and BOOST high, both arms' level shifters forced on by .ic | errors: arms joined, rail out of its window 10 us after VDD reaches 1.62 V, READY high in a wrong state, READY low at the end |
+| `startup` | Whole `domas`, VDD ramped from 0 in 20 us with EN and BOOST high, and .ic setting both arms' level-shifter latches toward "on" at the start of the ramp | errors: arms joined, rail out of its window 10 us after VDD reaches 1.62 V, READY high in a wrong state, READY low at the end |
 | `system` | Whole `domas` through normal and boosted receive and transmit, a 10 dBm transmit burst, BOOST 1 to 0 to 1 and a 30 us stop of CLK, with tones | errors, one for each failed step |
 
 A figure that a run leaves out fails its row. The compression script prints the largest step with `ip1db_lower_bound = 1` when the gain stays within 1 dB up to it, so such a figure is a lower bound.
 
 ## Block decks
 
-BLOCK_DECKS
+`make blocks` runs two block decks through `bench/blocks.toml`. They are not rows. Figures are from the schematic.
+
+| Deck | Corner | Figure | Value | Budget |
+|---|---|---|---|---|
+| `bench/arm_drv_dc.sp`, VNEG -1.2 V | ff_hot | Current into VNEG, series body net (nA) | 0.103 | under 10 |
+| | ff_hot | Current into VNEG, shunt body net (nA) | 0.094 | under 10 |
+| | tt | Current into VNEG, each body net (nA) | 0.006 | under 10 |
+| `bench/cp_neg_junction.sp`, pump with its level shifters and the divider | ss_cold | Largest junction forward bias (mV) | 235 | under 300 |
+| | ss_cold | Time from 0 to -0.8 V (us) | 2.51 | under 5 |
+| | ss_cold | Rail step of one transfer near -1.0 V (mV) | 11.6 | under 40 |
+| | ff_hot | Largest junction forward bias (mV) | 181 | under 300 |
+| | ff_hot | Time from 0 to -0.8 V (us) | 1.82 | under 5 |
+| | ff_hot | Rail step of one transfer near -1.0 V (mV) | 21.8 | under 40 |
+
+The junction figure covers every n+-to-p-well junction of the pump and its level shifters and each well against the deep n-well, from the first phase edge on. The p-well-to-deep-n-well diodes are read from node voltages, because the PDK diode model breaks charge conservation on the switched wells (see `doc/failures.rst`).
 
 ## Run time
 
-RUN_TIME
+One tt `boost` run (14 us of the whole circuit) took 11 minutes 51 seconds of wall time on one core, a tt `startup` run (31 us) 16 minutes 55 seconds and the tt `system` run (75 us) 36 minutes 54 seconds. The logic and the RF front end together make about 5,800 circuit equations, and ngspice spends about 12 ms on each Newton iteration. The locked rows need 20 `boost` runs, four `startup` runs and one `system` run, so the whole CI run takes CI_TIME on 8 cores, over its 30-minute aim.
 
 ## Documents
 
