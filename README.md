@@ -34,9 +34,9 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | idd_boost, boosted supply current (uA) | at most 80, tt only | 14.5 | 12.5 | 12.1 | 18.8 | boost |
 | function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.481 | 0.510 | 0.562 | 0.498 | boost |
 | function_tt, failed steps of the mode sequence | 0, tt only | 0 | | | | system |
-| startup, failed power-up checks | 0 | 0 | 0 | STARTUP_SS_HOT | STARTUP_FF_HOT | startup |
+| startup, failed power-up checks | 0 | 0 | 0 | 0 | 0 | startup |
 
-MISMATCH_LINE
+The mismatch rows come from the tt `boost` run with its 16 fixed-seed mismatch samples (`signoff sim signoff/domas.toml boost --corner tt`, schematic). Over the samples the rail's highest level lies between -0.982 and -0.922 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.041 and -0.994 V (vneg_low_mismatch). The settling time lies between 3.26 and 3.36 us and the supply current between 12.1 and 15.3 uA.
 
 The boosted compression point lies beyond the largest step of the bench (18 dBm), so it is printed as that step, a lower bound. Figures outside a row's corners (ip1db_normal and idd_boost away from tt) are printed for information. The model agreement, logic bench, reset test and flow rows are not built yet and stand in `signoff/pending`.
 
@@ -66,7 +66,10 @@ To run one bench at one corner while you work:
 ```
 make netlist ctrl
 signoff sim signoff/domas.toml sparam --corner tt
+signoff sim signoff/domas.toml boost --corner tt --samples 0
 ```
+
+Without `--samples 0`, `boost` also runs its 16 mismatch samples.
 
 ## Ports
 
@@ -154,7 +157,7 @@ The junction figure covers every n+-to-p-well junction of the pump and its level
 
 ## Run time
 
-One tt `boost` run (14 us of the whole circuit) took 11 minutes 51 seconds of wall time on one core, a tt `startup` run (31 us) 16 minutes 55 seconds and the tt `system` run (75 us) 36 minutes 54 seconds. The logic and the RF front end together make about 5,800 circuit equations, and ngspice spends about 12 ms on each Newton iteration. The locked rows need 20 `boost` runs, four `startup` runs and one `system` run, so the whole CI run takes CI_TIME on 8 cores, over its 30-minute aim.
+One tt `boost` run (14 us of the whole circuit) took 11 minutes 51 seconds of wall time on one core, a tt `startup` run (31 us) 16 minutes 55 seconds and the tt `system` run (75 us) 36 minutes 54 seconds. The logic and the RF front end together make about 5,800 circuit equations, and ngspice spends about 12 ms on each Newton iteration. The locked rows need 20 `boost` runs, four `startup` runs and one `system` run. The tt `boost` run with its 16 mismatch samples alone took 40 minutes of wall time on 8 cores, so the whole CI run is over its 30-minute aim.
 
 ## Documents
 
