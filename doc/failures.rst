@@ -68,3 +68,6 @@ Whole circuit
 
 Operating point of the whole circuit
    The operating point of the whole circuit failed through gmin and source stepping, and the transient operating point that ngspice falls back to ran for over ten minutes. The whole-circuit benches start from initial conditions (``uic``) with the supply present and the clamp trigger charged, so no operating point is needed. The control logic is reset by EN low and the clock detector at the start of each run.
+
+Planted fault out of the model range
+   The first planted fault gave the RX series device its per-finger width as the total width. Its fingers then fell under the smallest width that the PDK models bin, so ngspice stopped with no model instead of showing a loss, and the fault was not caught. The planted slip is now a channel length of 1.5 um for 0.15 um, which simulates and misses rx_loss (1.78 dB at ss_cold).
