@@ -18,8 +18,6 @@ def good_run():
     return {"time": time, "supply": supply, "vneg": vneg, "txgs": txgs, "rxgs": rxgs, "readyout": ready}
 
 
-
-
 def test_good_run_has_no_error(tmp_path):
     assert errors_of(tmp_path, "startup", good_run()) == 0
 

@@ -44,8 +44,6 @@ def good_run(burst_gain=0.43, restart_gain=0.45):
             "antsrc": antsrc, "txsrc": txsrc, "antout": gain * txsrc, "rxout": rx_gain * antsrc}
 
 
-
-
 def test_good_run_has_no_error(tmp_path):
     assert errors_of(tmp_path, "system", good_run()) == 0
 
