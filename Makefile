@@ -4,13 +4,15 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD_CDL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlist ctrl main blocks plots test clean
-all: deps netlist ctrl main
+.PHONY: all deps netlist layout ctrl main blocks plots test clean
+all: deps netlist layout ctrl main
 
 deps:
 	@$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -24,6 +26,16 @@ build/spice/%.spice: cells/%.sch cells/%.sym
 	@cd cells && HOME=$(abspath build/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/spice -N $*.spice $*.sch >/dev/null
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+# draw one block from its Magic script; generated device cells land beside it
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "draw $*"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \
+	  || { tail -20 $*.log; rm -f $*.mag; exit 1; }
+	@test -f $@ || { tail -20 build/layout/$*.log; echo "no $@"; exit 1; }
 
 # synthesise ctrl and write its transistor netlist
 HD_REF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -45,11 +57,11 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv tools/synth_ctrl.tcl tools/ctrl_cdl.tcl
 	@tail -1 build/ctrl/openroad.log
 
 # whole circuit at tt
-main: netlist ctrl
+main: netlist layout ctrl
 	signoff sim signoff/domas.toml boost --corner tt --samples 0
 
 # datasheet plots, written into doc/ from the tt runs
-plots: netlist ctrl
+plots: netlist layout ctrl
 	signoff sim signoff/domas.toml compress --corner tt
 	signoff sim signoff/domas.toml boost --corner tt --samples 0
 	$(PYTHON) tools/plot_datasheet.py
