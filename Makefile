@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlist layout ctrl main blocks plots test clean
+.PHONY: all deps netlist layout ctrl main blocks crossings plots test clean
 all: deps netlist layout ctrl main
 
 deps:
@@ -72,6 +72,24 @@ blocks: netlist
 	signoff sim bench/blocks.toml arm_drv_dc --corner tt
 	signoff sim bench/blocks.toml cp_neg_junction --corner ss_cold
 	signoff sim bench/blocks.toml cp_neg_junction --corner ff_hot
+
+# each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)
+CROSS_CORNERS := ss_cold ff_hot_1v62 ss_cold_lowrc ff_hot_highrc
+CROSS_BENCHES := sparam compress arm_drv_dc cp_neg_junction boost
+CROSS_AT_sparam := --at vneg=0,-0.8,-1.2
+CROSS_AT_compress := --at vneg=0,-0.8
+CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(c)/$(b).txt))
+
+crossings: $(CROSS_RUNS)
+	@grep -H ' = ' $(CROSS_RUNS)
+
+build/crossings/%.txt: netlist layout ctrl
+	@mkdir -p $(dir $@)
+	@echo "crossing $*"
+	@signoff sim bench/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
+	  $(CROSS_AT_$(notdir $*)) -j 1 --out build/crossings/$*.run > $@.part 2>&1 \
+	  || { tail -20 $@.part; exit 1; }
+	@mv $@.part $@
 
 test: deps
 	$(PYTHON) -m pytest -q tests

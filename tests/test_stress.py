@@ -1,0 +1,222 @@
+"""Device rating measurement tests"""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "tools", "measure", "stress.py")
+FREQUENCY = 2.42e9
+POWERS = [4.0, 13.0, 16.0]
+STEP = 4e-9
+
+
+def amplitude(dbm):
+    return math.sqrt(0.4 * 10 ** (dbm / 10))
+
+
+def time_axis():
+    return np.arange(0, STEP * (len(POWERS) + 1), 5e-12)
+
+
+def step_index(time):
+    return np.minimum((time // STEP).astype(int), len(POWERS))
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors["time"])
+    with open(path, "w") as handle:
+        handle.write("Title: test\nPlotname: Transient Analysis\nFlags: real\n")
+        handle.write(f"No. Variables: {len(names)}\nNo. Points: {points}\nVariables:\n")
+        for index, name in enumerate(names):
+            label = name if name == "time" else f"v({name})"
+            handle.write(f"\t{index}\t{label}\tvoltage\n")
+        handle.write("Values:\n")
+        for point in range(points):
+            handle.write(f" {point}")
+            for name in names:
+                handle.write(f"\t{vectors[name][point]:.12e}\n")
+            handle.write("\n")
+
+
+def write_run(folder, devices, nodes, rated=13):
+    """A run folder whose cell holds `devices` and whose nodes follow `nodes[name](time, step)`."""
+    with open(folder / "cells.spice", "w") as handle:
+        handle.write("* cells\n.subckt cell " + " ".join(sorted({n for _, _, ns in devices for n in ns} - {"0"})) + "\n")
+        for name, model, terminals in devices:
+            handle.write(f"{name} {' '.join(terminals)} sky130_fd_pr__{model} l=0.15 w=1 ad='0.29 * W'\n+ nf=1\n")
+        handle.write(".ends cell\n")
+    ports = sorted({n for _, _, ns in devices for n in ns} - {"0"})
+    with open(folder / "run.sp", "w") as handle:
+        handle.write("* test deck\n.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice\n")
+        handle.write(f".include cells.spice\n.param rated_dbm={rated}\n")
+        handle.write("xtop " + " ".join(ports) + " cell\n.end\n")
+    time = time_axis()
+    step = step_index(time)
+    level = np.array([0.0] + [amplitude(power) for power in POWERS])[step]
+    vectors = {"time": time, "level": level}
+    for name in ports:
+        vectors[name] = nodes[name](time, step) if name in nodes else np.zeros(len(time))
+    write_raw(folder / "stress.raw", vectors)
+
+
+def run(folder):
+    done = subprocess.run([sys.executable, SCRIPT], env={**os.environ, "SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return done.returncode, figures, done.stdout + done.stderr
+
+
+def sine(peaks):
+    """A drain wave of the given peak at each drive step, zero in the zero-input window."""
+    table = np.array([0.0] + list(peaks))
+    return lambda time, step: table[step] * np.sin(2 * math.pi * FREQUENCY * time)
+
+
+def constant(value):
+    return lambda time, step: np.full(len(time), value)
+
+
+def off_device(folder, gate_dc, peaks):
+    devices = [("xm1", "nfet_01v8", ["d", "g", "0", "g"])]
+    write_run(folder, devices, {"d": sine(peaks), "g": constant(gate_dc)})
+
+
+def test_gate_drain_excess(tmp_path):
+    # gate at -1.2 V, drain peaks 0.5, 1.0 and 1.5 V: 2.2 V at 13 dBm is 0.25 V over 1.95 V
+    off_device(tmp_path, -1.2, [0.5, 1.0, 1.5])
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["rf_excess_nfet_01v8_v"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["rf_excess_v"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["zero_excess_nfet_01v8_v"] == 0
+    assert figures["safe_input_dbm"] == pytest.approx(4.0)
+    assert figures["safe_input_lower_bound"] == 0
+
+
+def test_within_rating_gives_zero_and_bound(tmp_path):
+    off_device(tmp_path, 0.0, [0.3, 0.6, 0.9])
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["rf_excess_v"] == 0
+    assert figures["safe_input_dbm"] == pytest.approx(16.0)
+    assert figures["safe_input_lower_bound"] == 1
+
+
+def test_step_past_the_rated_input_is_not_judged(tmp_path):
+    # only the 16 dBm step exceeds, so the row figure stays at zero
+    off_device(tmp_path, -1.2, [0.3, 0.6, 1.0])
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["rf_excess_v"] == 0
+    assert figures["safe_input_dbm"] == pytest.approx(13.0)
+
+
+def test_zero_input_level_is_the_floor(tmp_path):
+    # the gate sits 2.05 V from the source with no drive: a 0.1 V zero-input excess, and the RF adds 0.2 V more
+    devices = [("xm1", "nfet_01v8", ["0", "g", "s", "0"])]
+    source = lambda time, step: np.where(step == 2, -0.2, 0.0) + 0.0 * time  # noqa: E731
+    write_run(tmp_path, devices, {"g": constant(2.05), "s": source})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["zero_excess_nfet_01v8_v"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["rf_excess_nfet_01v8_v"] == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("body, excess, forward", [(-2.2, 0.25, 0.0), (0.5, 0.0, 0.5)])
+def test_body_junction_orientation(tmp_path, body, excess, forward):
+    # body below the source is reverse bias and judged against 1.95 V, above it is forward bias and printed
+    # apart; the body is at 0 V in the 4 dBm step
+    devices = [("xm1", "nfet_01v8", ["0", "0", "0", "b"])]
+    table = np.array([0.0, 0.0, body, body])
+    write_run(tmp_path, devices, {"b": lambda time, step: table[step] + 0.0 * time})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["rf_excess_v"] == pytest.approx(excess, abs=1e-6)
+    assert figures["body_forward_v"] == pytest.approx(forward, abs=1e-6)
+
+
+def test_pfet_junction_is_mirrored(tmp_path):
+    # pfet body 2.2 V above its source is reverse bias
+    devices = [("xm1", "pfet_01v8", ["0", "0", "0", "b"])]
+    table = np.array([0.0, 0.0, 2.2, 2.2])
+    write_run(tmp_path, devices, {"b": lambda time, step: table[step] + 0.0 * time})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["rf_excess_pfet_01v8_v"] == pytest.approx(0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.3), (0.3, 0.1)])
+def test_worst_of_two_devices_in_either_order(tmp_path, order):
+    devices = [("xm1", "nfet_01v8", ["d1", "0", "0", "0"]), ("xm2", "nfet_01v8", ["d2", "0", "0", "0"])]
+    first, second = order
+    write_run(tmp_path, devices, {"d1": sine([0.1, 1.95 + first, 0.1]),
+                                  "d2": sine([0.1, 1.95 + second, 0.1])})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["rf_excess_v"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_diode_and_mim_ratings(tmp_path):
+    devices = [("xd1", "diode_pw2nd_05v5", ["a", "k"]), ("xc1", "cap_mim_m3_1", ["a", "k"])]
+    table = np.array([0.0, 0.0, 5.5, 0.0])
+    write_run(tmp_path, devices, {"k": lambda time, step: table[step] + 0.0 * time})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["rf_excess_diode_v"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["rf_excess_cap_mim_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_missing_raw_fails(tmp_path):
+    off_device(tmp_path, -1.2, [0.5, 1.0, 1.5])
+    os.remove(tmp_path / "stress.raw")
+    code, _, _ = run(tmp_path)
+    assert code != 0
+
+
+def test_garbled_raw_fails(tmp_path):
+    off_device(tmp_path, -1.2, [0.5, 1.0, 1.5])
+    text = (tmp_path / "stress.raw").read_text().splitlines()
+    text[20] = "\tnot-a-number"
+    (tmp_path / "stress.raw").write_text("\n".join(text) + "\n")
+    code, _, _ = run(tmp_path)
+    assert code != 0
+
+
+def test_truncated_raw_fails(tmp_path):
+    off_device(tmp_path, -1.2, [0.5, 1.0, 1.5])
+    text = (tmp_path / "stress.raw").read_text().splitlines()
+    (tmp_path / "stress.raw").write_text("\n".join(text[:-40]) + "\n")
+    code, _, _ = run(tmp_path)
+    assert code != 0
+
+
+def test_unknown_kit_device_fails(tmp_path):
+    write_run(tmp_path, [("xq1", "npn_05v5_W1p00L1p00", ["c", "b", "0", "0"])], {})
+    code, _, text = run(tmp_path)
+    assert code != 0
+    assert "no rating" in text
+
+
+def test_missing_node_fails(tmp_path):
+    off_device(tmp_path, -1.2, [0.5, 1.0, 1.5])
+    raw = (tmp_path / "stress.raw").read_text().replace("v(g)", "v(other)")
+    (tmp_path / "stress.raw").write_text(raw)
+    code, _, text = run(tmp_path)
+    assert code != 0
+    assert "no voltage of node" in text
+
+
+def test_missing_rated_input_fails(tmp_path):
+    off_device(tmp_path, -1.2, [0.5, 1.0, 1.5])
+    deck = (tmp_path / "run.sp").read_text().replace(".param rated_dbm=13\n", "")
+    (tmp_path / "run.sp").write_text(deck)
+    code, _, _ = run(tmp_path)
+    assert code != 0

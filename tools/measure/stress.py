@@ -1,0 +1,328 @@
+"""Device voltages against the kit's ratings"""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveform  # noqa: E402
+
+MeasureError = waveform.MeasureError
+
+KIT_PREFIX = "sky130_fd_pr__"
+
+# Ratings in volts, from the SKY130 PDK documentation, Device Details,
+# "Operating Voltages where SPICE models are valid" of each device:
+# 1.8V NMOS FET and 1.8V PMOS FET (VDS and VGS to 1.95 V, VBS +0.3 to -1.95 V
+# and -0.1 to +1.95 V), 5.0V/10.5V NMOS FET and PMOS FET (VDS to 11.0 V, VGS
+# to 5.5 V, VBS 0 to 5.5 V reversed), MiM Capacitor (|Vc0 - Vc1| to 5.0 V).
+# The 05v5 diodes are held to 5.0 V of reverse bias. Gate to body is held to
+# the gate-to-source rating, because it is the same oxide.
+MOS_RATINGS = {
+    "nfet_01v8": {"type": "n", "oxide": 1.95, "channel": 1.95, "junction": 1.95, "forward": 0.3},
+    "pfet_01v8": {"type": "p", "oxide": 1.95, "channel": 1.95, "junction": 1.95, "forward": 0.1},
+    "nfet_g5v0d10v5": {"type": "n", "oxide": 5.5, "channel": 11.0, "junction": 5.5, "forward": 0.0},
+    "pfet_g5v0d10v5": {"type": "p", "oxide": 5.5, "channel": 11.0, "junction": 5.5, "forward": 0.0},
+}
+DIODE_REVERSE = 5.0
+MIM_RATING = 5.0
+
+CLASSES = [
+    (re.compile(r"nfet_01v8(_lvt|_hvt)?$"), "nfet_01v8"),
+    (re.compile(r"pfet_01v8(_lvt|_hvt|_mvt)?$"), "pfet_01v8"),
+    (re.compile(r"nfet_g5v0d10v5$"), "nfet_g5v0d10v5"),
+    (re.compile(r"pfet_g5v0d10v5$"), "pfet_g5v0d10v5"),
+    (re.compile(r"(model__parasitic__)?diode_\w+$"), "diode"),
+    (re.compile(r"cap_mim_m3_[12]$"), "cap_mim"),
+    (re.compile(r"res_\w+$"), "resistor"),
+]
+
+
+def device_class(model):
+    name = model[len(KIT_PREFIX):]
+    for pattern, kind in CLASSES:
+        if pattern.match(name):
+            return kind
+    raise MeasureError(f"no rating for kit device {model}")
+
+
+def read_lines(path, seen=None):
+    """Logical lines of a netlist, lower case, with continuations joined and includes read in place."""
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such netlist")
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split(";")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.lstrip().startswith("+"):
+                if not lines:
+                    raise MeasureError(f"{path}: continuation with no line before it")
+                lines[-1] += " " + line.lstrip()[1:]
+                continue
+            lines.append(line.strip())
+    result = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".include" and len(words) > 1:
+            target = words[1].strip("'\"")
+            # read netlists, never the kit's model libraries
+            if "/libs.tech/" in target:
+                continue
+            if not os.path.isabs(target):
+                target = os.path.join(os.path.dirname(path), target)
+            result.extend(read_lines(target, seen))
+        else:
+            result.append(line.lower())
+    return result
+
+
+def instance_words(line):
+    """Name, nodes and cell of an X line, with its parameters left off."""
+    line = re.sub(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"", "", line)
+    words = line.split()
+    if "params:" in words:
+        words = words[:words.index("params:")]
+    cut = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    words = words[:cut]
+    if len(words) < 3:
+        raise MeasureError(f"instance line too short: {line}")
+    return words[0], words[1:-1], words[-1]
+
+
+def parse(lines):
+    """Subcircuit definitions and the top level's instance lines."""
+    cells = {}
+    top = []
+    current = None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise MeasureError(f"nested .subckt {words[1]}")
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            current = {"ports": ports, "body": []}
+            cells[words[1]] = current
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasureError(".ends with no .subckt")
+            current = None
+        elif line.startswith("x"):
+            (current["body"] if current is not None else top).append(line)
+    if current is not None:
+        raise MeasureError("a .subckt has no .ends")
+    return cells, top
+
+
+def flatten(cells, lines, prefix="", mapping=None, depth=0):
+    """Every kit device under the given instance lines, as (path, model, nodes)."""
+    if depth > 20:
+        raise MeasureError("subcircuits nest deeper than 20 levels")
+    mapping = mapping or {}
+    devices = []
+
+    def node(name):
+        if name in ("0", "gnd"):
+            return "0"
+        return mapping.get(name, prefix + name)
+
+    for line in lines:
+        name, nodes, cell = instance_words(line)
+        nodes = [node(item) for item in nodes]
+        if cell.startswith(KIT_PREFIX):
+            devices.append((prefix + name, cell, nodes))
+            continue
+        if cell not in cells:
+            raise MeasureError(f"{prefix + name}: no subcircuit {cell}")
+        ports = cells[cell]["ports"]
+        if len(ports) != len(nodes):
+            raise MeasureError(f"{prefix + name}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
+        inner = dict(zip(ports, nodes))
+        devices.extend(flatten(cells, cells[cell]["body"], prefix + name + ".", inner, depth + 1))
+    return devices
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file, by lower-case name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such raw file")
+    with open(path) as handle:
+        text = handle.read()
+    try:
+        head, values = text.split("\nValues:\n", 1)
+        count = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.M).group(1))
+        points = int(re.search(r"^No\. Points:\s*(\d+)", head, re.M).group(1))
+        names = head.split("\nVariables:\n", 1)[1].split("\n")
+        names = [line.split()[1].lower() for line in names if line.strip()]
+        numbers = np.array([float(word) for word in values.split()])
+    except (AttributeError, IndexError, ValueError) as error:
+        raise MeasureError(f"{path}: not an ASCII raw file ({error})") from None
+    if len(names) != count or count < 2 or points < 2:
+        raise MeasureError(f"{path}: {len(names)} names for {count} variables, {points} points")
+    if numbers.size != points * (count + 1):
+        raise MeasureError(f"{path}: {numbers.size} numbers for {points} points of {count} variables")
+    table = numbers.reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    vectors = {}
+    for index, name in enumerate(names):
+        match = re.fullmatch(r"v\((.*)\)", name)
+        vectors[match.group(1) if match else name] = table[:, index]
+    if "time" not in vectors or np.any(np.diff(vectors["time"]) < 0):
+        raise MeasureError(f"{path}: no time vector, or time runs backwards")
+    return vectors
+
+
+def pairs(kind, nodes, volts):
+    """(pair, quantity, rating, forward) for each terminal pair of one device, as waveforms."""
+    if kind in MOS_RATINGS:
+        rating = MOS_RATINGS[kind]
+        drain, gate, source, body = (volts(item) for item in nodes[:4])
+        sign = 1.0 if rating["type"] == "n" else -1.0
+        return [
+            ("gs", np.abs(gate - source), rating["oxide"], False),
+            ("gd", np.abs(gate - drain), rating["oxide"], False),
+            ("gb", np.abs(gate - body), rating["oxide"], False),
+            ("ds", np.abs(drain - source), rating["channel"], False),
+            ("sb reverse", sign * (source - body), rating["junction"], False),
+            ("db reverse", sign * (drain - body), rating["junction"], False),
+            ("sb forward", sign * (body - source), rating["forward"], True),
+            ("db forward", sign * (body - drain), rating["forward"], True),
+        ]
+    first, second = volts(nodes[0]), volts(nodes[1])
+    if kind == "diode":
+        return [("reverse", second - first, DIODE_REVERSE, False)]
+    if kind == "cap_mim":
+        return [("plates", np.abs(first - second), MIM_RATING, False)]
+    return []
+
+
+def steps(time, level):
+    """(power in dBm or None for zero input, mask) of each constant-drive window, in order."""
+    edges = np.flatnonzero(np.abs(np.diff(level)) > 1e-6 * max(np.max(np.abs(level)), 1e-9)) + 1
+    bounds = [0] + [int(edge) for edge in edges] + [len(level)]
+    windows = []
+    for start, stop in zip(bounds, bounds[1:]):
+        if stop - start < 10:
+            continue
+        amplitude = float(np.median(level[start:stop]))
+        mask = np.zeros(len(level), dtype=bool)
+        mask[start:stop] = True
+        power = None if amplitude <= 1e-9 else 10 * math.log10(amplitude ** 2 / 0.4)
+        if windows and windows[-1][0] == power:
+            windows[-1] = (power, windows[-1][1] | mask)
+        else:
+            windows.append((power, mask))
+    if not windows or windows[0][0] is not None:
+        raise MeasureError("the run does not start with a zero-input window")
+    powers = [power for power, _ in windows[1:]]
+    if len(powers) < 2 or None in powers or any(b <= a for a, b in zip(powers, powers[1:])):
+        raise MeasureError("the drive steps are not at least two rising powers after the zero-input window")
+    return windows
+
+
+def measure(devices, vectors, rated_dbm):
+    """Zero-input excess, RF excess up to the rated input, body forward bias and the safe input."""
+    time = vectors["time"]
+    if "level" not in vectors:
+        raise MeasureError("no drive level vector")
+    windows = steps(time, vectors["level"])
+    zero_mask = windows[0][1]
+    drive = windows[1:]
+    if rated_dbm < drive[0][0] - 1e-6 or rated_dbm > drive[-1][0] + 1e-6:
+        raise MeasureError(f"rated input {rated_dbm} dBm lies outside the steps")
+
+    def volts(name):
+        if name == "0":
+            return np.zeros(len(time))
+        if name not in vectors:
+            raise MeasureError(f"no voltage of node {name}")
+        return vectors[name]
+
+    zero = {}
+    rf = {}
+    worst_rf = (0.0, "none")
+    forward = (-math.inf, "none")
+    forward_zero = -math.inf
+    unsafe = [False] * len(drive)
+    skipped = 0
+    for path, model, nodes in devices:
+        kind = device_class(model)
+        if kind == "resistor":
+            skipped += 1
+            continue
+        zero.setdefault(kind, 0.0)
+        rf.setdefault(kind, 0.0)
+        for pair, quantity, rating, is_forward in pairs(kind, nodes, volts):
+            at_zero = float(np.max(quantity[zero_mask]))
+            if is_forward:
+                forward_zero = max(forward_zero, at_zero)
+                for power, mask in drive:
+                    if power <= rated_dbm + 1e-6:
+                        peak = float(np.max(quantity[mask]))
+                        if peak > forward[0]:
+                            forward = (peak, f"{path} {pair} at {power:.1f} dBm")
+                continue
+            zero[kind] = max(zero[kind], at_zero - rating)
+            floor = max(rating, at_zero)
+            for index, (power, mask) in enumerate(drive):
+                added = float(np.max(quantity[mask])) - floor
+                if added > 0:
+                    unsafe[index] = True
+                if power <= rated_dbm + 1e-6:
+                    rf[kind] = max(rf[kind], added)
+                    if added > worst_rf[0]:
+                        worst_rf = (added, f"{kind} {path} {pair} at {power:.1f} dBm")
+    if not zero:
+        raise MeasureError("no rated kit device in the netlist")
+
+    results = {}
+    for kind in sorted(zero):
+        results[f"zero_excess_{kind}_v"] = max(zero[kind], 0.0)
+        results[f"rf_excess_{kind}_v"] = max(rf[kind], 0.0)
+    results["rf_excess_v"] = max(max(rf.values()), 0.0)
+    if forward_zero > -math.inf:
+        results["body_forward_v"] = forward[0]
+        results["body_forward_zero_v"] = forward_zero
+    clean = 0
+    while clean < len(drive) and not unsafe[clean]:
+        clean += 1
+    if clean:
+        results["safe_input_dbm"] = drive[clean - 1][0]
+        results["safe_input_lower_bound"] = 1.0 if clean == len(drive) else 0.0
+    notes = [f"worst RF excess: {worst_rf[1]}", f"largest body forward bias: {forward[1]}",
+             f"devices rated: {len(devices) - skipped}, resistors not rated: {skipped}"]
+    if not clean:
+        notes.append(f"the first step, {drive[0][0]:.1f} dBm, already exceeds a rating")
+    return results, notes
+
+
+def rated_input(lines):
+    for line in lines:
+        match = re.match(r"\.param\s+rated_dbm\s*=\s*([-+0-9.e]+)", line)
+        if match:
+            return float(match.group(1))
+    raise MeasureError("the deck sets no rated_dbm")
+
+
+def run(folder):
+    lines = read_lines(os.path.join(folder, "run.sp"))
+    cells, top = parse(lines)
+    devices = flatten(cells, top)
+    vectors = read_raw(os.path.join(folder, "stress.raw"))
+    results, notes = measure(devices, vectors, rated_input(lines))
+    for note in notes:
+        print(note, flush=True)
+    for name, value in results.items():
+        waveform.report(name, value)
+
+
+if __name__ == "__main__":
+    waveform.main(run)
