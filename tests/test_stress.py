@@ -130,10 +130,10 @@ def test_zero_input_level_is_the_floor(tmp_path):
     assert figures["rf_excess_nfet_01v8_v"] == pytest.approx(0.2, abs=1e-6)
 
 
-@pytest.mark.parametrize("body, excess, forward", [(-2.2, 0.25, 0.0), (0.5, 0.0, 0.5)])
+@pytest.mark.parametrize("body, excess, forward", [(-2.2, 0.25, 0.0), (0.5, 0.0, 0.5), (2.2, 0.25, 2.2)])
 def test_body_junction_orientation(tmp_path, body, excess, forward):
     # body below the source is reverse bias and judged against 1.95 V, above it is forward bias and printed
-    # apart; the body is at 0 V in the 4 dBm step
+    # apart; the body is at 0 V in the 4 dBm step, and 2.2 V above the gate puts 2.2 V on the oxide
     devices = [("xm1", "nfet_01v8", ["0", "0", "0", "b"])]
     table = np.array([0.0, 0.0, body, body])
     write_run(tmp_path, devices, {"b": lambda time, step: table[step] + 0.0 * time})

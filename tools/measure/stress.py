@@ -18,8 +18,10 @@ KIT_PREFIX = "sky130_fd_pr__"
 # 1.8V NMOS FET and 1.8V PMOS FET (VDS and VGS to 1.95 V, VBS +0.3 to -1.95 V
 # and -0.1 to +1.95 V), 5.0V/10.5V NMOS FET and PMOS FET (VDS to 11.0 V, VGS
 # to 5.5 V, VBS 0 to 5.5 V reversed), MiM Capacitor (|Vc0 - Vc1| to 5.0 V).
-# The 05v5 diodes are held to 5.0 V of reverse bias. Gate to body is held to
-# the gate-to-source rating, because it is the same oxide.
+# The 05v5 diodes are held to 5.0 V of reverse bias. The kit gives no gate-to-body
+# rating, so gate to body is held to the gate-to-source rating in accumulation,
+# where the oxide takes all of it. With the gate on the channel side the oxide
+# takes no more than gate to source or drain, which are judged.
 MOS_RATINGS = {
     "nfet_01v8": {"type": "n", "oxide": 1.95, "channel": 1.95, "junction": 1.95, "forward": 0.3},
     "pfet_01v8": {"type": "p", "oxide": 1.95, "channel": 1.95, "junction": 1.95, "forward": 0.1},
@@ -189,7 +191,7 @@ def pairs(kind, nodes, volts):
         return [
             ("gs", np.abs(gate - source), rating["oxide"], False),
             ("gd", np.abs(gate - drain), rating["oxide"], False),
-            ("gb", np.abs(gate - body), rating["oxide"], False),
+            ("gb accumulation", sign * (body - gate), rating["oxide"], False),
             ("ds", np.abs(drain - source), rating["channel"], False),
             ("sb reverse", sign * (source - body), rating["junction"], False),
             ("db reverse", sign * (drain - body), rating["junction"], False),
