@@ -25,11 +25,15 @@ xrxdrv rx_on rx_gs rx_gh rx_bs rx_bh vdd vneg 0 arm_drv
 
 * open-circuit source peak: 8 ns for the first step, then 4 ns a step so the
 * gate and body feeds settle before the last four periods of each step. Steps
-* of 8 ns moved the normal-range point at tt down by about 0.15 dB.
-vlevel level 0 pwl(0 {a0} 8n {a0} 8.02n {a1} 12n {a1} 12.02n {a2} 16n {a2} 16.02n {a3}
-+ 20n {a3} 20.02n {a4} 24n {a4} 24.02n {a5} 28n {a5} 28.02n {a6} 32n {a6} 32.02n {a7}
-+ 36n {a7} 36.02n {a8} 40n {a8} 40.02n {a9} 44n {a9} 44.02n {a10} 48n {a10} 48.02n {a11}
-+ 52n {a11} 52.02n {a12} 56n {a12} 56.02n {a13} 60n {a13})
+* of 12 ns (step=12n) put the normal-range point at tt 0.14 dB lower.
+.param first=8n step=4n
+vlevel level 0 pwl(0 {a0} {first} {a0} {first+20p} {a1} {first+1*step} {a1} {first+1*step+20p} {a2}
++ {first+2*step} {a2} {first+2*step+20p} {a3} {first+3*step} {a3} {first+3*step+20p} {a4}
++ {first+4*step} {a4} {first+4*step+20p} {a5} {first+5*step} {a5} {first+5*step+20p} {a6}
++ {first+6*step} {a6} {first+6*step+20p} {a7} {first+7*step} {a7} {first+7*step+20p} {a8}
++ {first+8*step} {a8} {first+8*step+20p} {a9} {first+9*step} {a9} {first+9*step+20p} {a10}
++ {first+10*step} {a10} {first+10*step+20p} {a11} {first+11*step} {a11} {first+11*step+20p} {a12}
++ {first+12*step} {a12} {first+12*step+20p} {a13} {first+13*step} {a13})
 btx tx_src 0 v = v(level)*sin(2*3.141592653589793*2.42e9*time)
 
 * 50 ohm ports
@@ -39,11 +43,13 @@ rrx rx 0 50
 
 xdut ant tx rx tx_gs tx_gh tx_bs tx_bh rx_gs rx_gh rx_bs rx_bh vdd 0 rf_front
 
+.csparam stop={first+13*step}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(level) v(tx_src) v(tx) v(ant) v(rx) v(xdut.com) v(xdut.xswitch.tx_shunt_gate) v(xdut.xswitch.tx_shunt_well) v(xdut.xswitch.rx_series_gate) v(xdut.xswitch.rx_series_well)
-tran 10p 60n 0 10p
+tran 10p $&stop 0 10p
 let level = v(level)
 let source = v(tx_src)
 let tx = v(tx)
