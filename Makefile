@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlist layout ctrl main blocks crossings plots test clean
+.PHONY: all deps netlist layout ctrl main blocks crossings esd-bipolar plots test clean
 all: deps netlist layout ctrl main
 
 deps:
@@ -81,7 +81,7 @@ CROSS_AT_compress := --at vneg=0,-0.8
 CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(c)/$(b).txt))
 
 crossings: $(CROSS_RUNS)
-	@grep -H ' = ' $(CROSS_RUNS)
+	@cat $(CROSS_RUNS)
 
 build/crossings/%.txt: netlist layout ctrl
 	@mkdir -p $(dir $@)
@@ -90,6 +90,14 @@ build/crossings/%.txt: netlist layout ctrl
 	  $(CROSS_AT_$(notdir $*)) -j 1 --out build/crossings/$*.run > $@.part 2>&1 \
 	  || { tail -20 $@.part; exit 1; }
 	@mv $@.part $@
+
+# the ESD string's parasitic npn_05v5 placed across each string diode, outside CI
+build/spice/ant_esd_npn.spice: build/spice/ant_esd.spice tools/esd_npn.awk
+	@awk -f tools/esd_npn.awk $< > $@ || { rm -f $@; exit 1; }
+
+esd-bipolar: netlist layout build/spice/ant_esd_npn.spice
+	signoff sim bench/esd_bipolar.toml compress --corner ss_hot,ff_hot --at vneg=0,-0.8 --out build/esd_bipolar/compress
+	signoff sim bench/esd_bipolar.toml stress --corner tt,ss_hot,ff_hot --at vneg=-1.2 --at mode=1 --out build/esd_bipolar/stress
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -32,7 +32,7 @@ def write_raw(path, vectors):
         handle.write("Title: test\nPlotname: Transient Analysis\nFlags: real\n")
         handle.write(f"No. Variables: {len(names)}\nNo. Points: {points}\nVariables:\n")
         for index, name in enumerate(names):
-            label = name if name == "time" else f"v({name})"
+            label = name if name == "time" or name.startswith("i(") else f"v({name})"
             handle.write(f"\t{index}\t{label}\tvoltage\n")
         handle.write("Values:\n")
         for point in range(points):
@@ -40,6 +40,11 @@ def write_raw(path, vectors):
             for name in names:
                 handle.write(f"\t{vectors[name][point]:.12e}\n")
             handle.write("\n")
+
+
+def supply(time, step):
+    """Supply current of 10 uA with no drive, rising by 100 uA a step."""
+    return -(10e-6 + 100e-6 * step) + 0.0 * time
 
 
 def write_run(folder, devices, nodes, rated=13):
@@ -57,7 +62,7 @@ def write_run(folder, devices, nodes, rated=13):
     time = time_axis()
     step = step_index(time)
     level = np.array([0.0] + [amplitude(power) for power in POWERS])[step]
-    vectors = {"time": time, "level": level}
+    vectors = {"time": time, "level": level, "i(vsup)": supply(time, step)}
     for name in ports:
         vectors[name] = nodes[name](time, step) if name in nodes else np.zeros(len(time))
     write_raw(folder / "stress.raw", vectors)
@@ -99,6 +104,8 @@ def test_gate_drain_excess(tmp_path):
     assert figures["zero_excess_nfet_01v8_v"] == 0
     assert figures["safe_input_dbm"] == pytest.approx(4.0)
     assert figures["safe_input_lower_bound"] == 0
+    assert figures["idd_zero_ua"] == pytest.approx(10.0)
+    assert figures["idd_rated_ua"] == pytest.approx(210.0)
 
 
 def test_within_rating_gives_zero_and_bound(tmp_path):
@@ -199,7 +206,7 @@ def test_truncated_raw_fails(tmp_path):
 
 
 def test_unknown_kit_device_fails(tmp_path):
-    write_run(tmp_path, [("xq1", "npn_05v5_W1p00L1p00", ["c", "b", "0", "0"])], {})
+    write_run(tmp_path, [("xq1", "npn_11v0_W1p00L1p00", ["c", "b", "0", "0"])], {})
     code, _, text = run(tmp_path)
     assert code != 0
     assert "no rating" in text
@@ -212,6 +219,22 @@ def test_missing_node_fails(tmp_path):
     code, _, text = run(tmp_path)
     assert code != 0
     assert "no voltage of node" in text
+
+
+def test_missing_supply_current_fails(tmp_path):
+    off_device(tmp_path, -1.2, [0.5, 1.0, 1.5])
+    raw = (tmp_path / "stress.raw").read_text().replace("i(vsup)", "i(vother)")
+    (tmp_path / "stress.raw").write_text(raw)
+    code, _, text = run(tmp_path)
+    assert code != 0
+    assert "supply current" in text
+
+
+def test_rated_input_between_steps_fails(tmp_path):
+    write_run(tmp_path, [("xm1", "nfet_01v8", ["d", "g", "0", "g"])], {}, rated=12)
+    code, _, text = run(tmp_path)
+    assert code != 0
+    assert "no drive step at the rated input" in text
 
 
 def test_missing_rated_input_fails(tmp_path):

@@ -39,7 +39,9 @@ CLASSES = [
     (re.compile(r"(model__parasitic__)?diode_\w+$"), "diode"),
     (re.compile(r"cap_mim_m3_[12]$"), "cap_mim"),
     (re.compile(r"res_\w+$"), "resistor"),
+    (re.compile(r"(npn|pnp)_05v5_\w+$"), "bipolar"),
 ]
+UNRATED = ("resistor", "bipolar")
 
 
 def device_class(model):
@@ -257,7 +259,7 @@ def measure(devices, vectors, rated_dbm):
     skipped = 0
     for path, model, nodes in devices:
         kind = device_class(model)
-        if kind == "resistor":
+        if kind in UNRATED:
             skipped += 1
             continue
         zero.setdefault(kind, 0.0)
@@ -300,7 +302,16 @@ def measure(devices, vectors, rated_dbm):
         results["safe_input_dbm"] = drive[clean - 1][0]
         results["safe_input_lower_bound"] = 1.0 if clean == len(drive) else 0.0
     notes = [f"worst RF excess: {worst_rf[1]}", f"largest body forward bias: {forward[1]}",
-             f"devices rated: {len(devices) - skipped}, resistors not rated: {skipped}"]
+             f"devices rated: {len(devices) - skipped}, resistors and bipolars not rated: {skipped}"]
+    # supply current, mean over the zero-input window and the rated step
+    if "i(vsup)" not in vectors:
+        raise MeasureError("no supply current i(vsup)")
+    supply = -vectors["i(vsup)"]
+    rated = [mask for power, mask in drive if abs(power - rated_dbm) < 1e-6]
+    if not rated:
+        raise MeasureError(f"no drive step at the rated input, {rated_dbm} dBm")
+    results["idd_zero_ua"] = 1e6 * float(np.mean(supply[zero_mask]))
+    results["idd_rated_ua"] = 1e6 * float(np.mean(supply[rated[0]]))
     if not clean:
         notes.append(f"the first step, {drive[0][0]:.1f} dBm, already exceeds a rating")
     return results, notes
