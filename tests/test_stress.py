@@ -104,6 +104,8 @@ def test_gate_drain_excess(tmp_path):
     assert figures["zero_excess_nfet_01v8_v"] == 0
     assert figures["safe_input_dbm"] == pytest.approx(4.0)
     assert figures["safe_input_lower_bound"] == 0
+    assert figures["rf_excess_4dbm_v"] == 0
+    assert figures["rf_excess_16dbm_v"] == pytest.approx(0.75, abs=2e-3)
     assert figures["idd_zero_ua"] == pytest.approx(10.0)
     assert figures["idd_rated_ua"] == pytest.approx(210.0)
 

@@ -256,6 +256,7 @@ def measure(devices, vectors, rated_dbm):
     forward = (-math.inf, "none")
     forward_zero = -math.inf
     unsafe = [False] * len(drive)
+    by_step = [0.0] * len(drive)
     skipped = 0
     for path, model, nodes in devices:
         kind = device_class(model)
@@ -278,6 +279,7 @@ def measure(devices, vectors, rated_dbm):
             floor = max(rating, at_zero)
             for index, (power, mask) in enumerate(drive):
                 added = float(np.max(quantity[mask])) - floor
+                by_step[index] = max(by_step[index], added)
                 if added > 0:
                     unsafe[index] = True
                 if power <= rated_dbm + 1e-6:
@@ -292,6 +294,8 @@ def measure(devices, vectors, rated_dbm):
         results[f"zero_excess_{kind}_v"] = max(zero[kind], 0.0)
         results[f"rf_excess_{kind}_v"] = max(rf[kind], 0.0)
     results["rf_excess_v"] = max(max(rf.values()), 0.0)
+    for (power, _), added in zip(drive, by_step):
+        results[f"rf_excess_{power:.0f}dbm_v"] = max(added, 0.0)
     if forward_zero > -math.inf:
         results["body_forward_v"] = forward[0]
         results["body_forward_zero_v"] = forward_zero
