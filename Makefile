@@ -72,6 +72,7 @@ blocks: netlist
 	signoff sim bench/blocks.toml arm_drv_dc --corner tt
 	signoff sim bench/blocks.toml cp_neg_junction --corner ss_cold
 	signoff sim bench/blocks.toml cp_neg_junction --corner ff_hot
+	signoff sim bench/blocks.toml stress_rail --corner tt,ff_hot,ss_cold
 
 # each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)
 CROSS_CORNERS := ss_cold ff_hot_1v62 ss_cold_lowrc ff_hot_highrc

@@ -245,3 +245,58 @@ def test_missing_rated_input_fails(tmp_path):
     (tmp_path / "run.sp").write_text(deck)
     code, _, _ = run(tmp_path)
     assert code != 0
+
+
+def write_binary(path, vectors):
+    names = list(vectors)
+    points = len(vectors["time"])
+    header = "Title: test\nPlotname: Transient Analysis\nFlags: real\n"
+    header += f"No. Variables: {len(names)}\nNo. Points: {points}\nVariables:\n"
+    for index, name in enumerate(names):
+        label = name if name == "time" or name.startswith("i(") else f"v({name})"
+        header += f"\t{index}\t{label}\tvoltage\n"
+    table = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    with open(path, "wb") as handle:
+        handle.write((header + "Binary:\n").encode())
+        handle.write(table.tobytes())
+
+
+def run_no_drive(folder):
+    done = subprocess.run([sys.executable, SCRIPT, "--no-drive"], env={**os.environ, "SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+    figures = dict((line.split(" = ")[0], float(line.split(" = ")[1]))
+                   for line in done.stdout.splitlines() if " = " in line)
+    return done.returncode, figures, done.stdout + done.stderr
+
+
+def test_binary_raw_with_no_drive(tmp_path):
+    # a g5v0d10v5 nfet with 6.0 V gate to source is 0.5 V over its 5.5 V rating
+    write_run(tmp_path, [("xm1", "nfet_g5v0d10v5", ["0", "g", "0", "0"])], {"g": constant(6.0)})
+    time = time_axis()
+    write_binary(tmp_path / "stress.raw", {"time": time, "i(vsup)": np.full(len(time), -20e-6),
+                                           "g": np.full(len(time), 6.0)})
+    code, figures, text = run_no_drive(tmp_path)
+    assert code == 0, text
+    assert figures["zero_excess_nfet_g5v0d10v5_v"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["idd_zero_ua"] == pytest.approx(20.0)
+    assert "rf_excess_v" not in figures
+
+
+def test_short_binary_raw_fails(tmp_path):
+    write_run(tmp_path, [("xm1", "nfet_g5v0d10v5", ["0", "g", "0", "0"])], {"g": constant(6.0)})
+    time = time_axis()
+    write_binary(tmp_path / "stress.raw", {"time": time, "i(vsup)": np.zeros(len(time)), "g": np.zeros(len(time))})
+    data = (tmp_path / "stress.raw").read_bytes()
+    (tmp_path / "stress.raw").write_bytes(data[:-8])
+    code, _, _ = run_no_drive(tmp_path)
+    assert code != 0
+
+
+def test_driven_run_without_level_fails(tmp_path):
+    write_run(tmp_path, [("xm1", "nfet_01v8", ["d", "g", "0", "g"])], {})
+    time = time_axis()
+    write_binary(tmp_path / "stress.raw", {"time": time, "i(vsup)": np.zeros(len(time)),
+                                           "d": np.zeros(len(time)), "g": np.zeros(len(time))})
+    code, _, text = run(tmp_path)
+    assert code != 0
+    assert "no drive level" in text

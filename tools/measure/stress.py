@@ -154,25 +154,36 @@ def flatten(cells, lines, prefix="", mapping=None, depth=0):
 
 
 def read_raw(path):
-    """Vectors of an ngspice ASCII raw file, by lower-case name."""
+    """Vectors of an ngspice raw file, ASCII or binary, by lower-case name."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such raw file")
-    with open(path) as handle:
-        text = handle.read()
+    with open(path, "rb") as handle:
+        data = handle.read()
+    binary = data.find(b"\nBinary:\n")
+    ascii_values = data.find(b"\nValues:\n")
+    cut = binary if binary >= 0 else ascii_values
+    if cut < 0:
+        raise MeasureError(f"{path}: no Values or Binary section")
+    head = data[:cut].decode(errors="replace")
     try:
-        head, values = text.split("\nValues:\n", 1)
         count = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.M).group(1))
         points = int(re.search(r"^No\. Points:\s*(\d+)", head, re.M).group(1))
         names = head.split("\nVariables:\n", 1)[1].split("\n")
         names = [line.split()[1].lower() for line in names if line.strip()]
-        numbers = np.array([float(word) for word in values.split()])
+        if binary >= 0:
+            body = data[cut + len(b"\nBinary:\n"):]
+            if len(body) != 8 * points * count:
+                raise ValueError(f"{len(body)} bytes for {points} points of {count} variables")
+            table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+        else:
+            numbers = np.array([float(word) for word in data[cut + len(b"\nValues:\n"):].split()])
+            if numbers.size != points * (count + 1):
+                raise ValueError(f"{numbers.size} numbers for {points} points of {count} variables")
+            table = numbers.reshape(points, count + 1)[:, 1:]
     except (AttributeError, IndexError, ValueError) as error:
-        raise MeasureError(f"{path}: not an ASCII raw file ({error})") from None
+        raise MeasureError(f"{path}: not an ngspice raw file ({error})") from None
     if len(names) != count or count < 2 or points < 2:
         raise MeasureError(f"{path}: {len(names)} names for {count} variables, {points} points")
-    if numbers.size != points * (count + 1):
-        raise MeasureError(f"{path}: {numbers.size} numbers for {points} points of {count} variables")
-    table = numbers.reshape(points, count + 1)[:, 1:]
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
     vectors = {}
@@ -233,15 +244,22 @@ def steps(time, level):
 
 
 def measure(devices, vectors, rated_dbm):
-    """Zero-input excess, RF excess up to the rated input, body forward bias and the safe input."""
+    """Zero-input excess, RF excess up to the rated input, body forward bias and the safe input.
+
+    With rated_dbm None the run has no drive, and the whole of it is judged as zero input."""
     time = vectors["time"]
-    if "level" not in vectors:
-        raise MeasureError("no drive level vector")
-    windows = steps(time, vectors["level"])
-    zero_mask = windows[0][1]
-    drive = windows[1:]
-    if rated_dbm < drive[0][0] - 1e-6 or rated_dbm > drive[-1][0] + 1e-6:
-        raise MeasureError(f"rated input {rated_dbm} dBm lies outside the steps")
+    if rated_dbm is None:
+        zero_mask = np.ones(len(time), dtype=bool)
+        drive = []
+    else:
+        if "level" not in vectors:
+            raise MeasureError("no drive level vector")
+        windows = steps(time, vectors["level"])
+        zero_mask = windows[0][1]
+        drive = windows[1:]
+        if rated_dbm < drive[0][0] - 1e-6 or rated_dbm > drive[-1][0] + 1e-6:
+            raise MeasureError(f"rated input {rated_dbm} dBm lies outside the steps")
+    judged = [index for index, (power, _) in enumerate(drive) if power <= rated_dbm + 1e-6]
 
     def volts(name):
         if name == "0":
@@ -250,13 +268,13 @@ def measure(devices, vectors, rated_dbm):
             raise MeasureError(f"no voltage of node {name}")
         return vectors[name]
 
+    # largest excess of each device class, with no drive and added by each step
     zero = {}
-    rf = {}
+    added = {}
+    worst_zero = (0.0, "none")
     worst_rf = (0.0, "none")
     forward = (-math.inf, "none")
     forward_zero = -math.inf
-    unsafe = [False] * len(drive)
-    by_step = [0.0] * len(drive)
     skipped = 0
     for path, model, nodes in devices:
         kind = device_class(model)
@@ -264,60 +282,64 @@ def measure(devices, vectors, rated_dbm):
             skipped += 1
             continue
         zero.setdefault(kind, 0.0)
-        rf.setdefault(kind, 0.0)
+        added.setdefault(kind, [0.0] * len(drive))
         for pair, quantity, rating, is_forward in pairs(kind, nodes, volts):
             at_zero = float(np.max(quantity[zero_mask]))
+            peaks = [float(np.max(quantity[mask])) for _, mask in drive]
             if is_forward:
                 forward_zero = max(forward_zero, at_zero)
-                for power, mask in drive:
-                    if power <= rated_dbm + 1e-6:
-                        peak = float(np.max(quantity[mask]))
-                        if peak > forward[0]:
-                            forward = (peak, f"{path} {pair} at {power:.1f} dBm")
+                for index in judged:
+                    if peaks[index] > forward[0]:
+                        forward = (peaks[index], f"{path} {pair} at {drive[index][0]:.1f} dBm")
                 continue
+            if at_zero - rating > worst_zero[0]:
+                worst_zero = (at_zero - rating, f"{kind} {path} {pair}")
             zero[kind] = max(zero[kind], at_zero - rating)
             floor = max(rating, at_zero)
-            for index, (power, mask) in enumerate(drive):
-                added = float(np.max(quantity[mask])) - floor
-                by_step[index] = max(by_step[index], added)
-                if added > 0:
-                    unsafe[index] = True
-                if power <= rated_dbm + 1e-6:
-                    rf[kind] = max(rf[kind], added)
-                    if added > worst_rf[0]:
-                        worst_rf = (added, f"{kind} {path} {pair} at {power:.1f} dBm")
+            for index, peak in enumerate(peaks):
+                added[kind][index] = max(added[kind][index], peak - floor)
+                if index in judged and peak - floor > worst_rf[0]:
+                    worst_rf = (peak - floor, f"{kind} {path} {pair} at {drive[index][0]:.1f} dBm")
     if not zero:
         raise MeasureError("no rated kit device in the netlist")
 
     results = {}
     for kind in sorted(zero):
         results[f"zero_excess_{kind}_v"] = max(zero[kind], 0.0)
-        results[f"rf_excess_{kind}_v"] = max(rf[kind], 0.0)
-    results["rf_excess_v"] = max(max(rf.values()), 0.0)
-    for (power, _), added in zip(drive, by_step):
-        results[f"rf_excess_{power:.0f}dbm_v"] = max(added, 0.0)
+        if drive:
+            results[f"rf_excess_{kind}_v"] = max([0.0] + [added[kind][index] for index in judged])
     if forward_zero > -math.inf:
-        results["body_forward_v"] = forward[0]
         results["body_forward_zero_v"] = forward_zero
-    clean = 0
-    while clean < len(drive) and not unsafe[clean]:
-        clean += 1
-    if clean:
-        results["safe_input_dbm"] = drive[clean - 1][0]
-        results["safe_input_lower_bound"] = 1.0 if clean == len(drive) else 0.0
-    notes = [f"worst RF excess: {worst_rf[1]}", f"largest body forward bias: {forward[1]}",
+    notes = [f"worst zero-input excess: {worst_zero[1]}",
              f"devices rated: {len(devices) - skipped}, resistors and bipolars not rated: {skipped}"]
+
     # supply current, mean over the zero-input window and the rated step
     if "i(vsup)" not in vectors:
         raise MeasureError("no supply current i(vsup)")
     supply = -vectors["i(vsup)"]
+    results["idd_zero_ua"] = 1e6 * float(np.mean(supply[zero_mask]))
+    if not drive:
+        return results, notes
+
+    by_step = [max(values[index] for values in added.values()) for index in range(len(drive))]
+    results["rf_excess_v"] = max([0.0] + [by_step[index] for index in judged])
+    for (power, _), value in zip(drive, by_step):
+        results[f"rf_excess_{power:.0f}dbm_v"] = max(value, 0.0)
+    if forward_zero > -math.inf:
+        results["body_forward_v"] = forward[0]
+    clean = 0
+    while clean < len(drive) and by_step[clean] <= 0:
+        clean += 1
+    if clean:
+        results["safe_input_dbm"] = drive[clean - 1][0]
+        results["safe_input_lower_bound"] = 1.0 if clean == len(drive) else 0.0
+    else:
+        notes.append(f"the first step, {drive[0][0]:.1f} dBm, already exceeds a rating")
     rated = [mask for power, mask in drive if abs(power - rated_dbm) < 1e-6]
     if not rated:
         raise MeasureError(f"no drive step at the rated input, {rated_dbm} dBm")
-    results["idd_zero_ua"] = 1e6 * float(np.mean(supply[zero_mask]))
     results["idd_rated_ua"] = 1e6 * float(np.mean(supply[rated[0]]))
-    if not clean:
-        notes.append(f"the first step, {drive[0][0]:.1f} dBm, already exceeds a rating")
+    notes += [f"worst RF excess: {worst_rf[1]}", f"largest body forward bias: {forward[1]}"]
     return results, notes
 
 
@@ -329,12 +351,12 @@ def rated_input(lines):
     raise MeasureError("the deck sets no rated_dbm")
 
 
-def run(folder):
+def run(folder, driven=True):
     lines = read_lines(os.path.join(folder, "run.sp"))
     cells, top = parse(lines)
     devices = flatten(cells, top)
     vectors = read_raw(os.path.join(folder, "stress.raw"))
-    results, notes = measure(devices, vectors, rated_input(lines))
+    results, notes = measure(devices, vectors, rated_input(lines) if driven else None)
     for note in notes:
         print(note, flush=True)
     for name, value in results.items():
@@ -342,4 +364,6 @@ def run(folder):
 
 
 if __name__ == "__main__":
-    waveform.main(run)
+    # --no-drive judges a run with no RF steps as zero input throughout
+    driven = "--no-drive" not in sys.argv[1:]
+    waveform.main(lambda folder: run(folder, driven))
