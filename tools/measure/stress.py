@@ -32,8 +32,8 @@ DIODE_REVERSE = 5.0
 MIM_RATING = 5.0
 
 CLASSES = [
-    (re.compile(r"nfet_01v8(_lvt|_hvt)?$"), "nfet_01v8"),
-    (re.compile(r"pfet_01v8(_lvt|_hvt|_mvt)?$"), "pfet_01v8"),
+    (re.compile(r"(special_)?nfet_01v8(_lvt|_hvt)?$"), "nfet_01v8"),
+    (re.compile(r"(special_)?pfet_01v8(_lvt|_hvt|_mvt)?$"), "pfet_01v8"),
     (re.compile(r"nfet_g5v0d10v5$"), "nfet_g5v0d10v5"),
     (re.compile(r"pfet_g5v0d10v5$"), "pfet_g5v0d10v5"),
     (re.compile(r"(model__parasitic__)?diode_\w+$"), "diode"),
