@@ -21,7 +21,8 @@ proc place {name x y} {
 }
 
 # Each device: name, fingers, channel length, p-well left edge, gate side, gate net, well net.
-# Fingers are 10 um wide; the diffusion pitch is the channel length plus 0.33 um.
+# Fingers are 10 um wide. The generator steps the fingers by the channel length plus
+# 0.29 um, and by at least 0.48 um, which leaves room for the alternating gate contacts.
 set gap 3.0
 set devices {
     M2 10 0.15 tx_shunt_gate  tx_shunt_well  -1
@@ -38,7 +39,7 @@ foreach {name nf l gate well side} $devices {
     dict set p l $l
     dict set p nf $nf
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$p
-    set pitch [expr {$l + 0.33}]
+    set pitch [expr {max($l + 0.29, 0.48)}]
     set span [expr {$nf * $pitch / 2.0}]
     set half [expr {$span + 0.835}]
     place $name $x -6.05
