@@ -1,6 +1,9 @@
 # rf_switch layout
 
 drc off
+
+# Start from an empty cell. A plain load would read the rf_switch.mag of an earlier run.
+cellname create rf_switch
 load rf_switch
 box 0 0 0 0
 
