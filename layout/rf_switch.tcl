@@ -5,6 +5,8 @@ drc off
 # Start from an empty cell. A plain load would read the rf_switch.mag of an earlier run.
 cellname create rf_switch
 load rf_switch
+
+# Set a box before the first device, or the generator places it in the startup cell.
 box 0 0 0 0
 
 proc rect {layer x1 y1 x2 y2} {
@@ -23,7 +25,8 @@ proc place {name x y} {
     select clear
 }
 
-# Each device: name, fingers, channel length, p-well left edge, gate side, gate net, well net.
+# Each device: name, fingers, channel length, gate and well nets, and the side where its
+# gate contacts are joined (-1 left, 1 right), so the RX arm mirrors the TX arm.
 # Fingers are 10 um wide. The generator steps the fingers by the channel length plus
 # 0.29 um, and by at least 0.48 um, which leaves room for the alternating gate contacts.
 set gap 3.0
@@ -67,8 +70,8 @@ rect viali -0.3 6.715 [expr {$right + 0.3}] 6.885
 rect metal1 -0.36 6.655 [expr {$right + 0.36}] 6.945
 pin DNW metal1 20 6.655 21 6.945
 
-# strap drain and source fingers: drains in the upper half, sources in the lower half
-foreach {name upper lower} {M2 VSS TX M1 COM TX M3 COM RX M4 VSS RX} {
+# strap the fingers, COM and VSS in the upper half and TX and RX in the lower half
+foreach {name drain_up} {M2 0 M1 1 M3 1 M4 0} {
     lassign [dict get $geometry $name] cx nf pitch span
     set x1 [expr {$cx - $span - 0.18}]
     set x2 [expr {$cx + $span + 0.18}]
@@ -78,9 +81,9 @@ foreach {name upper lower} {M2 VSS TX M1 COM TX M3 COM RX M4 VSS RX} {
     }
     for {set j 0} {$j <= $nf} {incr j} {
         set xs [expr {$cx - $span + $j * $pitch}]
-        set y [expr {$j % 2 ? 0.8 : -4.7}]
-        # shunt drains (TX, RX) sit in the lower half, so their odd fingers go down
-        if {$upper eq "VSS"} { set y [expr {$j % 2 ? -4.7 : 0.8}] }
+        # odd diffusions are the drains
+        set up [expr {$j % 2 == $drain_up}]
+        set y [expr {$up ? 0.8 : -4.7}]
         rect metal1 [expr {$xs - 0.16}] [expr {$y + 0.06}] [expr {$xs + 0.16}] [expr {$y + 3.84}]
         rect via1 [expr {$xs - 0.13}] [expr {$y + 0.1}] [expr {$xs + 0.13}] [expr {$y + 3.8}]
     }
@@ -128,11 +131,11 @@ foreach {name gate_res well_res gate_port well_port} {
     }
 }
 
-# RF routes on met5: COM over both series drains, TX and RX over the sources
-lassign [dict get $geometry M1] m1x m1nf m1pitch m1span m1half
-lassign [dict get $geometry M2] m2x m2nf m2pitch m2span
-lassign [dict get $geometry M3] m3x m3nf m3pitch m3span m3half
-lassign [dict get $geometry M4] m4x m4nf m4pitch m4span
+# RF routes on met5, COM over both series drains and TX and RX over the sources
+lassign [dict get $geometry M1] m1x - - m1span m1half
+lassign [dict get $geometry M2] m2x - - m2span
+lassign [dict get $geometry M3] m3x - - m3span
+lassign [dict get $geometry M4] m4x - - m4span
 set comx [expr {$m1x + $m1half + $gap / 2.0}]
 set middle [expr {$right / 2.0}]
 set ring_left -16.5
@@ -244,6 +247,8 @@ pin VSS metal1 0 [expr {$ring_bottom - 1.6}] 2 $ring_bottom
 
 # save the cell and its generated devices
 save rf_switch
+
+# Drop the empty startup cell, which writeall would try to save under no name.
 cellname delete (UNNAMED)
 writeall force
 quit -noprompt
