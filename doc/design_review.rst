@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the locked limits, working concrete cases in numbers from the PDK model files. No simulation was run for the review itself. The table keeps each failing case with its fix and the run that now covers it. A second review of the plan added case S1.
+The plan was reviewed before design work by reading the specification, the plan and the locked limits, working concrete cases in numbers from the PDK model files. No simulation was run for the review itself. The table keeps each failing case with its fix and the run that now covers it. A second review of the plan added case S1, and the reviews of the first landing and of the drawn core added F1 to F4, G1 to G4 and G6.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,48 @@ The plan was reviewed before design work by reading the specification, the plan 
      - Serious
      - The case holds for the plan's fallback. Any stacking fallback must cover the series devices too, widened to keep Ron. None is needed, because ``compress`` at tt with VNEG 0 gives 15.1 dBm on the schematic. The TX shunt conducts first (0.49 V peak gate drive at 10 dBm) and the RX series device just after (0.46 V), with follow ratios of 0.47 and 0.48 on the gates and 0.43 and 0.46 on the bodies.
      - ``compress`` at tt with VNEG 0, which prints both devices' follow ratios
+   * - F1
+     - Nothing checked that a device stays within its rated voltage. With VNEG at -1.2 V and the gate following about half of the drain swing, an off switch device reaches about 1.95 V from gate to drain near 13 dBm.
+     - Serious
+     - The ``stress`` bench drives TX (transmit) or ANT (receive) in steps to 16 dBm in both ranges and judges every terminal pair of every kit device against its documented rating. The row ``stress_rf`` holds the excess that the drive adds, up to 13 dBm, at 0 V. It is missed in the boosted range at VNEG -1.2 V (see ``signoff/pending``), and the highest input within every rating is given in the README.
+     - ``stress`` at every corner (row ``stress_rf``)
+   * - F2
+     - The README gave run times about three times longer than a clean clone measured.
+     - Minor
+     - Run times are measured again and name their run. ``[spice] options = "klu"`` runs the whole-circuit decks about 1.5 times faster with the same figures.
+     - The run-time section of the README
+   * - F3
+     - The plan's ESD budget (no conduction at +2.2 V on ANT at 70 C) needs 0.58 V of forward drop on D1 at 1.62 V, and D1 carried 31 uA at ss_hot.
+     - Minor
+     - The budget is leakage under 1 uA for ANT swings up to 1.6 V peak at every corner.
+     - Row ``ant_leak`` of ``signoff/ant_esd.toml``, on the extracted layout
+   * - F4
+     - The 4 ns compression steps are about one time constant of the 20 kohm feeds, so a settled figure was never shown.
+     - Minor
+     - The step length is a deck parameter. Steps of 12 ns put the normal-range point at tt 0.14 dB lower than the 4 ns steps (14.98 against 15.12 dBm on the schematic), far above the 5 dBm row.
+     - ``signoff sim signoff/domas.toml compress --corner tt --at vneg=0 --at step=12n``, recorded in the README
+   * - G1
+     - Once ``rf_switch`` is simulated from its layout, the circuit fault in its schematic no longer moves any figure.
+     - Serious
+     - The circuit fault moves to ``ls_neg``, which stays a schematic: its shunt-gate buffer reads the wrong latch node, so both devices of an arm switch together (rx_loss 12.3 dB at tt). The slipped channel length returns as the layout fault in ``layout/rf_switch.tcl``, caught by ``series_ron`` (19.5 to 27.1 ohm).
+     - The faults check of ``signoff/domas.toml`` and ``signoff/rf_switch.toml`` in CI
+   * - G2
+     - The kit documents 1.95 V for the 1.8 V devices, while ff_hot runs VDD at 1.98 V, so the on switch devices and every 1.8 V device across the supply exceed the rating with no RF at all.
+     - Serious
+     - ``stress`` prints the zero-input excess (0.03 V at ff_hot, set by the specification's supply range and written down as an exception) apart from the excess that the drive adds beyond the larger of the rating and the zero-input level, which the row judges.
+     - ``stress`` (figures ``zero_excess_*`` and ``rf_excess_*``)
+   * - G3
+     - The rating check would have missed the body junctions. In boosted transmit at VNEG -1.2 V and 13 dBm the off TX shunt's drain-to-body reverse bias is the largest stress.
+     - Serious
+     - Every pair is judged in both orientations: gate to source and drain, gate to body in accumulation, drain to source, and each body junction reversed. The largest forward bias of every body junction is printed apart (``body_forward_v``).
+     - ``stress`` at every corner
+   * - G4
+     - Each string diode is also an npn_05v5 with its collector on the deep n-well at VDD, and the four stages form a Darlington that neither the diode models nor Magic's extraction show.
+     - Serious
+     - One run outside CI places an npn_05v5 across each string diode and records leakage, VDD current at 13 dBm and compression (README).
+     - ``make esd-bipolar``
+   * - G6
+     - Magic extracts the p-well and n-well to deep n-well capacitance (120 aF/um2) but no well diode, so the estimated capacitors would have been counted twice.
+     - Minor
+     - The estimates and the kit well diodes leave the drawn schematics, and the extracted netlist carries the well capacitance.
+     - ``sparam`` at tt on the schematic and on the extraction, recorded in the README
