@@ -55,13 +55,34 @@ D1 forward-biased hard
    The transient failed when D1 conducted hard (17 dBm at tt, 15 dBm at ss_hot). D1 now uses the ``_esd`` model as well.
 
 P-well to deep n-well diodes in the switch
-   The operating point hung at ff_hot with VNEG below zero. The four p-well-to-deep-n-well junctions of ``rf_switch`` are now estimated capacitors (80 fF for each series well, 44 fF for each shunt well). The deep-n-well-to-substrate junction is still the PDK diode.
+   The operating point hung at ff_hot with VNEG below zero. The four p-well-to-deep-n-well junctions of ``rf_switch`` became estimated capacitors (80 fF for each series well, 44 fF for each shunt well). Now that the switch is drawn, the estimates and the deep-n-well-to-substrate diode are gone, and the extraction carries the well capacitances (24 fF to the deep n-well for each series well, 11 fF for each shunt well).
 
 Series Ron at ss_hot
    The 240 um series devices gave 4.83 ohm at ss_hot, over the 4.5 ohm budget. Both series devices are 280 um (28 fingers), 4.14 ohm at ss_hot.
 
 Repeated time points in the compression table
    The compression measurement rejected the repeated time points that ngspice writes at breakpoints. It now keeps the last of each repeated point and fails only if time runs backwards.
+
+Off devices past their rating at 13 dBm in the boosted range
+   With VNEG at -1.2 V and 13 dBm at TX, the off TX shunt's drain-to-body reverse bias reached 2.10 V at tt on the schematic, 0.15 V over the 1.95 V rating, because the body follows only about 0.4 of the drain swing at that level. The small drawn p-wells raise the follow ratio and bring the excess to 0.11 V on the extracted switch. Even a body that follows exactly half the swing leaves only 45 mV of margin at 13 dBm, so the row stays open (``signoff/pending``).
+
+Braced parameters in a B source
+   The receive drive of the stress deck was written as ``{1-mode}*v(level)*sin(...)`` and sat at -1 V DC, because ngspice pasted the braced expression into the B source as text. The drive gains are now ``.param`` values, used as ``{drive_tx}`` and ``{drive_ant}``.
+
+Layout
+------
+
+Stale layout reloaded
+   A rebuild read the previous ``rf_switch.mag`` through ``load``, so the instances were duplicated and four resistors were misplaced. DRC failed and LVS saw TX shorted to VSS. The script now runs ``cellname create`` before ``load``.
+
+First device in the wrong cell
+   With no box set, the first generated device went into Magic's startup cell, and M2 was missing from the layout. The script sets ``box 0 0 0 0`` first.
+
+Finger pitch assumed wrongly
+   The straps were placed at a finger pitch of L + 0.33 um, but the generator steps fingers at max(L + 0.29, 0.48) um, so the straps of the long-channel fault device missed its fingers. The script uses the generator's pitch.
+
+Contact resistance left out of the on-resistance
+   The capacitance-only extraction leaves out about 1.5 ohm of contact and wiring resistance in each series path. With resistance extracted, the series on-resistance is 4.23 ohm at tt and 5.19 ohm at ss_hot, over the 4.5 ohm budget. This is not fixed (``signoff/pending``).
 
 Whole circuit
 -------------
