@@ -141,14 +141,18 @@ for {set k 0} {$k < 3} {incr k} {
     label [lindex $names $k] c metal2
 }
 
-# ANT plate: D5 and D1 stripes, stacked to metal5
+# ANT: metal2 only over the D5 and D1 stripes, which keeps it off the rings below, then a plate to metal5
+foreach k {3 4} {
+    foreach s {-1 1} {
+        rect metal2 [expr {$x($k) + $s * 0.86}] -12.5 [expr {$x($k) + $s * 1.8}] 12.5
+        rect via2 [expr {$x($k) + $s * 0.9}] -12.4 [expr {$x($k) + $s * 1.76}] 12.4
+    }
+}
 set a1 [expr {$x(3) - 1.8}]
 set a2 [expr {$x(4) + 1.8}]
-rect metal2 $a1 -12.5 $a2 12.5
 rect metal3 $a1 -12.5 $a2 12.5
 rect metal4 $a1 -12.5 $a2 12.5
 rect metal5 $a1 -12.3 $a2 12.3
-rect via2 [expr {$a1 + 0.1}] -12.4 [expr {$a2 - 0.1}] 12.4
 rect via3 [expr {$a1 + 0.1}] -12.4 [expr {$a2 - 0.1}] 12.4
 rect via4 [expr {$a1 + 0.2}] -12.1 [expr {$a2 - 0.2}] 12.1
 
