@@ -48,6 +48,8 @@ set xl [expr {$x(0) - $hw - 2.0}]
 set xr [expr {$x(4) + $hw + 2.0}]
 set yt [expr {$hh + 2.0}]
 
+puts "ant_esd: place the diodes and C1"
+
 # String diodes: two 1 x 25 um n+ stripes each, 104 um of junction edge for the zap current
 set p [sky130::sky130_fd_pr__diode_pw2nd_05v5_defaults]
 dict set p w 1
@@ -78,6 +80,8 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 {*}$p
 set xc 41.0
 place C1 $xc 0
 
+puts "ant_esd: draw the wells and taps"
+
 # Deep n-well with its n-well ring and strips, one p-well hole for each string diode
 rect dnwell $xl -$yt $xr $yt
 rect nwell [expr {$xl - 0.4}] [expr {-$yt - 0.4}] [expr {$xr + 0.4}] [expr {$yt + 0.4}]
@@ -106,6 +110,8 @@ tap psd psc $xo $yo $xe $yo
 tap psd psc $xo -$yo $xo $yo
 tap psd psc $xm -$yo $xm $yo
 tap psd psc $xe -$yo $xe $yo
+
+puts "ant_esd: wire the string, ANT, VSS and VDD"
 
 # Diode rings to metal1, and via1 down each stripe
 set ring {{-2.34 -13.01 -2.17 13.01} {-0.49 -13.01 -0.32 13.01} {0.32 -13.01 0.49 13.01}
@@ -137,7 +143,7 @@ set names {string_1 string_2 string_3}
 for {set k 0} {$k < 3} {incr k} {
     set k1 [expr {$k + 1}]
     rect metal2 [expr {$x($k) - 1.8}] -12.5 [expr {$x($k1) - 2.11}] 12.5
-    box [expr {$x($k) + 1.0}]um 0um [expr {$x($k) + 1.0}]um 0um
+    box [expr {$x($k) + 2.8}]um 0um [expr {$x($k) + 2.8}]um 0um
     label [lindex $names $k] c metal2
 }
 
@@ -207,9 +213,11 @@ rect metal4 $d1 -13.04 $d2 $vt
 rect via1 [expr {$d1 + 0.06}] -12.9 [expr {$d2 - 0.4}] 12.9
 rect via2 [expr {$d1 + 0.1}] -12.9 [expr {$d2 - 0.1}] 12.9
 rect via3 [expr {$d1 + 0.1}] -12.9 [expr {$d2 - 0.1}] 12.9
-box 0um 18um 0um 18um
+box 0um 20um 0um 20um
 label VDD c metal5
 port make
+
+puts "ant_esd: save"
 
 # Save the cell and its generated devices
 select top cell
