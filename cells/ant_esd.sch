@@ -32,8 +32,8 @@ C {sky130_fd_pr/diode.sym} 250 420 0 0 {name=D2 model=diode_pw2nd_05v5 area=50 p
 N 250 330 250 390 {lab=string_1}
 C {lab_wire.sym} 250 360 0 0 {name=l3 sig_type=std_logic lab=string_1}
 N 250 450 250 510 {lab=VSS}
-T {D2 to D5: two 1 x 25 um n+ stripes each, 104 um of edge for the negative zap;
-four in series hold -1.6 V at 70 C} 270 170 0 0 0.2 0.2 {}
+T {D2 to D5: two 1 x 25 um n+ stripes each, 104 um of edge for the negative zap.
+Four in series, so -1.6 V on ANT puts only 0.4 V on each} 270 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 60 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 T {C1: 9 x 9 um, 0.18 pF, the ANT end of the pi match with the diodes and pad} 470 80 0 0 0.2 0.2 {}
 N 450 0 450 30 {lab=ANT}
