@@ -27,7 +27,22 @@ build/spice/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/spice -N $*.spice $*.sch >/dev/null
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-layout: $(LAYOUTS:%=build/layout/%.mag)
+layout: $(LAYOUTS:%=build/layout/%.mag) build/esd/ant_esd_dc.spice build/esd/ant_esd_tran.spice
+
+# ant_esd as simulated: its extraction, with the kit's plain diodes given no internal series
+# resistance (the kit's own _esd models do the same), because the near-zero one makes the
+# operating point singular; the transient benches also drop the string diodes' sidewall,
+# which stops them with "timestep too small"
+build/extracted/ant_esd.spice: build/layout/ant_esd.mag build/spice/ant_esd.spice bench/extract.toml
+	@signoff extract bench/extract.toml ant_esd > /dev/null
+
+build/esd/ant_esd_dc.spice: build/extracted/ant_esd.spice
+	@mkdir -p build/esd
+	@sed -E 's/(sky130_fd_pr__diode_(pw2nd|pd2nw)_05v5 .*)$$/\1 rs_int=0/' $< > $@
+	@test $$(grep -c 'rs_int=0' $@) -eq $$(grep -c 'sky130_fd_pr__diode_' $<) || { rm -f $@; echo "diodes missed in $@"; exit 1; }
+
+build/esd/ant_esd_tran.spice: build/esd/ant_esd_dc.spice
+	@sed -E '/pw2nd_05v5/ s/perim=[0-9.e+-]+/perim=0/' $< > $@
 
 # draw one block from its Magic script; generated device cells land beside it
 build/layout/%.mag: layout/%.tcl
