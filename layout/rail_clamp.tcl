@@ -12,8 +12,15 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Vias on one box; the metal between them is grown so that every via keeps its enclosure
 proc stack {layers x0 y0 x1 y1} {
-    foreach layer $layers { rect $layer $x0 $y0 $x1 $y1 }
+    set grown {via1 metal2 via2 metal3 via3 metal4}
+    foreach layer $layers {
+        if {[dict exists $grown $layer]} {
+            rect [dict get $grown $layer] [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
+        }
+        rect $layer $x0 $y0 $x1 $y1
+    }
 }
 
 # Place a generated device with its centre at (x, y)
@@ -116,7 +123,10 @@ proc wire_device {type xc yc hx strips s0 s1 bars ring ylow yhigh} {
     set i 0
     foreach xs $strips {
         set band [expr {$i % 2 == 0 ? $out : $supply}]
-        rect via1 [expr {$xc + $xs - 0.13}] [lindex $band 0] [expr {$xc + $xs + 0.13}] [lindex $band 1]
+        lassign $band b0 b1
+        set inset [expr {min(0.05, ($b1 - $b0 - 0.26) / 2.0)}]
+        rect metal1 [expr {$xc + $xs - 0.13}] $b0 [expr {$xc + $xs + 0.13}] $b1
+        rect via1 [expr {$xc + $xs - 0.13}] [expr {$b0 + $inset}] [expr {$xc + $xs + 0.13}] [expr {$b1 - $inset}]
         incr i
     }
     set ext [expr {[lindex $strips end] + 0.13}]
