@@ -38,20 +38,12 @@ proc device {kind name x y args} {
     select clear
 }
 
-puts "rail_clamp: place devices"
+puts "rail_clamp: place the clamp, R1 and C1"
+
 # Clamp M7, 100 fingers of 20 um with a p-tap ring
 set mx 34.0
 set my 13.0
 device sky130_fd_pr__nfet_01v8 M7 $mx $my w 20 l 0.15 nf 100 viagb 100
-
-# Inverter chain; every stage has its gap between NMOS and PMOS at ygap
-set ygap 40.2
-device sky130_fd_pr__nfet_01v8 M2 49.6 [expr {$ygap - 0.7 - 1.395}] w 1 l 0.15 nf 1 topc 1 botc 0 viagb 100
-device sky130_fd_pr__pfet_01v8 M1 49.6 [expr {$ygap + 0.7 + 1.92}] w 2 l 0.15 nf 1 topc 0 botc 1 viagt 100
-device sky130_fd_pr__nfet_01v8 M4 53.4 [expr {$ygap - 0.7 - 2.895}] w 4 l 0.15 nf 1 topc 1 botc 0 viagb 100
-device sky130_fd_pr__pfet_01v8 M3 53.4 [expr {$ygap + 0.7 + 3.095}] w 4 l 0.15 nf 2 viagt 100
-device sky130_fd_pr__nfet_01v8 M6 58.4 [expr {$ygap - 0.7 - 6.05}] w 10 l 0.15 nf 2 viagb 100
-device sky130_fd_pr__pfet_01v8 M5 58.4 [expr {$ygap + 0.7 + 6.095}] w 10 l 0.15 nf 6 viagt 100
 
 # Trigger resistor and MIM; Magic extracts the 10 segments of 25.3 um as L = 250 um after the bends
 set rx 42.54
@@ -63,14 +55,14 @@ device sky130_fd_pr__cap_mim_m3_1 C1 $cx $cy w 31.5 l 31.5 wmax 31.5 lmax 31.5
 
 puts "rail_clamp: wire the clamp"
 
-# Gate bars on both pad rows, joined on the right where clamp_gate arrives
+# Join the gate pads of both rows on the right, where clamp_gate arrives
 set gx0 60.4
 set gx1 60.9
 rect metal1 [expr {$mx - 23.425}] [expr {$my + 10.16}] $gx1 [expr {$my + 10.39}]
 rect metal1 [expr {$mx - 23.905}] [expr {$my - 10.39}] $gx1 [expr {$my - 10.16}]
 rect metal1 $gx0 [expr {$my - 10.39}] $gx1 [expr {$my + 10.39}]
 
-# Drains to VDD in the upper half, sources to VSS in the lower half
+# Take drains to VDD in the upper half and sources to VSS in the lower half
 for {set k 0} {$k <= 100} {incr k} {
     set xs [expr {$mx + ($k - 50) * 0.48}]
     if {$k % 2 == 0} {
@@ -90,9 +82,9 @@ set px1 [expr {$mx + 24.4}]
 stack {metal2 via2 via3 via4} $px0 [expr {$my - 12.0}] $px1 [expr {$my - 0.8}]
 stack {metal2 via2 via3 via4} $px0 [expr {$my + 0.8}] $px1 [expr {$my + 9.6}]
 
-puts "rail_clamp: wire the inverter chain"
+puts "rail_clamp: place and wire the inverter chain"
 
-# Supplies: metal5 VSS at the bottom, metal5 VDD above, a metal3 VSS spine and rail
+# Draw metal5 VSS at the bottom, metal5 VDD above and off the MIM, and a metal3 VSS spine and rail
 set top 59.5
 set right 62.0
 rect metal5 0 0 $right [expr {$my - 0.8}]
@@ -102,28 +94,24 @@ rect metal3 0.5 1.0 3.6 59.4
 stack {via3 via4} 0.6 1.1 3.5 [expr {$my - 0.9}]
 rect metal3 0.5 25.0 $right 26.2
 
-# Device data: name, centre x, centre y, strip x, strip y range, gate bars, ring
-proc wire_device {type xc yc hx strips s0 s1 bars ring ylow yhigh} {
-    upvar out_lo out_lo out_hi out_hi
+# Wire one generated MOS: gate bars, strips to an output and a supply band, ring tap
+proc wire_device {type xc yc hx strips s0 s1 bars ring} {
     set len [expr {$s1 - $s0}]
     set lo [list [expr {$yc + $s0 + 0.05}] [expr {$yc + $s0 + 0.4 * $len}]]
     set hi [list [expr {$yc + $s0 + 0.6 * $len}] [expr {$yc + $s1 - 0.05}]]
     if {$type eq "p"} { set out $lo; set supply $hi } else { set out $hi; set supply $lo }
-    set out_lo [lindex $out 0]
-    set out_hi [lindex $out 1]
     set cx0 [expr {$xc - $hx - 0.7}]
 
-    # Gate bars to the input connector on the left
+    # Run the gate bars to the input connector on the left
     foreach bar $bars {
         lassign $bar b0 b1 bx
         rect metal1 $cx0 [expr {$yc + $b0}] [expr {$xc + $bx}] [expr {$yc + $b1}]
     }
 
-    # Strips: even ones to the output band, odd ones to the supply band
+    # Take even strips to the output band and odd strips to the supply band
     set i 0
     foreach xs $strips {
-        set band [expr {$i % 2 == 0 ? $out : $supply}]
-        lassign $band b0 b1
+        lassign [expr {$i % 2 == 0 ? $out : $supply}] b0 b1
         set inset [expr {min(0.05, ($b1 - $b0 - 0.26) / 2.0)}]
         rect metal1 [expr {$xc + $xs - 0.13}] $b0 [expr {$xc + $xs + 0.13}] $b1
         rect via1 [expr {$xc + $xs - 0.13}] [expr {$b0 + $inset}] [expr {$xc + $xs + 0.13}] [expr {$b1 - $inset}]
@@ -134,7 +122,7 @@ proc wire_device {type xc yc hx strips s0 s1 bars ring ylow yhigh} {
         rect metal2 [expr {$xc - $ext}] [lindex $band 0] [expr {$xc + $ext}] [lindex $band 1]
     }
 
-    # Ring tap through a via1 on its metal1 side, then the supply
+    # Tap the ring on its metal1 side, then reach the supply
     lassign $ring r0 r1 rh
     rect via1 [expr {$xc - $rh + 0.1}] [expr {$yc + $r0 - 0.015}] [expr {$xc + $rh - 0.1}] [expr {$yc + $r1 + 0.015}]
     if {$type eq "p"} {
@@ -145,45 +133,51 @@ proc wire_device {type xc yc hx strips s0 s1 bars ring ylow yhigh} {
         rect metal2 [expr {$xc - $ext}] 25.0 [expr {$xc + $ext}] [lindex $supply 1]
         rect via2 [expr {$xc - $ext}] 25.05 [expr {$xc + $ext}] 26.15
     }
+    return $out
 }
 
+# Inverter chain, NMOS below PMOS with every gap at ygap. Each device lists its generator
+# arguments, then offsets read from the generated cell: half height, strip x, strip y range,
+# gate pad rows (y range and right edge) and the metal1 side of its ring.
+set ygap 40.2
 set strips1 {-0.22 0.22}
 set strips2 {-0.48 0 0.48}
 set strips6 {-1.44 -0.96 -0.48 0 0.48 0.96 1.44}
 set chain [list \
-    [list 49.6 1.055 \
-        [list n 1.395 $strips1 -0.655 0.345 {{0.505 0.735 0.145}} {-1.245 -1.015 0.765}] \
-        [list p 1.92 $strips1 -0.82 1.18 {{-1.255 -1.025 0.145}} {1.54 1.77 0.765}]] \
-    [list 53.4 1.315 \
-        [list n 2.895 $strips1 -2.155 1.845 {{2.005 2.235 0.145}} {-2.745 -2.515 0.765}] \
-        [list p 3.095 $strips2 -2.0 2.0 {{-2.435 -2.205 -0.095} {2.205 2.435 0.385}} {2.715 2.945 1.025}]] \
-    [list 58.4 2.275 \
-        [list n 6.05 $strips2 -5.0 5.0 {{-5.39 -5.16 -0.095} {5.16 5.39 0.385}} {-5.9 -5.67 1.025}] \
-        [list p 6.095 $strips6 -5.0 5.0 {{-5.435 -5.205 0.865} {5.205 5.435 1.345}} {5.715 5.945 1.985}]]]
+    [list 49.6 1.055 51.885 \
+        [list M2 {w 1 nf 1 topc 1 botc 0} 1.395 $strips1 -0.655 0.345 {{0.505 0.735 0.145}} {-1.245 -1.015 0.765}] \
+        [list M1 {w 2 nf 1 topc 0 botc 1} 1.92 $strips1 -0.82 1.18 {{-1.255 -1.025 0.145}} {1.54 1.77 0.765}]] \
+    [list 53.4 1.315 55.925 \
+        [list M4 {w 4 nf 1 topc 1 botc 0} 2.895 $strips1 -2.155 1.845 {{2.005 2.235 0.145}} {-2.745 -2.515 0.765}] \
+        [list M3 {w 4 nf 2} 3.095 $strips2 -2.0 2.0 {{-2.435 -2.205 -0.095} {2.205 2.435 0.385}} {2.715 2.945 1.025}]] \
+    [list 58.4 2.275 $gx1 \
+        [list M6 {w 10 nf 2} 6.05 $strips2 -5.0 5.0 {{-5.39 -5.16 -0.095} {5.16 5.39 0.385}} {-5.9 -5.67 1.025}] \
+        [list M5 {w 10 nf 6} 6.095 $strips6 -5.0 5.0 {{-5.435 -5.205 0.865} {5.205 5.435 1.345}} {5.715 5.945 1.985}]]]
 
-set next_x1 [list 51.885 55.925 $gx1]
 set stage 0
 foreach column $chain {
-    lassign $column xc hx ndev pdev
-    lassign $ndev type hy strips s0 s1 bars ring
+    lassign $column xc hx next_x1 ndev pdev
+
+    lassign $ndev name args hy strips s0 s1 bars ring
     set yn [expr {$ygap - 0.7 - $hy}]
-    wire_device n $xc $yn $hx $strips $s0 $s1 $bars $ring 0 0
-    set n_lo $out_lo
+    device sky130_fd_pr__nfet_01v8 $name $xc $yn l 0.15 viagb 100 {*}$args
+    set n_out [wire_device n $xc $yn $hx $strips $s0 $s1 $bars $ring]
     set n_ext [expr {[lindex $strips end] + 0.13}]
-    set n_bar [expr {$yn + [lindex [lindex $bars 0] 0]}]
-    lassign $pdev type hy strips s0 s1 bars ring
+    set n_bar [expr {$yn + [lindex $bars 0 0]}]
+
+    lassign $pdev name args hy strips s0 s1 bars ring
     set yp [expr {$ygap + 0.7 + $hy}]
-    wire_device p $xc $yp $hx $strips $s0 $s1 $bars $ring 0 0
-    set p_hi $out_hi
-    set p_bar [expr {$yp + [lindex [lindex $bars end] 1]}]
+    device sky130_fd_pr__pfet_01v8 $name $xc $yp l 0.15 viagt 100 {*}$args
+    set p_out [wire_device p $xc $yp $hx $strips $s0 $s1 $bars $ring]
+    set p_bar [expr {$yp + [lindex $bars end 1]}]
     set ext [expr {min($n_ext, [lindex $strips end] + 0.13)}]
 
-    # Input connector, output plate and the strip to the next stage
+    # Join input connector, output plate and the strip to the next stage
     set cx0 [expr {$xc - $hx - 0.7}]
     set cx1 [expr {$xc - $hx - 0.2}]
     rect metal1 $cx0 [expr {min($n_bar, $ygap - 0.25)}] $cx1 [expr {max($p_bar, $ygap + 0.25)}]
-    rect metal2 [expr {$xc - $ext}] $n_lo [expr {$xc + $ext}] $p_hi
-    rect metal2 $xc [expr {$ygap - 0.25}] [lindex $next_x1 $stage] [expr {$ygap + 0.25}]
+    rect metal2 [expr {$xc - $ext}] [lindex $n_out 0] [expr {$xc + $ext}] [lindex $p_out 1]
+    rect metal2 $xc [expr {$ygap - 0.25}] $next_x1 [expr {$ygap + 0.25}]
     if {$stage > 0} {
         rect via1 $cx0 [expr {$ygap - 0.25}] $cx1 [expr {$ygap + 0.25}]
     } else {
@@ -193,13 +187,13 @@ foreach column $chain {
     incr stage
 }
 
-# clamp_gate down to the gate bars of M7
+# Bring clamp_gate down to the gate bars of M7
 rect metal2 $gx0 [expr {$my + 9.9}] $gx1 [expr {$ygap + 0.25}]
 rect via1 $gx0 [expr {$my + 9.9}] $gx1 [expr {$my + 10.39}]
 
 puts "rail_clamp: wire the trigger"
 
-# R1 ends: VDD on the left up to metal5, trigger on the right up to metal4
+# Take the R1 ends up, VDD on the left to metal5 and trigger on the right to metal4
 set left [expr {$rx - 3.735}]
 set right_end [expr {$rx + 3.735}]
 set e0 [expr {$ry - 12.5}]
@@ -212,17 +206,18 @@ rect metal1 [expr {$right_end - 0.2}] 28.4 [expr {$right_end + 0.5}] 30.45
 stack {via1 via2 via3} [expr {$right_end - 0.15}] 28.5 [expr {$right_end + 0.45}] 30.35
 rect metal4 [expr {$right_end - 0.2}] 28.4 [expr {$right_end + 0.5}] 60.6
 
-# R1 ring to the VSS rail
+# Tie the R1 ring to the VSS rail
 rect metal1 [expr {$rx - 4.45}] 25.1 [expr {$rx + 4.45}] [expr {$ry - 12.95}]
 stack {via1 via2} [expr {$rx - 4.3}] 25.15 [expr {$rx + 4.3}] 26.15
 
-# Trigger from the MIM top plate, over its bottom-plate strip and R1, into the first stage
+# Run trigger from the MIM top plate, over its bottom-plate strip and R1, into the first stage
 rect metal4 30.0 58.0 33.0 60.6
 rect metal4 30.0 59.8 [expr {$right_end + 0.5}] 60.6
 rect metal4 [expr {$right_end - 0.2}] [expr {$ygap - 0.5}] $in_x1 [expr {$ygap + 0.5}]
 stack {via1 via2 via3} $in_x0 [expr {$ygap - 0.5}] $in_x1 [expr {$ygap + 0.5}]
 
 puts "rail_clamp: label ports and nets"
+
 proc pin {name layer x0 y0 x1 y1 {index 0}} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
