@@ -1,7 +1,9 @@
 rail_clamp HBM pulse into the unpowered supply
 
-* HBM network: 100 pF at 2 kV through 1.5 kohm, 7.5 uH for a 10 ns rise
-chbm hbm 0 100p ic=2000
+* HBM network: 100 pF through 1.5 kohm, 7.5 uH for a 10 ns rise. The 100 pF is
+* charged to 2.18 kV, so the peak reaches the 1.33 A of a 2 kV discharge despite the
+* decay during the rise.
+chbm hbm 0 100p ic=2180
 lhbm hbm hbm_l 7.5u ic=0
 rhbm hbm_l vdd 1.5k
 
