@@ -21,7 +21,7 @@ run
 meas tran vdd_peak max v(vdd)
 meas tran i_peak max i(lhbm)
 meas tran gate_peak max v(xdut.clamp_gate)
-echo "hbm: VDD peak $&vdd_peak V at $&i_peak A"
+echo "hbm: VDD peak $&vdd_peak V, pulse peak $&i_peak A"
 print vdd_peak i_peak gate_peak
 .endc
 .end
