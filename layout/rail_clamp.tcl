@@ -7,12 +7,13 @@ snap internal
 file delete -force rail_clamp.mag
 load rail_clamp
 
+# Paint one layer on a box given in um
 proc rect {layer x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
 }
 
-# Vias on one box; the metal between them is grown so that every via keeps its enclosure
+# Stack vias on one box, growing the metal between them so that every via keeps its enclosure
 proc stack {layers x0 y0 x1 y1} {
     set grown {via1 metal2 via2 metal3 via3 metal4}
     foreach layer $layers {
@@ -218,6 +219,7 @@ stack {via1 via2 via3} $in_x0 [expr {$ygap - 0.5}] $in_x1 [expr {$ygap + 0.5}]
 
 puts "rail_clamp: label ports and nets"
 
+# Label a net, and make it a port when it has an index
 proc pin {name layer x0 y0 x1 y1 {index 0}} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
