@@ -108,10 +108,11 @@ build/crossings/%.txt: netlist layout ctrl
 	@mv $@.part $@
 
 # the ESD string's parasitic npn_05v5 placed across each string diode, outside CI
-build/spice/ant_esd_npn.spice: build/spice/ant_esd.spice tools/esd_npn.awk
+build/esd/ant_esd_npn_%.spice: build/esd/ant_esd_%.spice tools/esd_npn.awk
 	@awk -f tools/esd_npn.awk $< > $@ || { rm -f $@; exit 1; }
 
-esd-bipolar: netlist layout build/spice/ant_esd_npn.spice
+esd-bipolar: netlist layout build/esd/ant_esd_npn_dc.spice build/esd/ant_esd_npn_tran.spice
+	signoff sim bench/esd_bipolar.toml ant_esd_leak -D form=dc --corner tt,ss_cold,ss_hot,ff_hot --out build/esd_bipolar/leak
 	signoff sim bench/esd_bipolar.toml compress --corner ss_hot,ff_hot --at vneg=0,-0.8 --out build/esd_bipolar/compress
 	signoff sim bench/esd_bipolar.toml stress --corner tt,ss_hot,ff_hot --at vneg=-1.2 --at mode=1 --out build/esd_bipolar/stress
 

@@ -84,6 +84,33 @@ Finger pitch assumed wrongly
 Contact resistance left out of the on-resistance
    The capacitance-only extraction leaves out about 1.5 ohm of contact and wiring resistance in each series path. With resistance extracted, the series on-resistance is 4.23 ohm at tt and 5.19 ohm at ss_hot, over the 4.5 ohm budget. This is not fixed (``signoff/pending``).
 
+Plain diode models of the drawn ESD
+   Magic extracts the plain ``diode_pw2nd_05v5`` and ``diode_pd2nw_05v5``, whose internal series resistance is close to zero, so the operating point of the leakage deck was singular at every corner. On the schematic the failed operating point fell back silently to a transient one and printed 22 mA for 1.6 V on ANT. The simulated netlists of ``ant_esd`` are its extraction with that resistance set to zero, as the kit's own ``_esd`` models do (``build/esd`` in the Makefile).
+
+String diode sidewall with the drawn perimeter
+   With the drawn perimeter on the string diodes every transient bench stopped with "timestep too small" at the first drive step, and neither Gear integration nor a looser truncation tolerance helped. The transient netlist of ``ant_esd`` leaves the string diodes' perimeter out, which drops about 2 fF a diode and a third of the string's reverse current. The leakage row keeps the perimeter, because its operating point runs.
+
+Via4 over the MIM contact
+   Magic refused via4 over the ESD MIM's top-plate contact across the subcell boundary. The via4 sits on a metal4 extension of the top plate.
+
+Diode ring corners
+   The diode guard-ring corners broke the metal1 minimum-area rule with 0.03 um of metal1. They carry 0.06 um now.
+
+Clamp layout painted over its last result
+   ``load rail_clamp`` reopened the ``.mag`` saved by the previous run, so a stale metal4 strip shorted the trigger to the MIM bottom plate and the MIM mirroring flipped between runs. The script deletes the old cell before it loads.
+
+MIM generator cut the trigger capacitor
+   The kit's MIM generator caps w and l at 30 um by default, so the 31.5 um trigger capacitor came out as 1.8 pF. The script passes wmax and lmax.
+
+Serpentine trigger resistor extracted short
+   Ten 25 um segments extracted as L = 247.01 um, a 1.2% LVS mismatch against 250 um. Segments of 25.3 um extract as 250.01 um.
+
+Via enclosures on the clamp fingers
+   Single-cut via1s over the 0.23 um finger metal broke Magic's via.5a rule, and stacked vias broke m2.5 and m3.4. The finger band carries 0.26 um metal1, and the metal between stacked vias is 0.07 um wider.
+
+HBM network peak
+   A 2 kV charge on the 100 pF, 1.5 kohm and 7.5 uH network peaks at 1.22 A because of the 10 ns rise, so the HBM deck charges it to 2.18 kV to reach the 1.33 A peak.
+
 Whole circuit
 -------------
 
