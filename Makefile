@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlist layout ctrl main blocks crossings esd-bipolar plots test clean
+.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots test clean
 all: deps netlist layout ctrl main
 
 deps:
@@ -74,6 +74,12 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv tools/synth_ctrl.tcl tools/ctrl_cdl.tcl
 # whole circuit at tt
 main: netlist layout ctrl
 	signoff sim signoff/domas.toml boost --corner tt --samples 0
+
+# layout pictures, written into doc/ from the GDS that signoff extract writes
+PYTHON_EXE ?= python3
+layout-png: netlist layout
+	@for cell in $(LAYOUTS); do signoff extract bench/extract.toml $$cell > /dev/null || exit 1; done
+	$(PYTHON_EXE) tools/plot_layout.py
 
 # datasheet plots, written into doc/ from the tt runs
 plots: netlist layout ctrl
