@@ -97,9 +97,10 @@ blocks: netlist
 
 # each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)
 CROSS_CORNERS := ss_cold ff_hot_1v62 ss_cold_lowrc ff_hot_highrc
-CROSS_BENCHES := sparam compress arm_drv_dc cp_neg_junction boost
+CROSS_BENCHES := sparam compress arm_drv_dc cp_neg_junction boost rf_switch_ron ant_esd_leak hbm
 CROSS_AT_sparam := --at vneg=0,-0.8,-1.2
 CROSS_AT_compress := --at vneg=0,-0.8
+CROSS_AT_ant_esd_leak := -D esd=dc
 CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(c)/$(b).txt))
 
 crossings: $(CROSS_RUNS)
@@ -119,6 +120,7 @@ build/esd/ant_esd_npn_%.spice: build/esd/ant_esd_%.spice tools/esd_npn.awk
 
 esd-bipolar: netlist layout build/esd/ant_esd_npn_dc.spice build/esd/ant_esd_npn_tran.spice
 	signoff sim bench/esd_bipolar.toml ant_esd_leak -D form=dc --corner tt,ss_cold,ss_hot,ff_hot --out build/esd_bipolar/leak
+	signoff sim bench/esd_bipolar.toml sparam --corner tt,ss_hot,ff_hot --at vneg=0,-1.2 --out build/esd_bipolar/sparam
 	signoff sim bench/esd_bipolar.toml compress --corner ss_hot,ff_hot --at vneg=0,-0.8 --out build/esd_bipolar/compress
 	signoff sim bench/esd_bipolar.toml stress --corner tt,ss_hot,ff_hot --at vneg=-1.2 --at mode=1 --out build/esd_bipolar/stress
 

@@ -15,61 +15,77 @@ DOMAS is a 2.4 GHz antenna transmit/receive switch with pad ESD for the body-are
  VDD ── rail_clamp ── VSS
 ```
 
+The core (`rf_switch`, `ant_esd` and `rail_clamp`) is drawn in Magic, and every bench simulates its extracted netlist, `ant_esd` with two changes to the kit's diode models (see Layout). The other blocks are schematics.
+
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff sim` runs of `signoff/domas.toml` at each corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high) and ff_hot (1.98 V, 70 C, low). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
+The figures below come from one `signoff run signoff/domas.toml` on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high) and ff_hot (1.98 V, 70 C, low). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| rx_loss, receive insertion loss (dB) | at most 1.5 | 0.472 | 0.503 | 0.559 | 0.486 | sparam |
-| s11_rx, antenna S11 in receive (dB) | at most -10 | -26.7 | -25.9 | -24.9 | -25.3 | sparam |
-| s11_tx, antenna S11 in transmit (dB) | at most -10 | -26.7 | -25.9 | -24.9 | -25.3 | sparam |
-| iso_ant_tx, ANT to TX isolation in receive (dB) | at least 20 | 38.9 | 37.7 | 36.2 | 39.1 | sparam |
+| rx_loss, receive insertion loss (dB) | at most 1.5 | 0.440 | 0.478 | 0.537 | 0.449 | sparam |
+| s11_rx, antenna S11 in receive (dB) | at most -10 | -24.7 | -22.2 | -21.5 | -26.9 | sparam |
+| s11_tx, antenna S11 in transmit (dB) | at most -10 | -24.6 | -22.2 | -21.5 | -26.9 | sparam |
+| iso_ant_tx, ANT to TX isolation in receive (dB) | at least 20 | 35.7 | 34.5 | 32.8 | 35.6 | sparam |
 | ip1db_boost, VNEG -0.8 V (dBm) | at least 10 | 18 or more | 18 or more | 18 or more | 18 or more | compress |
 | ip1db_boost_stretch (dBm) | at least 13, stretch | 18 or more | 18 or more | 18 or more | 18 or more | compress |
-| ip1db_normal, VNEG 0 (dBm) | at least 5, tt only | 15.1 | 15.8 | 16.2 | 14.4 | compress |
-| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.940 | -0.967 | -0.949 | -0.944 | boost |
-| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.022 | -1.018 | -1.012 | -1.032 | boost |
+| ip1db_normal, VNEG 0 (dBm) | at least 5, tt only | 15.2 | | | | compress |
+| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.942 | -0.947 | -0.950 | -0.940 | boost |
+| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.021 | -1.015 | -1.013 | -1.029 | boost |
 | vneg_settle, EN to rail in window (us) | at most 10 | 3.26 | 3.87 | 3.76 | 3.06 | boost |
-| idd_boost, boosted supply current (uA) | at most 80, tt only | 14.5 | 12.5 | 12.1 | 18.8 | boost |
-| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.481 | 0.510 | 0.562 | 0.498 | boost |
+| idd_boost, boosted supply current (uA) | at most 80, tt only | 14.8 | 12.5 | 11.9 | 21.3 | boost |
+| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.450 | 0.485 | 0.541 | 0.462 | boost |
 | function_tt, failed steps of the mode sequence | 0, tt only | 0 | | | | system |
 | startup, failed power-up checks | 0 | 0 | 0 | 0 | 0 | startup |
+| stress_rf, excess over a device rating added by the RF drive up to 13 dBm (V), own row | at most 0 | 0.091 | 0.086 | 0.093 | 0.105 | stress |
 
-The mismatch rows come from the tt `boost` run with its 16 fixed-seed mismatch samples (`signoff sim signoff/domas.toml boost --corner tt`, schematic). Over the samples the rail's highest level lies between -0.982 and -0.922 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.041 and -0.994 V (vneg_low_mismatch). The settling time lies between 3.26 and 3.36 us and the supply current between 12.1 and 15.3 uA.
+The stress_rf row is missed and stays in `signoff/pending` (see Device ratings). Every other row is met.
 
-The boosted compression point lies beyond the largest step of the bench (18 dBm), so it is printed as that step, a lower bound. Figures outside a row's corners (ip1db_normal and idd_boost away from tt) are printed for information. The model agreement, logic bench, reset test and flow rows are not built yet and stand in `signoff/pending`.
+The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.993 and -0.925 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.051 and -1.005 V (vneg_low_mismatch). The settling time lies between 3.06 and 3.36 us and the supply current between 11.3 and 15.6 uA.
+
+The boosted compression point lies beyond the largest step of the bench (18 dBm), so it is printed as that step, a lower bound. Figures outside a row's corners (idd_boost away from tt) are printed for information. The model agreement, logic bench, reset test and flow rows are not built yet and stand in `signoff/pending`.
+
+The drawn blocks have their own rows, each in a configuration of kind analog (`signoff/CELL.toml`) with the same corners, judged on the extracted layout after DRC (the kit's KLayout deck and Magic's full rules) and LVS.
+
+| Block | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| `rf_switch` | series_ron, on-resistance of the worse series device (ohm) | at most 4.5 | 2.71 | 3.01 | 3.66 | 2.88 |
+| `ant_esd` | ant_leak, leakage at ANT for +1.6 and -1.6 V (uA) | at most 1 | 0.022 | 0.002 | 0.52 | 0.52 |
+| `rail_clamp` | hbm_vdd_peak, VDD peak during a 1.33 A HBM pulse (V) | at most 3.6 | 2.23 | 2.33 | 2.27 | 2.33 |
+
+The 3.6 V limit of hbm_vdd_peak is twice the nominal supply, well under the drain snapback and short-pulse oxide limits of the 1.8 V devices on VDD.
 
 ![Rail from enable at tt](doc/rail_boost_tt.png)
 
 ![Compression at tt](doc/compress_tt.png)
 
-The two plots are written by `make plots` (`tools/plot_datasheet.py`) from the tt runs of `boost` and `compress` on the schematic.
+The two plots are written by `make plots` (`tools/plot_datasheet.py`) from the tt runs of `boost` and `compress`. They were made on the schematic before the core was drawn, and have not been made again.
 
 ## Getting started
 
-You need the tools of this machine image on the PATH (ngspice, xschem, Yosys, OpenROAD, Icarus Verilog and `signoff`) and the SKY130 PDK under `$PDK_ROOT`. Two commands do everything:
+You need the tools of this machine image on the PATH (ngspice, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD, Icarus Verilog and `signoff`) and the SKY130 PDK under `$PDK_ROOT`. Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, netlists every cell, synthesises `ctrl`, and runs the whole circuit in the `boost` bench at tt, printing its figures |
+| `make` | Installs the Python packages, netlists every cell, draws the core, synthesises `ctrl`, and runs the whole circuit in the `boost` bench at tt, printing its figures |
 | `make test` | Installs the Python packages and runs the measurement tests |
 
-`make blocks` runs the two block decks below, and `.ci/run` is the whole CI job: build, tests, then `signoff run` on each configuration in `signoff/`, then the pending list.
+`.ci/run` is the whole CI job: build, tests, then `signoff run` on each configuration in `signoff/`, then the pending list. The runs outside CI are `make blocks` (block decks), `make crossings` (the crossings of the ranges), `make esd-bipolar` (the ESD string's parasitic bipolars) and `make layout-png` (the layout pictures in `doc/`).
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges each locked row of the specification over the corners tt, ss_cold, ss_hot and ff_hot and a 16-sample fixed-seed mismatch run. Only `SIGNOFF PASS`, its last line, is signed off. While any row or part stands in `signoff/pending`, the verdict is `SIGNOFF OPEN`. The locked limits are in `signoff/domas.limits.toml`, and `signoff/domas.toml` lists the leaf cells and benches. Every block is still a schematic, so every figure in this file comes from the schematic.
+The project needs the `signoff` command, which judges each locked row of the specification over the corners tt, ss_cold, ss_hot and ff_hot and a 16-sample fixed-seed mismatch run. Only `SIGNOFF PASS`, its last line, is signed off. While any row or part stands in `signoff/pending`, the verdict is `SIGNOFF OPEN`. The locked limits are in `signoff/domas.limits.toml`, and `signoff/domas.toml` lists the leaf cells, their layouts and the benches. `signoff/rf_switch.toml`, `signoff/ant_esd.toml` and `signoff/rail_clamp.toml` sign off the drawn blocks.
 
 To run one bench at one corner while you work:
 
 ```
-make netlist ctrl
+make netlist layout ctrl
 signoff sim signoff/domas.toml sparam --corner tt
 signoff sim signoff/domas.toml boost --corner tt --samples 0
+signoff extract bench/extract.toml rf_switch
 ```
 
-Without `--samples 0`, `boost` also runs its 16 mismatch samples.
+Without `--samples 0`, `boost` also runs its 16 mismatch samples. `signoff extract` matches one drawn block in seconds and writes `build/extracted/CELL.spice`.
 
 ## Ports
 
@@ -99,15 +115,15 @@ The RF ports must be AC-coupled or held at 0 V outside. COM, TX and RX each have
 
 ## Blocks
 
-Leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/spice/`. The levels above them are hand-written SPICE in `spice/`, and the control logic is SystemVerilog in `rtl/`.
+Leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/spice/`. The levels above them are hand-written SPICE in `spice/`, and the control logic is SystemVerilog in `rtl/`. The drawn blocks are Magic Tcl scripts in `layout/`, built into `build/layout/CELL.mag` by `make layout`.
 
 | Block | Form | Contents |
 |---|---|---|
-| `rf_switch` | xschem | Four nfet_01v8 at L 0.15 um, each in its own p-well inside one deep n-well tied to VDD through a res_high_po. Series devices 280 um (Ron 3.2 ohm at tt, 4.1 ohm at ss_hot), shunt devices 100 um. Gate and body fed through 20 kohm res_high_po. C2 (0.15 pF MIM) at COM and DC returns on COM, TX and RX |
-| `ant_esd` | xschem | D1 from ANT to VDD, four diodes in series from VSS to ANT in isolated p-wells, C1 (0.17 pF MIM) and a 100 fF pad estimate |
-| `rail_clamp` | xschem | RC trigger, three inverters and a 2000 um nfet_01v8 clamp |
+| `rf_switch` | xschem, drawn | Four nfet_01v8 at L 0.15 um, each in its own p-well inside one deep n-well tied to VDD through 75 kohm. Series devices 280 um (Ron 2.7 ohm at tt and 3.7 ohm at ss_hot, extracted), shunt devices 100 um. Gate and body fed through 20 kohm res_high_po. C2 (8.5 um MIM) at COM and 60 kohm DC returns on COM, TX and RX |
+| `ant_esd` | xschem, drawn | D1 (pd2nw_05v5) from ANT to VDD, four pw2nd_05v5 in series from VSS to ANT, each in its own p-well inside a deep n-well at VDD, and C1 (9 um MIM) at ANT |
+| `rail_clamp` | xschem, drawn | RC trigger (250 kohm and 2 pF), three inverters and a 2000 um nfet_01v8 clamp |
 | `coil` | SPICE | 1.6 nH with the series resistance of a Q of 15 at 2.42 GHz |
-| `rf_front` | SPICE | `ant_esd`, `coil` and `rf_switch` |
+| `rf_front` | SPICE | `ant_esd`, `coil`, `rf_switch` and a 100 fF estimate of the ANT pad |
 | `ls_neg` | xschem | Cross-coupled g5v0d10v5 level shifter with buffered outputs GS and GH swinging from VDD to VNEG |
 | `body_drv` | xschem | Two g5v0d10v5 NMOS for each body net in the VNEG p-well, gated from GS and GH |
 | `arm_drv` | SPICE | `ls_neg` and `body_drv` for one arm |
@@ -119,27 +135,103 @@ Leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `bu
 | `ctrl` | SystemVerilog | Sequencing, synthesised by Yosys to 67 sky130_fd_sc_hd cells and written as a transistor netlist |
 | `domas` | SPICE | The whole IP |
 
-Until a block is drawn it carries estimated wire loads (capacitors named `Cw`). The p-well-to-deep-n-well junctions of the switch and the ESD string are estimated capacitors, because the PDK diode gives a false operating point on such nodes in ngspice (see `doc/failures.rst`).
+The blocks that are still schematics carry estimated wire loads (capacitors named `Cw`). The p-well-to-deep-n-well junctions of the level shifters and body drivers are left out, and those of the pump are read from node voltages, because the PDK diode gives a false operating point on such nodes in ngspice (see `doc/failures.rst`).
 
 The control logic runs on CLK. EN low or CLK_OK low resets it at once, and a two-flop synchroniser releases the reset. TXEN and BOOST pass through two-flop synchronisers. The arm state is one 2-bit register (off, transmit, receive), so both arms are never on together, and a change of TXEN passes through off for one cycle. BOOST high releases RAIL_GND and enables the pump one cycle later. The comparator clock is CLK gated by an enable that changes on the falling edge, and COMP_SET holds the comparator latch set while the clock is gated. DEC is sampled on the falling CLK edge, the first two decisions after ungating are ignored, and PUMP_PH toggles only on a valid request for charge. READY needs the arm at its wanted state and, in the normal range, the rail switch on for 16 cycles, or in the boosted range a fresh "at target" decision after a request for charge.
 
+## Layout
+
+Each drawn block is one Magic Tcl script that places the kit's device generators and wires them by hand. Ports are labelled on metal5, and the inner nets that benches probe or set keep their schematic names as labels. The drawn blocks' schematics hold only kit devices, with the models that Magic extracts.
+
+| Block | Size | Layout |
+|---|---|---|
+| `rf_switch` | 6468 um2 | The four devices in their own p-wells (15.1 x 12.1 um series, 6.5 x 12.1 um shunt) inside one deep n-well with its n-well ring and separators, the arms mirrored about COM. Drains strapped above and sources below, on metal2 to metal5. COM over both series drains and the MIM, TX and RX on 8.7 um metal5. Gate feeds at the finger ends, taps on every side, the feed resistors and C2 outside the well |
+| `ant_esd` | 54.8 x 43 um | Each diode two 1 x 25 um stripes (area 50 um2, perimeter 104 um). The four string p-wells in one deep n-well at VDD, D1 in its n-well, beside the ANT pin. C1 over bare substrate. ANT, VDD and VSS stacked to wide metal5 |
+| `rail_clamp` | 62 x 60.6 um | M7 as 100 fingers of 20 um in its tap ring, VDD and VSS plates over it on metal2 to metal5 (150 and 210 via4 cuts). The inverters beside the clamp gate, R1 a 10-segment serpentine, C1 over no active device |
+
+![rf_switch](doc/rf_switch_layout.png)
+
+![ant_esd](doc/ant_esd_layout.png)
+
+![rail_clamp](doc/rail_clamp_layout.png)
+
+The pictures are written by `make layout-png` (`tools/plot_layout.py`, KLayout's Python module) from the GDS of the built layouts.
+
+Magic extracts the well capacitances but no well diodes, so the estimated well capacitors and the kit's well diodes are gone from the drawn schematics. The extraction of `rf_switch` gives 24 fF from each series p-well to the deep n-well (36 fF in all on the net) and 11 fF from each shunt p-well (18 fF), against the 80 fF and 44 fF estimated before, and 117 fF from the deep n-well to the substrate. Each string p-well of `ant_esd` has 16 fF of well area capacitance against VDD (22 fF with its wiring), and its deep n-well 148 fF to the substrate.
+
+`ant_esd` needs two changes to the kit's plain diodes before it simulates, both made on its extraction by the Makefile (`build/esd/`). The plain pw2nd_05v5 and pd2nw_05v5 carry a series resistance of almost zero ohms, which makes the operating point singular, so the simulated netlists set it to zero, as the kit's own `_esd` models do. The pw2nd_05v5 sidewall stops every transient with "timestep too small" at the first drive step, so the netlist that `signoff/domas.toml` simulates leaves the string diodes' perimeter out (about 2 fF a diode and a third of the string's reverse current). The `ant_leak` row keeps the perimeter, because its operating point runs, and the configuration names that netlist with `extracted`, so LVS matches it against the schematic. The missing sidewall stands in `signoff/pending`.
+
+`sparam` at tt on the schematic core (before it was drawn) and on the extracted core:
+
+| VNEG | rx_loss schematic | rx_loss extracted | s11_rx schematic | s11_rx extracted | iso_ant_tx schematic | iso_ant_tx extracted |
+|---|---|---|---|---|---|---|
+| 0 V | 0.472 | 0.440 | -28.2 | -24.7 | 38.9 | 35.7 |
+| -0.8 V | 0.463 | 0.432 | -27.0 | -25.3 | 41.0 | 37.0 |
+| -1.2 V | 0.462 | 0.431 | -26.7 | -25.5 | 41.6 | 37.3 |
+
+The drawn series devices have a lower on-resistance than their schematic, because the schematic symbol's source and drain resistance (nrd, nrs) adds about 0.9 ohm that Magic does not write. COM carries 149 fF of wiring capacitance in the extraction, of which 57 fF couples to each of TX and RX through the interleaved finger metal. That coupling costs about 3 dB of isolation. At tt the diodes and wiring of `ant_esd` put 121 fF on ANT in the extraction, and with the 100 fF pad estimate that is 221 fF, under the 0.3 pF budget. C1 adds 167 fF. The drawn diodes are larger than the schematic's, which moves S11 from -28 to -25 dB at tt.
+
+With wire and contact resistance extracted as well (`parasitics = "rc"`, a run outside the configurations), the series on-resistance is 4.23 ohm at tt and 5.19 ohm at ss_hot, over the 4.5 ohm budget. About 0.45 ohm of each side is contact resistance. The rows use the capacitance-only extraction, and the case stands in `signoff/pending`.
+
+## Device ratings
+
+The `stress` bench drives `rf_front` with both arm drivers in steps of 6 ns from 4 to 16 dBm at 2.42 GHz, after 8 ns with no drive. In transmit (mode 1) the drive comes into TX, and in receive (mode 0) into ANT, each through 50 ohm, in the normal range (VNEG 0) and in the boosted range with VNEG at -1.2 V, the far end of the rail window. `tools/measure/stress.py` reads the deck's netlist, finds every kit device under it, and judges each terminal pair against the kit's rating, from the SKY130 PDK documentation, Device Details, "Operating Voltages where SPICE models are valid" of each device:
+
+| Class | Gate to source and drain | Drain to source | Body junctions, reversed | Body forward (model range) |
+|---|---|---|---|---|
+| nfet_01v8, pfet_01v8 (1.8V NMOS FET, 1.8V PMOS FET) | 1.95 V | 1.95 V | 1.95 V | 0.3 V (n), 0.1 V (p) |
+| nfet_g5v0d10v5, pfet_g5v0d10v5 (5.0V/10.5V NMOS FET, PMOS FET) | 5.5 V | 11.0 V | 5.5 V | 0 V |
+| cap_mim_m3_1 (MiM Capacitor) | | | | 5.0 V across the plates |
+| pw2nd_05v5, pd2nw_05v5 | | | 5.0 V | |
+
+The kit gives no gate-to-body rating, so gate to body is held to the gate-to-source rating in accumulation, where the oxide takes all of it. Resistors are not judged. The bench prints the excess at zero input (`zero_excess_CLASS_v`), the excess that the drive adds beyond the larger of the rating and the zero-input level (`rf_excess_CLASS_v` up to the rated input of 13 dBm, and `rf_excess_NNdbm_v` at each step), the largest forward bias of any body junction (`body_forward_v`), the highest step at which nothing is added (`safe_input_dbm`), and the supply current. The row `stress_rf` holds `rf_excess_v` at 0 V at every corner.
+
+At ff_hot the specification's supply of 1.98 V already puts 0.03 V over the 1.95 V rating on the gate oxide of every on switch device and every 1.8 V device across the supply, with no RF at all. This exception is set by the supply range of the specification. The same run gives, on the extracted core:
+
+| Corner | Normal, transmit | Normal, receive | Boosted, transmit | Boosted, receive | Highest step within every rating, boosted |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 0.091 (TX shunt, drain to body) | 0.048 (TX series, drain to body) | 12 dBm |
+| ss_cold | 0 | 0 | 0.086 | 0.048 | 12 dBm |
+| ss_hot | 0 | 0 | 0.093 | 0.051 | 12 dBm |
+| ff_hot | 0.054 (on series device, gate to source) | 0.050 | 0.105 | 0.060 | under 4 dBm |
+
+Figures are rf_excess_v in volts at 13 dBm. In the normal range every device stays within its rating up to 16 dBm at tt, ss_cold and ss_hot. The off bodies forward-bias by up to 0.65 V in the normal range at 13 dBm (`body_forward_v`), past the kit's +0.3 V model range, which is where normal-range compression starts. At ff_hot the on devices' gates follow about 0.95 of the channel swing, so the drive adds 25 mV over the 1.98 V supply already at 4 dBm, and no drive level is within every rating there.
+
+The boosted range misses the row. With VNEG at -1.2 V and 13 dBm at TX, the off TX shunt's drain swings 1.4 V peak while its body follows only about 0.4 of it at that level, so its drain-to-body reverse bias reaches 2.04 V. Three attempts are recorded:
+
+| Attempt | Figure at tt, boosted transmit, 13 dBm | Run |
+|---|---|---|
+| Schematic with estimated well capacitance (80 and 44 fF) | 0.145 V | `signoff sim signoff/domas.toml stress` before the core was drawn |
+| Drawn switch with small p-wells (24 and 11 fF) | 0.091 V | the sign-off run above |
+| Drawn switch with capacitors from each off body and gate to its drain side (10 to 16 fF and 5 to 10 fF), added to a copy of the extraction | 0 V at tt, 0.003 V at ss_hot, 0.061 V at ff_hot (on-device gate to source) | a scratch configuration, outside the project |
+
+Even a body that follows exactly half the swing leaves only 45 mV of margin at 13 dBm, and the on-device gate ripple at ff_hot adds to a supply that is already over the rating, so the row stays unmet. The third attempt would be the next layout change. With the core as drawn, the highest TX input at which every device stays within its rating is 16 dBm in the normal range and 12 dBm in the boosted range at tt, ss_cold and ss_hot, with VNEG at its -1.2 V limit. These are the absolute maximum TX inputs of the datasheet.
+
+A second deck, `bench/stress_rail.sp` (`make blocks`), judges the whole circuit from 4.6 to 6.4 us of a boosted run with the rail regulating and a TXEN change, with no RF. The pump, level-shifter and body-driver devices (g5v0d10v5) keep at least 2.2 V of margin at tt and ff_hot. The clamp and switch devices stay within their ratings at tt and go 0.03 V over at ff_hot, from the supply, and the clock detector 0.08 V at ff_hot. Internal stack nodes of `comp` (the SR latch's lower NMOS node up to 2.45 V and the input pair's drains down to -0.72 V) and of the synthesised logic (down to -1.41 V) go past the 1.8 V ratings in that run, by up to 0.77 V in `comp` and 2.9 V in the logic at ff_hot. The logic's nodes float from the run's start with `uic`, and the comparator's are not yet explained, so the case stands in `signoff/pending`.
+
 ## Benches
 
-Every bench is a plain ngspice deck in `bench/` that prints the figure names of the locked limits. Clocks and controls come through 200 ohm with 200 ps edges. The whole-circuit benches start from initial conditions with the supply present, because the whole circuit has no operating point that ngspice finds (see `doc/failures.rst`), and their figures are computed by the measurement scripts in `tools/measure/`.
+Every bench is a plain ngspice deck in `bench/` that prints the figure names of the locked limits. Clocks and controls come through 200 ohm with 200 ps edges. The whole-circuit benches start from initial conditions with the supply present, because the whole circuit has no operating point that ngspice finds (see `doc/failures.rst`), and their figures are computed by the measurement scripts in `tools/measure/`. Every configuration selects ngspice's KLU solver (no deck runs `.noise`, which KLU breaks).
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | `sparam` | `rf_front` with both arm drivers, VNEG from the row, S-parameters over 2.36 to 2.48 GHz in both states | rx_loss_db, s11_rx_db, s11_tx_db, iso_ant_tx_db |
-| `compress` | Same circuit in transmit, TX driven through 50 ohm at 2.42 GHz in 14 amplitude steps from -4 to 18 dBm | ip1db_dbm and the gate and body follow ratios of both off devices |
+| `compress` | Same circuit in transmit, TX driven through 50 ohm at 2.42 GHz in 14 amplitude steps from -4 to 18 dBm, 4 ns a step after 8 ns (parameters `first` and `step`) | ip1db_dbm and the gate and body follow ratios of both off devices |
+| `stress` | Same circuit, TX (mode 1) or ANT (mode 0) driven in steps from 4 to 16 dBm after 8 ns with no drive | the rating figures of Device ratings |
 | `boost` | Whole `domas`, EN rising at 0.2 us in boosted receive, TXEN to transmit at 10.2 us and back at 11.0 us, current averaged from 11.8 to 13.8 us, a -10 dBm tone from ANT to RX from 13.85 us to the end at 14 us | settle_us, vneg_high_v, vneg_low_v (from 10 us after EN), idd_ua, rx_loss_db |
 | `startup` | Whole `domas`, VDD ramped from 0 in 20 us with EN and BOOST high, and .ic setting both arms' level-shifter latches toward "on" at the start of the ramp | errors: arms joined, rail out of its window 10 us after VDD reaches 1.62 V, READY high in a wrong state, READY low at the end |
 | `system` | Whole `domas` through normal and boosted receive and transmit, a 10 dBm transmit burst, BOOST 1 to 0 to 1 and a 30 us stop of CLK, with tones | errors, one for each failed step |
+| `rf_switch_ron` | `rf_switch` alone, 1 mA from COM into each grounded arm with its series gate at VDD | ron_tx_ohm, ron_rx_ohm, ron_ohm |
+| `ant_esd_leak` | `ant_esd` alone, ANT at -1.6 and +1.6 V DC | leak_neg_ua, leak_pos_ua, leak_ua |
+| `hbm` | `rail_clamp` alone, unpowered, with 10 pF on VDD, struck by a 100 pF, 1.5 kohm, 7.5 uH network charged to 2.18 kV (1.33 A peak) | vdd_peak |
 
-A figure that a run leaves out fails its row. The compression script prints the largest step with `ip1db_lower_bound = 1` when the gain stays within 1 dB up to it, so such a figure is a lower bound.
+A figure that a run leaves out fails its row. The compression script prints the largest step with `ip1db_lower_bound = 1` when the gain stays within 1 dB up to it, so such a figure is a lower bound. Steps three times longer (`--at step=12n`) put the normal-range point at tt 0.14 dB lower, 14.98 against 15.12 dBm on the schematic, so the 4 ns figure is within 0.15 dB of a settled one.
+
+The circuit fault of `signoff/domas.toml` (`tests/faults/ls_neg_shunt_buffer_swap.patch`) makes the shunt-gate buffer of `ls_neg` read the wrong latch node, so both devices of an arm switch together. It misses rx_loss (12.3 dB at tt). The layout fault of `signoff/rf_switch.toml` (`tests/faults/rf_switch_long_channel.patch`) draws the RX series device with a 1.5 um channel for 0.15 um in `layout/rf_switch.tcl`. It misses series_ron (19.5 to 27.1 ohm), and LVS fails with it too.
 
 ## Block decks
 
-`make blocks` runs two block decks through `bench/blocks.toml`. They are not rows. Figures are from the schematic.
+`make blocks` runs the block decks of `bench/blocks.toml`. They are not rows. The figures of `arm_drv_dc` and `cp_neg_junction` below are from the schematic, before the core was drawn.
 
 | Deck | Corner | Figure | Value | Budget |
 |---|---|---|---|---|
@@ -155,9 +247,52 @@ A figure that a run leaves out fails its row. The compression script prints the 
 
 The junction figure covers every n+-to-p-well junction of the pump and its level shifters and each well against the deep n-well, from the first phase edge on. The p-well-to-deep-n-well diodes are read from node voltages, because the PDK diode model breaks charge conservation on the switched wells (see `doc/failures.rst`).
 
+`bench/stress_rail.sp` is the whole-circuit part of the rating check (see Device ratings).
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `bench/crossings.toml` with the core simulated from its layout as in `signoff/domas.toml`. The crossings are slow and cold (ss_cold as locked), fast and hot at low supply (ff_hot_1v62: ff, 70 C, 1.62 V, low resistors and capacitors), and passives against transistors (ss_cold_lowrc: ss, 0 C, 1.62 V, low; ff_hot_highrc: ff, 70 C, 1.98 V, high). Every block works at every crossing and every figure is within its row or budget, so no case is added to the locked corners.
+
+| Bench | Figure | ss_cold | ff_hot_1v62 | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|
+| `sparam` | rx_loss, worst VNEG (dB) | 0.478 | 0.475 | 0.471 | 0.454 |
+| | s11_rx, worst VNEG (dB) | -22.2 | -26.4 | -25.7 | -23.2 |
+| | iso_ant_tx, worst VNEG (dB) | 34.5 | 34.9 | 34.5 | 35.7 |
+| `compress` | ip1db, VNEG 0 (dBm) | 15.9 | 14.5 | 15.7 | 14.8 |
+| | ip1db, VNEG -0.8 V (dBm) | 18 or more | 18 or more | 18 or more | 18 or more |
+| `arm_drv_dc` | current into VNEG, worst body net (nA) | 0.004 | 0.103 | 0.004 | 0.103 |
+| `cp_neg_junction` | largest junction forward bias (mV) | 235 | 173 | 237 | 186 |
+| | time from 0 to -0.8 V (us) | 2.51 | 2.71 | 2.91 | 1.63 |
+| | rail step of one transfer (mV) | 11.6 | 9.2 | 9.9 | 24.2 |
+| `boost` | settle (us) | 3.87 | 4.07 | 4.57 | 2.76 |
+| | vneg_high, vneg_low (V) | -0.947, -1.017 | -0.937, -1.004 | -0.949, -1.004 | -0.970, -1.036 |
+| | idd (uA) | 11.5 | 19.0 | 15.9 | 14.6 |
+| | rx_loss (dB) | 0.486 | 0.488 | 0.482 | 0.464 |
+| `rf_switch_ron` | series Ron (ohm) | 3.01 | 3.18 | 3.01 | 2.88 |
+| `ant_esd_leak` | leakage at 1.6 V (uA) | 0.002 | 0.52 | 0.002 | 0.52 |
+| `hbm` | VDD peak (V) | 2.33 | 2.33 | 2.86 | 2.08 |
+
+The clamp's trigger time constant is shortest at ss_cold_lowrc, so the clamp lets go earlier in the pulse and VDD peaks 0.5 V higher, still under the 3.6 V limit.
+
+## ESD string bipolars
+
+Each string diode of `ant_esd` is n+ in a p-well inside the deep n-well at VDD, which is also the kit's npn_05v5 with its collector on VDD, and the four stages form a Darlington. Neither the diode models nor Magic's extraction show it. `make esd-bipolar` places one 1 x 1 um npn_05v5 for each um2 of string diode (200 in all) from VDD across each diode of the simulated extraction (`tools/esd_npn.awk`), and runs the leakage deck, `sparam`, `compress` and `stress` through `bench/esd_bipolar.toml`.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ant_leak with the bipolars, 1.6 V on ANT (uA) | 0.023 | 0.003 | 0.57 | 0.59 |
+| ant_leak without (uA) | 0.022 | 0.002 | 0.52 | 0.52 |
+| ip1db, VNEG 0, with the bipolars (dBm) | | | 17.2 | 15.2 |
+| ip1db, VNEG 0, without (dBm) | | | 16.2 | 14.5 |
+| ip1db, VNEG -0.8 V, with the bipolars (dBm) | | | 18 or more | 18 or more |
+| supply current at 13 dBm, boosted transmit, VNEG -1.2 V, with the bipolars (uA) | -81 | | -100 | -66 |
+| same, without (uA) | -28 | | -29 | -26 |
+
+Negative supply currents flow back into VDD. The leakage stays under 1 uA at every corner, so the budget holds and the string is kept as specified. The npn models carry their own junction capacitances, which count the string's junctions a second time, so the small-signal figures with the bipolars are pessimistic: S11 rises to -14.4 dB and the receive loss to 0.68 dB at ss_hot, and the lower small-signal gain moves the normal-range compression point up by 0.6 to 0.9 dB.
+
 ## Run time
 
-One tt `boost` run (14 us of the whole circuit) took 11 minutes 51 seconds of wall time on one core, a tt `startup` run (31 us) 16 minutes 55 seconds and the tt `system` run (75 us) 36 minutes 54 seconds. The logic and the RF front end together make about 5,800 circuit equations, and ngspice spends about 12 ms on each Newton iteration. The locked rows need 20 `boost` runs, four `startup` runs and one `system` run. The tt `boost` run with its 16 mismatch samples alone took 40 minutes of wall time on 8 cores, so the whole CI run is over its 30-minute aim.
+The whole-circuit benches dominate the CI time. `[spice] options = "klu"` ran the tt `boost` deck in 206 s against 320 s with ngspice's default solver, one core each with other runs beside them, with the same figures to four digits. With KLU a tt `startup` run took 308 s and the tt `system` run 718 s. One `signoff run signoff/domas.toml` on the extracted core took 1658 s (27.6 minutes) of wall time on 8 cores, with a few short runs of other configurations beside it, and the three analog configurations take under a minute each. `.ci/run` prints the wall time of each configuration and of the whole job.
 
 ## Documents
 
