@@ -68,8 +68,8 @@ def write_run(folder, devices, nodes, rated=13):
     write_raw(folder / "stress.raw", vectors)
 
 
-def run(folder):
-    done = subprocess.run([sys.executable, SCRIPT], env={**os.environ, "SIGNOFF_DIR": str(folder)},
+def run(folder, *options):
+    done = subprocess.run([sys.executable, SCRIPT, *options], env={**os.environ, "SIGNOFF_DIR": str(folder)},
                           capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
@@ -214,22 +214,14 @@ def test_unknown_kit_device_fails(tmp_path):
     assert "no rating" in text
 
 
-def test_missing_node_fails(tmp_path):
+@pytest.mark.parametrize("vector, message", [("v(g)", "no voltage of node"), ("i(vsup)", "supply current")])
+def test_missing_vector_fails(tmp_path, vector, message):
     off_device(tmp_path, -1.2, [0.5, 1.0, 1.5])
-    raw = (tmp_path / "stress.raw").read_text().replace("v(g)", "v(other)")
+    raw = (tmp_path / "stress.raw").read_text().replace(vector, "v(other)")
     (tmp_path / "stress.raw").write_text(raw)
     code, _, text = run(tmp_path)
     assert code != 0
-    assert "no voltage of node" in text
-
-
-def test_missing_supply_current_fails(tmp_path):
-    off_device(tmp_path, -1.2, [0.5, 1.0, 1.5])
-    raw = (tmp_path / "stress.raw").read_text().replace("i(vsup)", "i(vother)")
-    (tmp_path / "stress.raw").write_text(raw)
-    code, _, text = run(tmp_path)
-    assert code != 0
-    assert "supply current" in text
+    assert message in text
 
 
 def test_rated_input_between_steps_fails(tmp_path):
@@ -261,21 +253,13 @@ def write_binary(path, vectors):
         handle.write(table.tobytes())
 
 
-def run_no_drive(folder):
-    done = subprocess.run([sys.executable, SCRIPT, "--no-drive"], env={**os.environ, "SIGNOFF_DIR": str(folder)},
-                          capture_output=True, text=True)
-    figures = dict((line.split(" = ")[0], float(line.split(" = ")[1]))
-                   for line in done.stdout.splitlines() if " = " in line)
-    return done.returncode, figures, done.stdout + done.stderr
-
-
 def test_binary_raw_with_no_drive(tmp_path):
     # a g5v0d10v5 nfet with 6.0 V gate to source is 0.5 V over its 5.5 V rating
     write_run(tmp_path, [("xm1", "nfet_g5v0d10v5", ["0", "g", "0", "0"])], {"g": constant(6.0)})
     time = time_axis()
     write_binary(tmp_path / "stress.raw", {"time": time, "i(vsup)": np.full(len(time), -20e-6),
                                            "g": np.full(len(time), 6.0)})
-    code, figures, text = run_no_drive(tmp_path)
+    code, figures, text = run(tmp_path, "--no-drive")
     assert code == 0, text
     assert figures["zero_excess_nfet_g5v0d10v5_v"] == pytest.approx(0.5, abs=1e-9)
     assert figures["idd_zero_ua"] == pytest.approx(20.0)
@@ -288,7 +272,7 @@ def test_short_binary_raw_fails(tmp_path):
     write_binary(tmp_path / "stress.raw", {"time": time, "i(vsup)": np.zeros(len(time)), "g": np.zeros(len(time))})
     data = (tmp_path / "stress.raw").read_bytes()
     (tmp_path / "stress.raw").write_bytes(data[:-8])
-    code, _, _ = run_no_drive(tmp_path)
+    code, _, _ = run(tmp_path, "--no-drive")
     assert code != 0
 
 
