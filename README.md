@@ -59,7 +59,7 @@ The 3.6 V limit of hbm_vdd_peak is twice the nominal supply, well under the drai
 
 ![Compression at tt](doc/compress_tt.png)
 
-The two plots are written by `make plots` (`tools/plot_datasheet.py`) from the tt runs of `boost` and `compress`. They were made on the schematic before the core was drawn, and have not been made again.
+The two plots are written by `make plots` (`tools/plot_datasheet.py`) from the tt runs of `boost` and `compress` with the extracted core.
 
 ## Getting started
 
@@ -145,7 +145,7 @@ Each drawn block is one Magic Tcl script that places the kit's device generators
 
 | Block | Size | Layout |
 |---|---|---|
-| `rf_switch` | 6468 um2 | The four devices in their own p-wells (15.1 x 12.1 um series, 6.5 x 12.1 um shunt) inside one deep n-well with its n-well ring and separators, the arms mirrored about COM. Drains strapped above and sources below, on metal2 to metal5. COM over both series drains and the MIM, TX and RX on 8.7 um metal5. Gate feeds at the finger ends, taps on every side, the feed resistors and C2 outside the well |
+| `rf_switch` | 6468 um2 | The four devices in their own p-wells (15.1 x 12.1 um series, 6.5 x 12.1 um shunt) inside one deep n-well with its n-well ring and separators, the arms mirrored about COM. Drains strapped above and sources below, on metal2 to metal5. COM over both series drains and the MIM, TX and RX on 8.7 um metal5. Each device in its own tap ring. The gate contacts are joined along one side of each device and the body taps on the other, both run on metal1 to the 20 kohm feeds outside the deep n-well, and C2 sits over field |
 | `ant_esd` | 54.8 x 43 um | Each diode two 1 x 25 um stripes (area 50 um2, perimeter 104 um). The four string p-wells in one deep n-well at VDD, D1 in its n-well, beside the ANT pin. C1 over bare substrate. ANT, VDD and VSS stacked to wide metal5 |
 | `rail_clamp` | 62 x 60.6 um | M7 as 100 fingers of 20 um in its tap ring, VDD and VSS plates over it on metal2 to metal5 (150 and 210 via4 cuts). The inverters beside the clamp gate, R1 a 10-segment serpentine, C1 over no active device |
 
@@ -211,7 +211,7 @@ A second deck, `bench/stress_rail.sp` (`make blocks`), judges the whole circuit 
 
 ## Benches
 
-Every bench is a plain ngspice deck in `bench/` that prints the figure names of the locked limits. Clocks and controls come through 200 ohm with 200 ps edges. The whole-circuit benches start from initial conditions with the supply present, because the whole circuit has no operating point that ngspice finds (see `doc/failures.rst`), and their figures are computed by the measurement scripts in `tools/measure/`. Every configuration selects ngspice's KLU solver (no deck runs `.noise`, which KLU breaks).
+Every bench is a plain ngspice deck in `bench/` that prints the figure names of the locked limits. Clocks and controls come through 200 ohm with 200 ps edges. The whole-circuit benches start from initial conditions with the supply present, because the whole circuit has no operating point that ngspice finds (see `doc/failures.rst`), and their figures are computed by the measurement scripts in `tools/measure/`. `signoff/domas.toml` selects ngspice's KLU solver (no deck runs `.noise`, which KLU breaks).
 
 | Bench | What it runs | Figures |
 |---|---|---|
