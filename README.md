@@ -292,7 +292,9 @@ Negative supply currents flow back into VDD. The leakage stays under 1 uA at eve
 
 ## Run time
 
-The whole-circuit benches dominate the CI time. `[spice] options = "klu"` ran the tt `boost` deck in 206 s against 320 s with ngspice's default solver, one core each with other runs beside them, with the same figures to four digits. With KLU a tt `startup` run took 308 s and the tt `system` run 718 s. One `signoff run signoff/domas.toml` on the extracted core took 1658 s (27.6 minutes) of wall time on 8 cores, with a few short runs of other configurations beside it, and the three analog configurations take under a minute each. `.ci/run` prints the wall time of each configuration and of the whole job.
+The whole-circuit benches dominate the CI time. `[spice] options = "klu"` ran the tt `boost` deck in 206 s against 320 s with ngspice's default solver, one core each with other runs beside them, with the same figures to four digits.
+
+One run of `.ci/run` on a clean clone of this version, with an empty HOME, took 1283 s (21.4 minutes) of wall time and 118 CPU-minutes on 8 cores. `signoff run signoff/domas.toml` took 1238 s of it, and the three analog configurations 5 to 10 s each. The longest bench was the tt `system` run at 737 s, then the tt `startup` run at 315 s and each `boost` run at about 270 to 285 s. `.ci/run` prints the wall time of each configuration and of the whole job.
 
 ## Documents
 
