@@ -88,7 +88,7 @@ plots: netlist layout ctrl
 	$(PYTHON) tools/plot_datasheet.py
 
 # block decks that are not rows
-blocks: netlist
+blocks: netlist layout ctrl
 	signoff sim bench/blocks.toml arm_drv_dc --corner ff_hot
 	signoff sim bench/blocks.toml arm_drv_dc --corner tt
 	signoff sim bench/blocks.toml cp_neg_junction --corner ss_cold
