@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots test clean
+.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots touchstone datasheet test clean
 all: deps netlist layout ctrl main
 
 deps:
@@ -81,11 +81,23 @@ layout-png: netlist layout
 	@for cell in $(LAYOUTS); do signoff extract bench/extract.toml $$cell > /dev/null || exit 1; done
 	$(PYTHON_EXE) tools/plot_layout.py
 
-# datasheet plots, written into doc/ from the tt runs
+# datasheet plots, written into doc/ from the tt runs, the Touchstone files and the model's sweeps
 plots: netlist layout ctrl
 	signoff sim signoff/domas.toml compress --corner tt
 	signoff sim signoff/domas.toml boost --corner tt --samples 0
 	$(PYTHON) tools/plot_datasheet.py
+
+# Touchstone files of the extracted front end, every state at every corner, into doc/touchstone
+SIM_JOBS ?= 2
+touchstone: netlist layout ctrl
+	rm -rf build/touchstone
+	signoff sim bench/blocks.toml touchstone --corner tt,ss_cold,ss_hot,ff_hot --at vneg=0,-1.0 --at mode=0,1 \
+	  -j $(SIM_JOBS) --out build/touchstone
+	$(PYTHON) tools/touchstone.py collect build/touchstone doc/touchstone
+
+# datasheet from the newest whole run (spec/ keeps its copy); CI_RUN=1 marks a clean-clone CI run
+datasheet:
+	$(PYTHON) tools/datasheet.py --take build/signoff/domas $(if $(CI_RUN),--ci)
 
 # block decks that are not rows
 blocks: netlist layout ctrl
