@@ -82,13 +82,13 @@ layout-png: netlist layout
 	$(PYTHON_EXE) tools/plot_layout.py
 
 # datasheet plots, written into doc/ from the tt runs, the Touchstone files and the model's sweeps
+SIM_JOBS ?= 2
 plots: netlist layout ctrl
-	signoff sim signoff/domas.toml compress --corner tt
-	signoff sim signoff/domas.toml boost --corner tt --samples 0
+	signoff sim signoff/domas.toml compress --corner tt -j $(SIM_JOBS)
+	signoff sim signoff/domas.toml boost --corner tt --samples 0 -j $(SIM_JOBS)
 	$(PYTHON) tools/plot_datasheet.py
 
 # Touchstone files of the extracted front end, every state at every corner, into doc/touchstone
-SIM_JOBS ?= 2
 touchstone: netlist layout ctrl
 	rm -rf build/touchstone
 	signoff sim bench/blocks.toml touchstone --corner tt,ss_cold,ss_hot,ff_hot --at vneg=0,-1.0 --at mode=0,1 \

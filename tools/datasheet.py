@@ -27,8 +27,6 @@ MODEL_FILES = {
 BAND_GHZ = (2.36, 2.48)
 CONDITION_NAMES = {"vneg": "VNEG", "mode": "mode"}
 MODE_NAMES = {0: "receive", 1: "transmit"}
-INPUTS = "doc/datasheet.rst.in, spec/values.csv, spec/run.txt, signoff/domas.limits.toml, " \
-         "signoff/domas.toml, signoff/pending, bench/compress.sp, doc/touchstone/*.s3p and doc/model/*.csv"
 
 
 class DatasheetError(Exception):
@@ -420,6 +418,8 @@ def number(value, unit=""):
         return "0"
     if abs(value) >= 1000:
         return f"{value:.0f}"
+    if unit == "V":
+        return f"{value:.3f}"
     return f"{value:#.3g}".rstrip(".")
 
 
@@ -432,9 +432,12 @@ class Sheet:
         self.run = read_run(args.run)
         self.pending = read_pending(args.pending)
         self.model_folder = args.model
+        self.model_plot = args.model_plot
+        self.out_folder = os.path.dirname(os.path.abspath(args.out))
         self.touchstone_folder = args.touchstone
-        self.ip1db_top = top_step(args.compress_deck)
-        self.touchstone_config = load_config(args.touchstone_config)
+        self.compress_deck = args.compress_deck
+        self.touchstone_config = args.touchstone_config
+        self.ip1db_top = None
         self.by_row = {}
         for entry in self.values:
             self.by_row.setdefault(entry["row"], []).append(entry)
@@ -490,6 +493,8 @@ class Sheet:
     def value(self, entry, key):
         value = entry[key]
         text = number(value, entry["spec"].get("unit", ""))
+        if entry["spec"]["figure"] == "compress.ip1db_dbm" and self.ip1db_top is None:
+            self.ip1db_top = top_step(self.compress_deck)
         if entry["spec"]["figure"] == "compress.ip1db_dbm" and value >= self.ip1db_top - 1e-9:
             text += " or more"
         return text
@@ -497,13 +502,12 @@ class Sheet:
     # table parts
 
     def limit_text(self, spec):
-        unit = spec.get("unit", "")
         if "min" in spec and "max" in spec:
-            text = f"{number(spec['min'], unit)} to {number(spec['max'], unit)}"
+            text = f"{spec['min']:g} to {spec['max']:g}"
         elif "max" in spec:
-            text = f"at most {number(spec['max'], unit)}"
+            text = f"at most {spec['max']:g}"
         else:
-            text = f"at least {number(spec['min'], unit)}"
+            text = f"at least {spec['min']:g}"
         return text + (", stretch" if spec.get("stretch") else "")
 
     def condition_text(self, spec):
@@ -604,9 +608,9 @@ class Sheet:
         lines += simple_table(["Corner", "VNEG (V)", "TX input (dBm)", "Binding terminal pair"],
                               [[row["corner"], f"{row['vneg']:g}", number(row["max_tx_dbm"], "dBm"),
                                 row["binding_pair"]] for row in rating])
-        for picture in sorted(glob.glob(os.path.join(self.model_folder, "*.png"))) + \
-                [path for path in sorted(glob.glob("doc/model_*.png"))]:
-            lines += ["", f".. image:: {os.path.relpath(picture, 'doc')}"]
+        pictures = [self.model_plot] + sorted(glob.glob(os.path.join(self.model_folder, "*.png")))
+        for picture in pictures:
+            lines += ["", f".. image:: {os.path.relpath(picture, self.out_folder)}"]
         return lines
 
     def block_logic(self):
@@ -624,7 +628,7 @@ class Sheet:
         paths = sorted(glob.glob(os.path.join(self.touchstone_folder, "domas_*.s3p")))
         if not paths:
             raise DatasheetError(f"no Touchstone files in {self.touchstone_folder}")
-        source = bench_source(self.touchstone_config, "touchstone")
+        source = bench_source(load_config(self.touchstone_config), "touchstone")
         header = ["File", "Corner", "State", "VNEG (V)", "On-path loss (dB)", "ANT S11 (dB)",
                   "Off-path isolation (dB)", "Run"]
         body = []
@@ -648,10 +652,10 @@ class Sheet:
             if network.nports != 3 or not inside.any():
                 raise DatasheetError(f"{path}: not a 3-port file covering the band")
             s = network.s[inside]
-            through, off = ((2, 0), (1, 0)) if state == "receive" else ((1, 0), (2, 0))
-            worst_loss = -20 * numpy.log10(numpy.abs(s[:, through[0], through[1]])).max()
-            s11 = 20 * numpy.log10(numpy.abs(s[:, 0, 0])).max()
-            isolation = -20 * numpy.log10(numpy.abs(s[:, off[0], off[1]])).max()
+            through, off = ((2, 0), (1, 0)) if state == "receive" else ((0, 1), (2, 0))
+            worst_loss = max(-20 * numpy.log10(numpy.abs(s[:, through[0], through[1]])))
+            s11 = max(20 * numpy.log10(numpy.abs(s[:, 0, 0])))
+            isolation = min(-20 * numpy.log10(numpy.abs(s[:, off[0], off[1]])))
             commit = notes["Run"].rpartition("commit ")[2]
             body.append([f"``{os.path.basename(path)}``", corner, state, "0" if level == "normal" else "-1.0",
                          number(worst_loss, "dB"), number(s11, "dB"), number(isolation, "dB"), commit])
@@ -695,13 +699,13 @@ def simple_table(header, body):
     return lines
 
 
-def render(template_path, sheet):
+def render(template_path, sheet, inputs):
     if not os.path.isfile(template_path):
         raise DatasheetError(f"missing template {template_path}")
     with open(template_path) as handle:
         template = handle.read()
-    out = [f".. Generated by tools/datasheet.py (make datasheet) from {INPUTS}.",
-           "   Do not edit: change doc/datasheet.rst.in or the inputs and run make datasheet again.", ""]
+    out = [f".. Generated by tools/datasheet.py (make datasheet) from {join_words(inputs)}.",
+           f"   Do not edit: change {template_path} or the inputs and run make datasheet again.", ""]
     for number_, line in enumerate(template.splitlines(), start=1):
         block = re.fullmatch(r"\{\{(\w+)\}\}", line.strip())
         if block:
@@ -720,7 +724,7 @@ def render(template_path, sheet):
         out.append(line)
 
     text = "\n".join(out).rstrip() + "\n"
-    folder = os.path.dirname(template_path)
+    folder = sheet.out_folder
     for picture in re.findall(r"^\.\. (?:image|figure):: (\S+)", text, flags=re.M):
         if not os.path.isfile(os.path.join(folder, picture)):
             raise DatasheetError(f"the datasheet shows {picture}, which is not in {folder}")
@@ -771,18 +775,30 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/domas.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--model", default="doc/model")
+    parser.add_argument("--model-plot", default="doc/model_sweeps.png")
     parser.add_argument("--touchstone", default="doc/touchstone")
     parser.add_argument("--touchstone-config", default="bench/blocks.toml")
     parser.add_argument("--compress-deck", default="bench/compress.sp")
     parser.add_argument("--take", metavar="FOLDER", help="first copy a newer run's values file from FOLDER")
     parser.add_argument("--ci", action="store_true", help="the run taken was a clean-clone CI run")
+    parser.add_argument("--check", action="store_true", help="compare with --out instead of writing it")
     args = parser.parse_args(argv)
     try:
         if args.take:
             take_run(args.take, os.path.dirname(args.values) or ".", args.ci)
         print(f"read {args.values}, {args.config} and {args.pending}", flush=True)
         sheet = Sheet(args)
-        text = render(args.template, sheet)
+        inputs = [args.template, args.values, args.run, args.config, "the limits it includes", args.pending,
+                  args.compress_deck, f"{args.touchstone}/*.s3p", f"{args.model}/*.csv"]
+        text = render(args.template, sheet, inputs)
+        if args.check:
+            if not os.path.isfile(args.out):
+                raise DatasheetError(f"missing {args.out}")
+            with open(args.out) as handle:
+                if handle.read() != text:
+                    raise DatasheetError(f"{args.out} is not what its inputs give; run make datasheet")
+            print(f"{args.out} is fresh", flush=True)
+            return 0
         with open(args.out, "w") as handle:
             handle.write(text)
         print(f"wrote {args.out}, {len(sheet.rows)} rows", flush=True)

@@ -1,5 +1,8 @@
-"""Datasheet plots from the tt runs of boost and compress"""
+"""Datasheet plots"""
+import csv
+import glob
 import os
+import subprocess
 import sys
 
 import matplotlib
@@ -11,15 +14,29 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "mea
 import compression  # noqa: E402
 import waveform  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import datasheet  # noqa: E402
+
 RUNS = "build/signoff"
-NOTE = "schematic, signoff sim at tt"
+TOUCHSTONE = "doc/touchstone"
+MODEL = "doc/model"
+
+
+def run_note(bench):
+    """Name the netlists and the commit of a signoff sim run of signoff/domas.toml."""
+    source = datasheet.bench_source(datasheet.load_config("signoff/domas.toml"), bench)
+    core = source.split(", schematic")[0]
+    commit = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise waveform.MeasureError("git describe failed, so the run cannot be named")
+    return f"{core}, signoff sim at tt, {commit.stdout.strip()}"
 
 
 def rail(out):
     path = f"{RUNS}/domas.sim.boost/spec/boost/tt/boost.txt"
     print(f"plot rail from {path}", flush=True)
     data = waveform.load(path, ["en", "vneg", "readyout"])
-    figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    figure, axes = plt.subplots(2, 1, figsize=(7.5, 5), sharex=True)
     axes[0].plot(data["time"] * 1e6, data["vneg"])
     axes[0].axhspan(-1.2, -0.8, color="green", alpha=0.1)
     axes[0].set_ylabel("VNEG (V)")
@@ -28,7 +45,7 @@ def rail(out):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="center right")
-    axes[0].set_title(f"Boosted receive from enable, TXEN toggled at 10.2 and 11.0 us ({NOTE})", fontsize=8)
+    axes[0].set_title(f"Boosted receive from EN, TXEN toggled at 10.2 and 11.0 us\n({run_note('boost')})", fontsize=8)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -36,7 +53,7 @@ def rail(out):
 
 
 def compress(out):
-    figure, axis = plt.subplots(figsize=(6, 3.5))
+    figure, axis = plt.subplots(figsize=(7.5, 5))
     for vneg, label in (("0.0", "normal range, VNEG 0 V"), ("-0.8", "boosted range, VNEG -0.8 V")):
         path = f"{RUNS}/domas.sim.compress/spec/compress/tt_vneg_{vneg}/compress.txt"
         print(f"plot compression from {path}", flush=True)
@@ -48,17 +65,86 @@ def compress(out):
     axis.axhline(1.0, color="grey", linestyle="--")
     axis.set_xlabel("available input power at TX (dBm)")
     axis.set_ylabel("gain drop from small signal (dB)")
-    axis.set_title(f"TX to ANT compression at 2.42 GHz ({NOTE})", fontsize=8)
+    axis.set_title(f"TX to ANT compression at 2.42 GHz\n({run_note('compress')})", fontsize=8)
     axis.grid(alpha=0.3)
     axis.legend()
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
 
+def sparams(corner, out):
+    import numpy as np
+    import skrf
+
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 5), sharey=True)
+    commit = None
+    for axis, state, traces in ((axes[0], "receive", (("S31, ANT to RX", 2, 0), ("S21, ANT to TX", 1, 0),
+                                                      ("S11, ANT", 0, 0))),
+                                (axes[1], "transmit", (("S12, TX to ANT", 0, 1), ("S31, ANT to RX", 2, 0),
+                                                       ("S11, ANT", 0, 0)))):
+        for level, style in (("normal", "-"), ("boosted", "--")):
+            path = f"{TOUCHSTONE}/domas_{corner}_{state}_{level}.s3p"
+            print(f"plot S-parameters from {path}", flush=True)
+            if not os.path.isfile(path):
+                raise waveform.MeasureError(f"missing {path}; run make touchstone")
+            with open(path) as handle:
+                notes = [line for line in handle if line.startswith("! Run:")]
+            if not notes:
+                raise waveform.MeasureError(f"{path} names no run")
+            commit = notes[0].rpartition("commit ")[2].strip()
+            network = skrf.Network(path)
+            for index, (label, row, column) in enumerate(traces):
+                axis.plot(network.f / 1e9, 20 * np.log10(np.abs(network.s[:, row, column])), style,
+                          color=f"C{index}", label=label if level == "normal" else None)
+        axis.axvspan(2.36, 2.48, color="green", alpha=0.1)
+        axis.set_title(state, fontsize=8)
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6, loc="lower left")
+    axes[0].set_ylabel("dB (solid VNEG 0, dashed VNEG -1.0 V)")
+    axes[0].set_ylim(-60, 2)
+    figure.suptitle(f"DOMAS S-parameters at {corner} (extracted rf_switch and ant_esd, make touchstone, {commit})",
+                    fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def model_sweeps():
+    """Draw the model's band and compression sweeps when the model has written them."""
+    band = f"{MODEL}/band.csv"
+    if not os.path.isfile(band):
+        print(f"no {band}: the model is not built, so no model plots", flush=True)
+        return
+    with open(band) as handle:
+        note = handle.readline().lstrip("#").strip()
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise waveform.MeasureError(f"{band} has no rows")
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3.2))
+    for key, label, axis in (("rx_loss_db", "receive loss (dB)", axes[0]),
+                             ("iso_ant_tx_db", "ANT to TX isolation (dB)", axes[1]),
+                             ("nf_rx_db", "receive noise figure (dB)", axes[2])):
+        for corner, vneg in datasheet.unique([(row["corner"], row["vneg"]) for row in rows]):
+            points = [row for row in rows if row["corner"] == corner and row["vneg"] == vneg]
+            axis.plot([float(row["freq_ghz"]) for row in points], [float(row[key]) for row in points],
+                      label=f"{corner}, VNEG {float(vneg):g}")
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=5)
+    figure.suptitle(f"Model sweeps ({note})", fontsize=8)
+    figure.tight_layout()
+    print(f"plot model sweeps from {band}", flush=True)
+    figure.savefig("doc/model_sweeps.png", dpi=70)
+
+
 if __name__ == "__main__":
     try:
+        sparams("tt", "doc/sparam_tt.png")
+        sparams("ss_hot", "doc/sparam_ss_hot.png")
         rail("doc/rail_boost_tt.png")
         compress("doc/compress_tt.png")
-    except waveform.MeasureError as error:
+        model_sweeps()
+    except (waveform.MeasureError, datasheet.DatasheetError, OSError, ValueError, KeyError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,149 @@
+"""Tests for the Touchstone converter"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import touchstone  # noqa: E402
+
+NAMES = [f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
+
+
+def known_network(frequency):
+    """A matched thru from ANT to RX with TX matched, plus unequal S21 and S12 to catch a transpose."""
+    sparams = np.zeros((len(frequency), 3, 3), dtype=complex)
+    sparams[:, 2, 0] = sparams[:, 0, 2] = 1.0
+    sparams[:, 1, 0] = 0.01 + 0.02j
+    sparams[:, 0, 1] = -0.03j
+    sparams[:, 1, 1] = 0.1 * frequency / 5e9
+    return sparams
+
+
+def write_table(path, frequency, sparams, names=None):
+    """Write an ngspice wrdata table with a single scale and vector names."""
+    names = names or NAMES
+    header = ["frequency"] + [name for name in names for _ in (0, 1)]
+    rows = []
+    for index, hertz in enumerate(frequency):
+        fields = [f"{hertz:.10e}"]
+        for value in sparams[index].reshape(9):
+            fields += [f"{value.real:.10e}", f"{value.imag:.10e}"]
+        rows.append(" ".join(fields))
+    path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_round_trip_through_scikit_rf(tmp_path):
+    frequency = np.array([1e9, 2.4e9, 5e9])
+    sparams = known_network(frequency)
+    table = write_table(tmp_path / "table.txt", frequency, sparams)
+    print(f"convert {table}", flush=True)
+    read_frequency, read_sparams = touchstone.load_table(table)
+    path = touchstone.write(str(tmp_path / "thru.s3p"), read_frequency, read_sparams, ["generated, test"])
+    network = skrf.Network(path)
+    assert network.nports == 3
+    assert np.allclose(network.f, frequency)
+    assert np.allclose(network.s, sparams, atol=1e-9)
+    assert abs(network.s[0, 1, 0] - (0.01 + 0.02j)) < 1e-9
+    assert abs(network.s[0, 0, 1] + 0.03j) < 1e-9
+    assert network.z0[0, 0] == 50
+    assert Path(path).read_text().startswith("! generated, test\n")
+
+
+def test_merge_sorts_and_keeps_shared_points_once(tmp_path):
+    wide = np.array([1e9, 2.4e9, 3e9])
+    band = np.array([2.36e9, 2.4e9, 2.48e9])
+    frequency, sparams = touchstone.merge([
+        touchstone.load_table(write_table(tmp_path / "wide.txt", wide, known_network(wide))),
+        touchstone.load_table(write_table(tmp_path / "band.txt", band, known_network(band) * 1.0))])
+    assert list(frequency) == [1e9, 2.36e9, 2.4e9, 2.48e9, 3e9]
+    assert sparams.shape == (5, 3, 3)
+
+
+def test_merge_fails_when_sweeps_disagree(tmp_path):
+    wide = np.array([1e9, 2.4e9])
+    band = np.array([2.4e9, 2.48e9])
+    other = known_network(band)
+    other[:, 2, 0] = 0.5
+    with pytest.raises(touchstone.TouchstoneError, match="disagree"):
+        touchstone.merge([touchstone.load_table(write_table(tmp_path / "wide.txt", wide, known_network(wide))),
+                          touchstone.load_table(write_table(tmp_path / "band.txt", band, other))])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(touchstone.TouchstoneError, match="no table"):
+        touchstone.load_table(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("garble", ["number", "short", "header", "empty", "falling", "nan"])
+def test_garbled_table_fails(tmp_path, garble):
+    frequency = np.array([1e9, 2e9, 3e9])
+    sparams = known_network(frequency)
+    path = write_table(tmp_path / "table.txt", frequency, sparams,
+                       names=NAMES[:8] + ["s_3_2"] if garble == "header" else None)
+    lines = path.read_text().splitlines()
+    if garble == "number":
+        lines[2] = lines[2].replace(lines[2].split()[3], "x1.0e-01")
+    elif garble == "short":
+        lines[2] = " ".join(lines[2].split()[:-2])
+    elif garble == "empty":
+        lines = lines[:1]
+    elif garble == "falling":
+        lines[1], lines[2] = lines[2], lines[1]
+    elif garble == "nan":
+        lines[2] = lines[2].replace(lines[2].split()[5], "nan")
+    path.write_text("\n".join(lines) + "\n")
+    print(f"read a table with {garble}", flush=True)
+    with pytest.raises(touchstone.TouchstoneError):
+        touchstone.load_table(path)
+
+
+def test_post_writes_named_file_with_header(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    wide = np.linspace(1e9, 5e9, 81)
+    band = np.linspace(2.36e9, 2.48e9, 13)
+    for name, frequency in (("wide", wide), ("band", band)):
+        sparams = known_network(frequency)
+        sparams[:, 2, 0] = 0.5
+        sparams[:, 0, 0] = 0.1
+        write_table(tmp_path / f"touchstone_{name}.txt", frequency, sparams)
+    for name, value in (("DIR", str(tmp_path)), ("CORNER", "ss_hot"), ("MODE", "0"), ("VNEG", "-1"),
+                        ("VDD", "1.62"), ("TEMP", "70")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert touchstone.main(["post"]) == 0
+    path = tmp_path / "domas_ss_hot_receive_boosted.s3p"
+    text = path.read_text()
+    assert "! Generated by tools/touchstone.py" in text
+    assert "corner ss_hot, receive (ANT to RX), boosted range, VNEG -1.0 V" in text
+    assert "so the core is extracted" in text
+    assert skrf.Network(str(path)).f.size == 92
+    printed = capsys.readouterr().out
+    assert "points = 92" in printed
+    assert "loss_2g42_db = 6.0206" in printed
+    assert "s11_2g42_db = -20.0000" in printed
+
+
+def test_post_fails_without_run_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert touchstone.main(["post"]) == 1
+
+
+def test_state_names():
+    assert touchstone.state_name(0, 0.0) == "receive_normal"
+    assert touchstone.state_name(1, -1.0) == "transmit_boosted"
+    with pytest.raises(touchstone.TouchstoneError):
+        touchstone.state_name(1, -0.8)
+
+
+def test_collect_fails_on_a_missing_state(tmp_path):
+    folder = tmp_path / "runs" / "spec" / "touchstone" / "tt_mode_0_vneg_0.0"
+    folder.mkdir(parents=True)
+    frequency = np.array([1e9, 2e9])
+    touchstone.write(str(folder / "domas_tt_receive_normal.s3p"), frequency, known_network(frequency), ["test"])
+    with pytest.raises(touchstone.TouchstoneError, match="15 files missing"):
+        touchstone.collect(str(tmp_path / "runs"), str(tmp_path / "out"))
