@@ -243,3 +243,40 @@ def test_missing_touchstone_files_fail(tmp_path, capsys):
     code, _ = generate(tmp_path, **{"--touchstone": tmp_path / "none", "--template": template})
     assert code == 1
     assert "no Touchstone files" in capsys.readouterr().err
+
+
+def take_folder(tmp_path, verdict):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "report.json").write_text(f'{{"verdict": "{verdict}"}}')
+    shutil.copyfile(CASES / "datasheet_values.csv", run / "spec" / "values.csv")
+    return run
+
+
+def test_take_copies_a_newer_whole_run(tmp_path):
+    run = take_folder(tmp_path, "OPEN")
+    spec = tmp_path / "spec"
+    print(f"take {run} into {spec}", flush=True)
+    datasheet.take_run(str(run), str(spec), ci=True)
+    assert (spec / "values.csv").read_text() == (CASES / "datasheet_values.csv").read_text()
+    note = datasheet.read_run(str(spec / "run.txt"))
+    assert note["command"] == "signoff run signoff/domas.toml"
+    assert note["ci"] == "yes"
+
+
+def test_take_keeps_the_committed_copy_when_not_newer(tmp_path):
+    import os
+
+    run = take_folder(tmp_path, "OPEN")
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("kept\n")
+    os.utime(run / "spec" / "values.csv", (1, 1))
+    datasheet.take_run(str(run), str(spec), ci=False)
+    assert (spec / "values.csv").read_text() == "kept\n"
+
+
+def test_take_refuses_a_partial_run(tmp_path):
+    run = take_folder(tmp_path, "PARTIAL")
+    with pytest.raises(datasheet.DatasheetError, match="PARTIAL"):
+        datasheet.take_run(str(run), str(tmp_path / "spec"), ci=False)

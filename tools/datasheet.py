@@ -789,7 +789,7 @@ def main(argv=None):
         print(f"read {args.values}, {args.config} and {args.pending}", flush=True)
         sheet = Sheet(args)
         inputs = [args.template, args.values, args.run, args.config, "the limits it includes", args.pending,
-                  args.compress_deck, f"{args.touchstone}/*.s3p", f"{args.model}/*.csv"]
+                  args.compress_deck, args.touchstone_config, f"{args.touchstone}/*.s3p", f"{args.model}/*.csv"]
         text = render(args.template, sheet, inputs)
         if args.check:
             if not os.path.isfile(args.out):

@@ -109,33 +109,53 @@ def sparams(corner, out):
     figure.savefig(out, dpi=80)
 
 
-def model_sweeps():
-    """Draw the model's band and compression sweeps when the model has written them."""
-    band = f"{MODEL}/band.csv"
-    if not os.path.isfile(band):
-        print(f"no {band}: the model is not built, so no model plots", flush=True)
-        return
-    with open(band) as handle:
+def read_model(name):
+    path = f"{MODEL}/{name}.csv"
+    with open(path) as handle:
         note = handle.readline().lstrip("#").strip()
         rows = list(csv.DictReader(handle))
     if not rows:
-        raise waveform.MeasureError(f"{band} has no rows")
-    figure, axes = plt.subplots(1, 3, figsize=(9, 3.2))
-    for key, label, axis in (("rx_loss_db", "receive loss (dB)", axes[0]),
-                             ("iso_ant_tx_db", "ANT to TX isolation (dB)", axes[1]),
-                             ("nf_rx_db", "receive noise figure (dB)", axes[2])):
-        for corner, vneg in datasheet.unique([(row["corner"], row["vneg"]) for row in rows]):
-            points = [row for row in rows if row["corner"] == corner and row["vneg"] == vneg]
+        raise waveform.MeasureError(f"{path} has no rows")
+    return note, rows
+
+
+def model_sweeps(out):
+    """Draw the model's sweeps when the model has written them."""
+    if not os.path.isfile(f"{MODEL}/band.csv"):
+        print(f"no {MODEL}/band.csv: the model is not built, so no model plot", flush=True)
+        return
+    print(f"plot model sweeps from {MODEL}", flush=True)
+    note, band = read_model("band")
+    _, compression = read_model("compression")
+    _, rating = read_model("rating")
+    figure, axes = plt.subplots(2, 2, figsize=(7.5, 5))
+    for key, label, axis in (("rx_loss_db", "receive loss (dB)", axes[0][0]),
+                             ("iso_ant_tx_db", "ANT to TX isolation (dB)", axes[0][1]),
+                             ("nf_rx_db", "receive noise figure (dB)", axes[1][0])):
+        for corner, vneg in datasheet.unique([(row["corner"], row["vneg"]) for row in band]):
+            points = [row for row in band if row["corner"] == corner and row["vneg"] == vneg]
             axis.plot([float(row["freq_ghz"]) for row in points], [float(row[key]) for row in points],
                       label=f"{corner}, VNEG {float(vneg):g}")
-        axis.set_xlabel("frequency (GHz)")
-        axis.set_ylabel(label)
+        axis.axvspan(2.36, 2.48, color="green", alpha=0.1)
+        axis.set_xlabel("frequency (GHz)", fontsize=7)
+        axis.set_ylabel(label, fontsize=7)
         axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=5)
-    figure.suptitle(f"Model sweeps ({note})", fontsize=8)
+    axes[0][0].legend(fontsize=5)
+
+    axis = axes[1][1]
+    for index, corner in enumerate(datasheet.unique([row["corner"] for row in compression])):
+        points = sorted((float(row["vneg"]), float(row["ip1db_dbm"])) for row in compression if row["corner"] == corner)
+        axis.plot(*zip(*points), marker="o", color=f"C{index}", label=f"1-dB point, {corner}")
+        limits = sorted((float(row["vneg"]), float(row["max_tx_dbm"])) for row in rating if row["corner"] == corner)
+        if limits:
+            axis.plot(*zip(*limits), marker="s", linestyle="--", color=f"C{index}", label=f"rating limit, {corner}")
+    axis.set_xlabel("VNEG (V)", fontsize=7)
+    axis.set_ylabel("TX input (dBm)", fontsize=7)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=5)
+    figure.suptitle(f"RF model sweeps ({note})", fontsize=8)
     figure.tight_layout()
-    print(f"plot model sweeps from {band}", flush=True)
-    figure.savefig("doc/model_sweeps.png", dpi=70)
+    figure.savefig(out, dpi=80)
 
 
 if __name__ == "__main__":
@@ -144,7 +164,7 @@ if __name__ == "__main__":
         sparams("ss_hot", "doc/sparam_ss_hot.png")
         rail("doc/rail_boost_tt.png")
         compress("doc/compress_tt.png")
-        model_sweeps()
+        model_sweeps("doc/model_sweeps.png")
     except (waveform.MeasureError, datasheet.DatasheetError, OSError, ValueError, KeyError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         sys.exit(1)
