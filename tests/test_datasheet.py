@@ -99,7 +99,7 @@ def test_source_comes_from_the_layout_keys(tmp_path):
     source = table_row(text, "loss")[8]
     assert source == "extracted sw and esd, schematic arm (drv, lvl)"
     assert table_row(text, "agreement")[8] == "model, from block simulations of extracted sw, schematic drv"
-    assert table_row(text, "logic_bench")[8] == "RTL"
+    assert table_row(text, "logic_bench")[8] == "RTL and gate netlist of ctrl"
 
 
 def test_a_cell_without_layout_key_is_schematic(tmp_path):

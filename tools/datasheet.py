@@ -14,7 +14,7 @@ import tomllib
 
 PROJECT = "domas"
 TYPICAL = "tt"
-COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed layout of ctrl"}
+COMMAND_SOURCES = {"model": "model", "logic": "RTL and gate netlist of ctrl", "flow": "routed layout of ctrl"}
 LOGIC_BENCHES = ("logic", "flow")
 MODEL_BENCHES = ("model",)
 RUN_KEYS = ("command", "commit", "date", "ci")
