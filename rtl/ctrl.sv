@@ -122,11 +122,12 @@ module ctrl (
 
     assign PUMP_PH = pump_phase;
 
-    // Count cycles with the rail switch on
+    // Count cycles with the rail switch on, saturating so that any start state ends at 16
     always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n)                       rail_count <= 5'd0;
-        else if (!rail_ground)              rail_count <= 5'd0;
-        else if (rail_count != RAIL_CYCLES) rail_count <= rail_count + 5'd1;
+        if (!reset_n)                      rail_count <= 5'd0;
+        else if (!rail_ground)             rail_count <= 5'd0;
+        else if (rail_count < RAIL_CYCLES) rail_count <= rail_count + 5'd1;
+        else                               rail_count <= RAIL_CYCLES;
 
     // Remember a request for charge since ungating or the last mode change
     always_ff @(posedge CLK or negedge reset_n)
