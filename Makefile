@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots test clean
+.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots test clean logic flow
 all: deps netlist layout ctrl main
 
 deps:
@@ -70,6 +70,10 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv tools/synth_ctrl.tcl tools/ctrl_cdl.tcl
 	  || { tail -20 build/ctrl/openroad.log; rm -f $@; exit 1; }
 	@grep -qx '\.subckt ctrl $(CTRL_PORTS)' $@ || { echo "wrong ports in $@"; rm -f $@; exit 1; }
 	@tail -1 build/ctrl/openroad.log
+
+# Icarus bench of the RTL and reset test of the gate netlist, outside signoff
+logic: ctrl
+	$(PYTHON) tools/logic_bench.py --check
 
 # whole circuit at tt
 main: netlist layout ctrl
