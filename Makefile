@@ -75,6 +75,10 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv tools/synth_ctrl.tcl tools/ctrl_cdl.tcl
 logic: ctrl
 	$(PYTHON) tools/logic_bench.py --check
 
+# ORFS flow of ctrl and its timing, outside signoff; the run lands in build/flow
+flow:
+	$(PYTHON) tools/flow/run_flow.py --check
+
 # whole circuit at tt
 main: netlist layout ctrl
 	signoff sim signoff/domas.toml boost --corner tt --samples 0
