@@ -12,7 +12,7 @@ module ctrl_tb;
     localparam int  RISING_READY_CYCLES = 40;
     localparam int  BOOSTED_LIMIT_CYCLES = 150;
     localparam int  STEADY_CYCLES       = 10;
-    localparam int  RANDOM_STARTS       = 300;
+    localparam int  RANDOM_STARTS       = 500;
     localparam int  DISABLE_TESTS       = 60;
     localparam int  MAX_PRINTED         = 40;
 
@@ -68,6 +68,8 @@ module ctrl_tb;
     real        comp_clk_rise = 0.0;
     int         worst_normal_ready = 0;
     int         worst_boosted_ready = 0;
+    int         starts_out_of_reset = 0;
+    int         stale_holds [6] = '{0, 1, 2, 3, 8, 40};
 
     function automatic int random_below(int limit);
         return $urandom(seed) % limit;
@@ -366,6 +368,7 @@ module ctrl_tb;
         dut.ready_state  = random_below(2);
         txen_pipe  = {3{TXEN}};
         boost_pipe = {3{BOOST}};
+        if (dut.reset_sync[1]) starts_out_of_reset++;
         grounded_cycles = (dut.rail_ground && dut.reset_sync[1]) ? (dut.rail_count < 16 ? dut.rail_count : 16) : 0;
         #1 depositing = 1'b0;
 
@@ -409,26 +412,22 @@ module ctrl_tb;
 
         // Stale decision across the BOOST rise
         for (mode = 0; mode < 2; mode++) begin
-            stale_decision(mode[0], 0);
-            stale_decision(mode[0], 1);
-            stale_decision(mode[0], 2);
-            stale_decision(mode[0], 3);
-            stale_decision(mode[0], 8);
-            stale_decision(mode[0], 40);
+            foreach (stale_holds[index]) stale_decision(mode[0], stale_holds[index]);
             garbled_decisions(mode[0]);
         end
         $display("logic bench: stale decision cases done, %0d failures", failures);
 
         // Disable at random points
-        for (mode = 0; mode < DISABLE_TESTS; mode++) disable_test(mode);
+        for (int index = 0; index < DISABLE_TESTS; index++) disable_test(index);
         $display("logic bench: %0d disable cases done, %0d failures", DISABLE_TESTS, failures);
 
         // Random start states
-        for (mode = 0; mode < RANDOM_STARTS; mode++) begin
-            random_start(mode);
-            if ((mode + 1) % 50 == 0)
-                $display("logic bench: %0d random starts done, %0d failures", mode + 1, failures);
+        for (int index = 0; index < RANDOM_STARTS; index++) begin
+            random_start(index);
+            if ((index + 1) % 50 == 0)
+                $display("logic bench: %0d random starts done, %0d failures", index + 1, failures);
         end
+        $display("logic bench: %0d of %0d random starts began out of reset", starts_out_of_reset, RANDOM_STARTS);
 
         $display("logic bench: %0d cycles, %0d pump transfers", cycle, toggles);
         $display("logic bench: slowest READY %0d cycles after a normal-range change, %0d after the rail reached its window",
