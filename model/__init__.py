@@ -1,0 +1,1 @@
+"""DOMAS RF model"""

@@ -1,0 +1,142 @@
+"""Loss, isolation, match, noise figure, compression and rating of the model
+
+The compression estimate follows one off device at a time. With its gate and body
+AC-floating behind their 20 kohm feeds, the gate follows the drain by k_gate and the
+body by k_body. At the negative drain peak the drain acts as the source, so the device
+conducts once (1 - k_gate) Vpk + Vgate reaches Vth at a body-to-drain bias of
+Vbody + (1 - k_body) Vpk, where Vgate and Vbody are the off levels (VNEG). The
+solution Vpk is the drain swing at which conduction starts, and the input power that
+gives it is the model's compression figure.
+
+The estimate leaves out the growth of the conduction with drive beyond onset (the
+transistor 1-dB point lies above onset), the body junction clamping the body once it
+is forward-biased, the change of the follow ratios with amplitude (they come from a
+small-signal run), the drain-to-source voltage at onset (the threshold is taken from a
+DC sweep with the gate at its off level), the ESD diodes at ANT and the settling of the
+gate and body feeds. It is a lower bound of the transistor compression point.
+"""
+import math
+
+import numpy as np
+
+from model.network import PORTS, Z0, front_end
+
+T0 = 290.0
+ANT, TX, RX = (PORTS.index(p) for p in ("ANT", "TX", "RX"))
+
+
+class ModelError(Exception):
+    pass
+
+
+def db(x):
+    return 20 * np.log10(np.abs(x))
+
+
+def noise_figure_db(loss_linear, temp_k):
+    """Noise figure of a passive network at physical temperature temp_k,
+    NF = 10 log10(1 + (L - 1) T / 290 K), L the available-gain loss."""
+    return 10 * np.log10(1 + (np.asarray(loss_linear) - 1) * temp_k / T0)
+
+
+def available_loss(s, source, load):
+    """Available-gain loss from port source to port load, the other ports matched."""
+    gain = np.abs(s[:, load, source]) ** 2 / (1 - np.abs(s[:, load, load]) ** 2)
+    return 1 / gain
+
+
+def band_figures(level, freq):
+    """Figures of one rail level over freq, each an array over the band."""
+    receive = front_end(level, "receive", freq).network().s
+    transmit = front_end(level, "transmit", freq).network().s
+    temp_k = level["temp_c"] + 273.15
+    return {
+        "rx_loss_db": -db(receive[:, RX, ANT]),
+        "tx_loss_db": -db(transmit[:, TX, ANT]),
+        "iso_ant_tx_db": -db(receive[:, TX, ANT]),
+        "iso_ant_rx_db": -db(transmit[:, RX, ANT]),
+        "s11_rx_db": db(receive[:, ANT, ANT]),
+        "s11_tx_db": db(transmit[:, ANT, ANT]),
+        "nf_rx_db": noise_figure_db(available_loss(receive, ANT, RX), temp_k),
+    }
+
+
+def threshold(turnon, offset):
+    """Turn-on voltage at a body-to-drain bias, from the DC table."""
+    offsets = turnon["body_offset_v"]
+    if not offsets[0] - 1e-9 <= offset <= offsets[-1] + 1e-9:
+        raise ModelError(f"body bias {offset:.3f} V is outside the turn-on table "
+                         f"({offsets[0]} to {offsets[-1]} V)")
+    return float(np.interp(offset, offsets, turnon["vth_v"]))
+
+
+def onset_vpk(vneg, k_gate, k_body, turnon, points=2000):
+    """Drain peak at which an off device starts to conduct:
+    Vpk = (Vth(Vbs) - VNEG) / (1 - k_gate), Vbs = VNEG + (1 - k_body) Vpk."""
+    if not (0 <= k_gate < 1 and 0 <= k_body < 1):
+        raise ModelError(f"follow ratios out of range: k_gate {k_gate}, k_body {k_body}")
+
+    def excess(vpk):
+        return (1 - k_gate) * vpk + vneg - threshold(turnon, vneg + (1 - k_body) * vpk)
+
+    # scan the swings that keep the body bias inside the table, then bisect
+    highest = (turnon["body_offset_v"][-1] - vneg) / (1 - k_body)
+    if highest <= 0 or excess(0.0) >= 0:
+        raise ModelError(f"no turn-on below the table's body bias range at VNEG {vneg} V")
+    grid = np.linspace(0.0, highest, points)
+    values = [excess(v) for v in grid]
+    for n in range(1, points):
+        if values[n] >= 0:
+            low, high = grid[n - 1], grid[n]
+            for _ in range(60):
+                middle = 0.5 * (low + high)
+                if excess(middle) < 0:
+                    low = middle
+                else:
+                    high = middle
+            return 0.5 * (low + high)
+    raise ModelError(f"the device does not conduct within the turn-on table at VNEG {vneg} V")
+
+
+def input_dbm(vpk, gain):
+    """Available TX power that puts vpk on a device whose swing is gain times the
+    open-circuit source voltage."""
+    source = vpk / gain
+    return 10 * math.log10(source ** 2 / (8 * Z0) / 1e-3)
+
+
+def swing_gains(level, freq):
+    """Drain swing per volt of open-circuit TX source, each off device in transmit."""
+    volts = front_end(level, "transmit", [freq]).drive("TX", loads=("ANT", "RX"))
+    return {
+        "tx_shunt": float(np.abs(volts["TX"][0])),
+        "rx_series": float(np.abs(volts["COM"][0] - volts["RX"][0])),
+    }
+
+
+def compression(level):
+    """Conduction onset of the weaker off device in transmit, at the model frequency."""
+    gains = swing_gains(level, level["freq_hz"])
+    results = []
+    for device, gain in gains.items():
+        follow = level["follow"][device]
+        vpk = onset_vpk(level["vneg"], follow["k_gate"], follow["k_body"], level["turnon"])
+        results.append((input_dbm(vpk, gain), vpk, device))
+    dbm, vpk, device = min(results)
+    return {"ip1db_dbm": dbm, "onset_vpk": vpk, "device": device}
+
+
+def rating(level):
+    """Highest TX input at which every off device stays within its rating:
+    gate to drain |VNEG| + (1 - k_gate) Vpk and drain to body |VNEG| + (1 - k_body) Vpk."""
+    gains = swing_gains(level, level["freq_hz"])
+    results = []
+    for device, gain in gains.items():
+        follow = level["follow"][device]
+        for pair, k in (("gate-drain", follow["k_gate"]), ("drain-body", follow["k_body"])):
+            vpk = (level["rating_v"] - abs(level["vneg"])) / (1 - k)
+            if vpk <= 0:
+                raise ModelError(f"VNEG {level['vneg']} V alone exceeds the {level['rating_v']} V rating")
+            results.append((input_dbm(vpk, gain), f"{device} {pair}"))
+    dbm, pair = min(results)
+    return {"max_tx_dbm": dbm, "binding_pair": pair}
