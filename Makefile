@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots test clean
+.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots model-sweeps test clean
 all: deps netlist layout ctrl main
 
 deps:
@@ -123,6 +123,15 @@ esd-bipolar: netlist layout build/esd/ant_esd_npn_dc.spice build/esd/ant_esd_npn
 	signoff sim bench/esd_bipolar.toml sparam --corner tt,ss_hot,ff_hot --at vneg=0,-1.2 --out build/esd_bipolar/sparam
 	signoff sim bench/esd_bipolar.toml compress --corner ss_hot,ff_hot --at vneg=0,-0.8 --out build/esd_bipolar/compress
 	signoff sim bench/esd_bipolar.toml stress --corner tt,ss_hot,ff_hot --at vneg=-1.2 --at mode=1 --out build/esd_bipolar/stress
+
+# model bench at every corner, then the model's band, compression and rating tables in
+# doc/model and its plots in doc/, outside CI (MODEL_JOBS runs at once)
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+MODEL_JOBS ?= 2
+model-sweeps: deps netlist layout
+	rm -rf build/model
+	signoff sim signoff/domas.toml model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out build/model
+	$(PYTHON) -m model.sweeps build/model --corners $(MODEL_CORNERS)
 
 test: deps
 	$(PYTHON) -m pytest -q tests

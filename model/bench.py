@@ -136,28 +136,38 @@ def model_figures(parameter_file, transistor):
     for key in ("s11_rx_db", "s11_tx_db"):
         out["model_" + key] = max(np.max(v) for v in worst[key])
 
-    # compression and rating
-    normal = figures.compression(params.rail(model, 0.0))
-    boosted = figures.compression(params.rail(model, BOOSTED))
-    out["model_ip1db_normal_dbm"] = normal["ip1db_dbm"]
-    out["model_onset_normal_vpk"] = normal["onset_vpk"]
-    out["model_ip1db_boost_dbm"] = boosted["ip1db_dbm"]
-    out["model_onset_boost_vpk"] = boosted["onset_vpk"]
-    out["model_max_tx_normal_dbm"] = figures.rating(params.rail(model, 0.0))["max_tx_dbm"]
-    out["model_max_tx_boost_dbm"] = figures.rating(params.rail(model, RAIL_LIMIT))["max_tx_dbm"]
+    # compression and rating, counted as errors where the equation does not apply
+    errors = []
+    for name, rail, measure, keys in (
+            ("normal", 0.0, figures.compression, {"ip1db_dbm": "model_ip1db_normal_dbm",
+                                                   "onset_vpk": "model_onset_normal_vpk"}),
+            ("boost", BOOSTED, figures.compression, {"ip1db_dbm": "model_ip1db_boost_dbm",
+                                                      "onset_vpk": "model_onset_boost_vpk"}),
+            ("normal rating", 0.0, figures.rating, {"max_tx_dbm": "model_max_tx_normal_dbm"}),
+            ("boosted rating", RAIL_LIMIT, figures.rating, {"max_tx_dbm": "model_max_tx_boost_dbm"})):
+        try:
+            result = measure(params.rail(model, rail))
+        except figures.ModelError as error:
+            print(f"model {name} at VNEG {rail} V: {error}", file=sys.stderr)
+            errors.append(name)
+            continue
+        for key, figure in keys.items():
+            out[figure] = result[key]
+    out["model_compression_errors"] = len(errors)
 
     # parameters, the worse over the judged levels where they differ
+    def ron(element):
+        return 1 / max(element["g_s"], 1e-12)
+
     levels = [params.rail(model, r) for r in JUDGED]
     receive = [level["switch"]["receive"] for level in levels]
     transmit = [level["switch"]["transmit"] for level in levels]
-    out["ron_series_ohm"] = max(max(1 / r["series_rx"]["g_s"] for r in receive),
-                                max(1 / t["series_tx"]["g_s"] for t in transmit))
-    out["ron_rx_series_ohm"] = max(1 / r["series_rx"]["g_s"] for r in receive)
-    out["ron_tx_series_ohm"] = max(1 / t["series_tx"]["g_s"] for t in transmit)
+    out["ron_rx_series_ohm"] = max(ron(r["series_rx"]) for r in receive)
+    out["ron_tx_series_ohm"] = max(ron(t["series_tx"]) for t in transmit)
+    out["ron_series_ohm"] = max(out["ron_rx_series_ohm"], out["ron_tx_series_ohm"])
     out["coff_series_ff"] = max(max(r["series_tx"]["c_f"] for r in receive),
                                 max(t["series_rx"]["c_f"] for t in transmit)) * 1e15
-    out["ron_shunt_ohm"] = max(max(1 / r["at_tx"]["g_s"] for r in receive),
-                               max(1 / t["at_rx"]["g_s"] for t in transmit))
+    out["ron_shunt_ohm"] = max(max(ron(r["at_tx"]) for r in receive), max(ron(t["at_rx"]) for t in transmit))
     out["c_off_shunt_side_ff"] = max(max(r["at_rx"]["c_f"] for r in receive),
                                      max(t["at_tx"]["c_f"] for t in transmit)) * 1e15
     out["c_com_ff"] = max(r["at_com"]["c_f"] for r in receive + transmit) * 1e15
