@@ -139,9 +139,9 @@ def model_figures(parameter_file, transistor):
     # compression and rating, counted as errors where the equation does not apply
     errors = []
     for name, rail, measure, keys in (
-            ("normal", 0.0, figures.compression, {"ip1db_dbm": "model_ip1db_normal_dbm",
+            ("normal", 0.0, figures.compression, {"onset_dbm": "model_onset_normal_dbm",
                                                    "onset_vpk": "model_onset_normal_vpk"}),
-            ("boost", BOOSTED, figures.compression, {"ip1db_dbm": "model_ip1db_boost_dbm",
+            ("boost", BOOSTED, figures.compression, {"onset_dbm": "model_onset_boost_dbm",
                                                       "onset_vpk": "model_onset_boost_vpk"}),
             ("normal rating", 0.0, figures.rating, {"max_tx_dbm": "model_max_tx_normal_dbm"}),
             ("boosted rating", RAIL_LIMIT, figures.rating, {"max_tx_dbm": "model_max_tx_boost_dbm"})):

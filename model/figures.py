@@ -123,7 +123,7 @@ def compression(level):
         vpk = onset_vpk(level["vneg"], follow["k_gate"], follow["k_body"], level["turnon"])
         results.append((input_dbm(vpk, gain), vpk, device))
     dbm, vpk, device = min(results)
-    return {"ip1db_dbm": dbm, "onset_vpk": vpk, "device": device}
+    return {"onset_dbm": dbm, "onset_vpk": vpk, "device": device}
 
 
 def rating(level):

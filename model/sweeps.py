@@ -57,7 +57,7 @@ def sweep(runs, corners):
             try:
                 result = figures.compression(level)
                 compression_rows.append([corner, f"{rail:g}", number(result["onset_vpk"]),
-                                         number(result["ip1db_dbm"], 2)])
+                                         number(result["onset_dbm"], 2)])
             except figures.ModelError as error:
                 failures.append(f"{corner} compression at {rail} V: {error}")
                 compression_rows.append([corner, f"{rail:g}", "nan", "nan"])
@@ -130,7 +130,7 @@ def main(argv=None):
         return 1
     first = header(args.runs, corners)
     write_table(doc / "model" / "band.csv", first, ("corner", "vneg", "freq_ghz") + BAND_COLUMNS, band_rows)
-    write_table(doc / "model" / "compression.csv", first, ("corner", "vneg", "onset_vpk", "ip1db_dbm"),
+    write_table(doc / "model" / "compression.csv", first, ("corner", "vneg", "onset_vpk", "onset_dbm"),
                 compression_rows)
     write_table(doc / "model" / "rating.csv", first, ("corner", "vneg", "max_tx_dbm", "binding_pair"), rating_rows)
     plot(band_rows, compression_rows, rating_rows, doc, corners)

@@ -171,7 +171,7 @@ def test_compression_picks_the_weaker_device(weaker):
     vpk = 0.6 / (0.60 + 0.3 * 0.57)
     assert result["device"] == weaker
     assert result["onset_vpk"] == pytest.approx(vpk, abs=1e-6)
-    assert result["ip1db_dbm"] == pytest.approx(figures.input_dbm(vpk, 0.5), abs=1e-4)
+    assert result["onset_dbm"] == pytest.approx(figures.input_dbm(vpk, 0.5), abs=1e-4)
 
 
 # Parameters from the block decks
@@ -420,7 +420,7 @@ def test_sweeps_write_the_tables(tmp_path):
     assert len(band) == 2 + 2 * 2 * 91
     assert band[2].startswith("tt,0,2.00,")
     compression = (tmp_path / "doc" / "model" / "compression.csv").read_text().splitlines()
-    assert compression[1] == "corner,vneg,onset_vpk,ip1db_dbm"
+    assert compression[1] == "corner,vneg,onset_vpk,onset_dbm"
     assert len(compression) == 2 + 2 * 6
     rating = (tmp_path / "doc" / "model" / "rating.csv").read_text().splitlines()
     assert rating[1] == "corner,vneg,max_tx_dbm,binding_pair"

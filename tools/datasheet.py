@@ -21,7 +21,7 @@ RUN_KEYS = ("command", "commit", "date", "ci")
 MODEL_FILES = {
     "band": ["corner", "vneg", "freq_ghz", "rx_loss_db", "tx_loss_db", "iso_ant_tx_db", "iso_ant_rx_db",
              "s11_rx_db", "s11_tx_db", "nf_rx_db"],
-    "compression": ["corner", "vneg", "onset_vpk", "ip1db_dbm"],
+    "compression": ["corner", "vneg", "onset_vpk", "onset_dbm"],
     "rating": ["corner", "vneg", "max_tx_dbm", "binding_pair"],
 }
 BAND_GHZ = (2.36, 2.48)
@@ -598,10 +598,14 @@ class Sheet:
         lines += simple_table(header, body) + [""]
 
         comment, compression = data["compression"]
-        lines += [f"Compression against VNEG (``doc/model/compression.csv``, {comment}):", ""]
-        lines += simple_table(["Corner", "VNEG (V)", "Onset (V peak)", "Input 1-dB point (dBm)"],
+        lines += ["The model's compression figure is the input at which the weaker off device starts to conduct, "
+                  "from its turn-on voltage and its gate and body follow ratios. The equation leaves out the growth of "
+                  "the conduction beyond onset and the clamping of the body junction, so the figure is a lower bound "
+                  "of the 1-dB point. The transistor 1-dB points under Electrical characteristics lie above it.", ""]
+        lines += [f"Compression onset against VNEG (``doc/model/compression.csv``, {comment}):", ""]
+        lines += simple_table(["Corner", "VNEG (V)", "Onset (V peak)", "Onset input, lower bound of the 1-dB point (dBm)"],
                               [[row["corner"], f"{row['vneg']:g}", number(row["onset_vpk"], "V"),
-                                number(row["ip1db_dbm"], "dBm")] for row in compression]) + [""]
+                                number(row["onset_dbm"], "dBm")] for row in compression]) + [""]
 
         comment, rating = data["rating"]
         lines += [f"Highest TX input within every device rating (``doc/model/rating.csv``, {comment}):", ""]

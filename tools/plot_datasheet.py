@@ -144,8 +144,8 @@ def model_sweeps(out):
 
     axis = axes[1][1]
     for index, corner in enumerate(datasheet.unique([row["corner"] for row in compression])):
-        points = sorted((float(row["vneg"]), float(row["ip1db_dbm"])) for row in compression if row["corner"] == corner)
-        axis.plot(*zip(*points), marker="o", color=f"C{index}", label=f"1-dB point, {corner}")
+        points = sorted((float(row["vneg"]), float(row["onset_dbm"])) for row in compression if row["corner"] == corner)
+        axis.plot(*zip(*points), marker="o", color=f"C{index}", label=f"onset, {corner}")
         limits = sorted((float(row["vneg"]), float(row["max_tx_dbm"])) for row in rating if row["corner"] == corner)
         if limits:
             axis.plot(*zip(*limits), marker="s", linestyle="--", color=f"C{index}", label=f"rating limit, {corner}")

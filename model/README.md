@@ -21,7 +21,7 @@ An off device with its gate and body AC-floating behind the 20 kohm feeds follow
 
 Vpk = (Vth(Vbs) - VNEG) / (1 - k_gate), with Vbs = VNEG + (1 - k_body) Vpk.
 
-The model solves this for Vpk for the TX shunt device and for the RX series device, in transmit, and turns each into the available TX power that puts that swing on the device in the model network. The lower of the two is the printed compression figure (`ip1db_dbm`, with `onset_vpk`). The ratios come from `bench/model_follow.sp`, a small-signal run of the switch in transmit, and are taken so that (1 - k) Vpk is the exact amplitude of the gate-to-drain or body-to-drain voltage. Vth(Vbs) comes from `bench/model_turnon.sp`, a DC sweep of the TX shunt device's drain below its source with the gate at its off level (VNEG) and the well held at a fixed offset from the drain. The threshold is the drain voltage at which 100 uA flows (1 uA per um of width), and the table is indexed by the well-to-drain bias that the well node actually reaches.
+The model solves this for Vpk for the TX shunt device and for the RX series device, in transmit, and turns each into the available TX power that puts that swing on the device in the model network. The lower of the two is the printed compression figure (`onset_dbm`, with `onset_vpk`). The ratios come from `bench/model_follow.sp`, a small-signal run of the switch in transmit, and are taken so that (1 - k) Vpk is the exact amplitude of the gate-to-drain or body-to-drain voltage. Vth(Vbs) comes from `bench/model_turnon.sp`, a DC sweep of the TX shunt device's drain below its source with the gate at its off level (VNEG) and the well held at a fixed offset from the drain. The threshold is the drain voltage at which 100 uA flows (1 uA per um of width), and the table is indexed by the well-to-drain bias that the well node actually reaches.
 
 The equation leaves out the following, so its figure is the onset of conduction and a lower bound of the transistor 1-dB point:
 
@@ -52,8 +52,8 @@ python3 -m pytest -q tests/test_model.py
 | `model_rx_loss_db`, `model_tx_loss_db`, `model_nf_db` | Model, worst over the band and the three levels |
 | `model_iso_ant_tx_db`, `model_iso_ant_rx_db` | Model isolations, least |
 | `model_s11_rx_db`, `model_s11_tx_db` | Model antenna match, worst |
-| `model_ip1db_normal_dbm`, `model_onset_normal_vpk` | Conduction onset at VNEG 0 |
-| `model_ip1db_boost_dbm`, `model_onset_boost_vpk` | Conduction onset at VNEG -0.8 V |
+| `model_onset_normal_dbm`, `model_onset_normal_vpk` | Conduction onset at VNEG 0 |
+| `model_onset_boost_dbm`, `model_onset_boost_vpk` | Conduction onset at VNEG -0.8 V |
 | `model_max_tx_normal_dbm`, `model_max_tx_boost_dbm` | TX input at the rating, VNEG 0 and -1.2 V |
 | `model_compression_errors` | Compression or rating figures that the equation could not give (0 when all are printed) |
 | `ron_series_ohm`, `coff_series_ff`, `ron_shunt_ohm`, `c_off_shunt_side_ff`, `c_com_ff`, `c_esd_ff`, `c_pad_ff`, `l_coil_nh`, `r_coil_ohm`, `k_gate`, `k_body`, `vth_v` | Parameters (worst over the three levels; follow ratios of the TX shunt device and threshold at zero body bias, VNEG 0) |
