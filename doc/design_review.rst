@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the locked limits, working concrete cases in numbers from the PDK model files. No simulation was run for the review itself. The table keeps each failing case with its fix and the run that now covers it. A second review of the plan added case S1, and the reviews of the first landing and of the drawn core added F1 to F4, G1 to G4 and G6.
+The plan was reviewed before design work by reading the specification, the plan and the locked limits, working concrete cases in numbers from the PDK model files. No simulation was run for the review itself. The table keeps each failing case with its fix and the run that now covers it. A second review of the plan added case S1, and the reviews of the first landing and of the next work added F1 to F4 and G1 to G9.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reading the specification, the plan 
      - With the comparator clock gated, its latch keeps a stale decision that reads "at target" most of the time, so READY rose with VNEG still near 0 V after a BOOST rise.
      - Serious
      - ``ctrl`` holds the latch set while gated, ignores DEC for two cycles after ungating, needs a request for charge before a fresh "at target", and clears READY on any input change.
-     - ``system`` (BOOST 1 to 0 to 1, READY checked against the rail at every point)
+     - ``system`` (BOOST 1 to 0 to 1, READY checked against the rail at every point) and the ``logic`` bench (``tb/ctrl_tb.sv``: DEC held at "at target" across the BOOST rise for 0 to 40 cycles, READY checked against the modelled rail at every edge)
    * - R5
      - Power-up with EN high leaves the flops at random, and a stopped clock leaves the rail released with both arms possibly on.
      - Serious
      - ``clk_det`` resets ``ctrl`` at power-up and whenever CLK stops for about 1 us. The arm state is one register decoded so that both arms are never on.
-     - ``startup`` (bad level-shifter states forced by .ic) and ``system`` (30 us clock stop)
+     - ``startup`` (bad level-shifter states forced by .ic), ``system`` (30 us clock stop) and the ``logic`` bench (500 fixed-seed random register states, with the outputs held to four cycles and READY to the rail count plus five, and 60 disables by EN, CLK_OK or a stopped clock at random points)
    * - R6
      - An arm change dumps about 3 pC into VNEG before the comparator answers, about 85 mV on 40 pF, and no bench at every corner saw it.
      - Serious
@@ -112,8 +112,28 @@ The plan was reviewed before design work by reading the specification, the plan 
      - Serious
      - One run outside CI places an npn_05v5 across each string diode and records leakage, VDD current at 13 dBm and compression (README).
      - ``make esd-bipolar``
+   * - G5
+     - ``model_agreement`` compares the model with the transistors on the same netlists in the same run, so a slip that moves Ron or Coff moves both, and the agreement row cannot catch it.
+     - Serious
+     - A row of the project's own holds the model's receive loss to 1.5 dB at every corner (``model_rx_loss``). The model fault swaps the output labels of the two buffers in ``ls_neg``, a schematic block that the block decks and the transistors both simulate, so each arm takes the opposite state to its control (model receive loss 37.75 dB at tt, agreement still 0.017 dB).
+     - The faults check of ``signoff/domas.toml`` in CI (``tests/faults/ls_neg_output_swap.patch``, ``fails = "spec:model_rx_loss"``)
    * - G6
      - Magic extracts the p-well and n-well to deep n-well capacitance (120 aF/um2) but no well diode, so the estimated capacitors would have been counted twice.
      - Minor
      - The estimates and the kit well diodes leave the drawn schematics, and the extracted netlist carries the well capacitance.
      - ``sparam`` at tt on the schematic and on the extraction, recorded in the README
+   * - G7
+     - ``rail_count`` stopped only on 16, so a start state of 17 to 31 wrapped and took up to 31 cycles to raise READY in the normal range.
+     - Minor
+     - The counter saturates at 16. With the old counter three of the logic bench's random starts missed the READY bound.
+     - The ``logic`` bench (random starts that include counts of 17 to 31)
+   * - G8
+     - ``signoff``'s values file reads "schematic" for any bench that holds a schematic cell, so it cannot tell the figures of the extracted core.
+     - Minor
+     - The datasheet generator (``tools/datasheet.py``) names each figure's source from the layout keys of ``signoff/domas.toml`` and the cells that each deck instantiates. The tool's wording stays in ``signoff/pending`` as a ``tool:`` row.
+     - ``doc/datasheet.rst`` and ``tests/test_datasheet.py``
+   * - G9
+     - The noise figure of a passive network equals its loss only at 290 K. At 70 C a 1.5 dB loss gives 1.72 dB.
+     - Minor
+     - The model gives NF = 10 log10(1 + (L - 1) T / 290 K) at the corner's physical temperature.
+     - ``tests/test_model.py`` (290 K and 343 K cases) and the ``model`` bench at every corner

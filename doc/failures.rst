@@ -39,6 +39,9 @@ Case-blind net names in the control netlist
 Body-driver leakage read from a transient
    A transient average read tens of nA into VNEG because the 20 kohm feeds were still settling after 2 us. The static currents in ``bench/arm_drv_dc.sp`` come from an operating point, and the printed levels confirm the latch state.
 
+Rail counter wrapped from a random start
+   ``rail_count`` in ``rtl/ctrl.sv`` stopped only on 16, so a random register state of 17 to 31 counted on through 31 and wrapped before READY rose in the normal range. Three of the logic bench's random starts missed the READY bound with it. The counter now saturates at 16.
+
 RF path
 -------
 
