@@ -95,7 +95,7 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - G1
      - Once ``rf_switch`` is simulated from its layout, the circuit fault in its schematic no longer moves any figure.
      - Serious
-     - The circuit fault moves to ``ls_neg``, which stays a schematic: its shunt-gate buffer reads the wrong latch node, so both devices of an arm switch together (rx_loss 12.3 dB at tt). The slipped channel length returns as the layout fault in ``layout/rf_switch.tcl``, caught by ``series_ron`` (19.5 to 27.1 ohm).
+     - The circuit fault moves to ``ls_neg``, which stays a schematic: its shunt-gate buffer reads the wrong latch node, so both devices of an arm switch together (rx_loss 11.0 to 13.3 dB in the faults check). The slipped channel length returns as the layout fault in ``layout/rf_switch.tcl``, caught by ``series_ron`` (19.5 to 27.1 ohm).
      - The faults check of ``signoff/domas.toml`` and ``signoff/rf_switch.toml`` in CI
    * - G2
      - The kit documents 1.95 V for the 1.8 V devices, while ff_hot runs VDD at 1.98 V, so the on switch devices and every 1.8 V device across the supply exceed the rating with no RF at all.
@@ -115,7 +115,7 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - G5
      - ``model_agreement`` compares the model with the transistors on the same netlists in the same run, so a slip that moves Ron or Coff moves both, and the agreement row cannot catch it.
      - Serious
-     - A row of the project's own holds the model's receive loss to 1.5 dB at every corner (``model_rx_loss``). The model fault swaps the output labels of the two buffers in ``ls_neg``, a schematic block that the block decks and the transistors both simulate, so each arm takes the opposite state to its control (model receive loss 37.75 dB at tt, agreement still 0.017 dB).
+     - A row of the project's own holds the model's receive loss to 1.5 dB at every corner (``model_rx_loss``). The model fault swaps the output labels of the two buffers in ``ls_neg``, a schematic block that the block decks and the transistors both simulate, so each arm takes the opposite state to its control (model receive loss 35.2 to 37.7 dB in the faults check, and agreement still 0.017 dB in a tt run with the patch applied).
      - The faults check of ``signoff/domas.toml`` in CI (``tests/faults/ls_neg_output_swap.patch``, ``fails = "spec:model_rx_loss"``)
    * - G6
      - Magic extracts the p-well and n-well to deep n-well capacitance (120 aF/um2) but no well diode, so the estimated capacitors would have been counted twice.

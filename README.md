@@ -19,7 +19,7 @@ The core (`rf_switch`, `ant_esd` and `rail_clamp`) is drawn in Magic, and every 
 
 ## Results
 
-The figures below come from one `signoff run signoff/domas.toml` on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high) and ff_hot (1.98 V, 70 C, low). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
+The figures below come from one `signoff run signoff/domas.toml` of this version (`spec/values.csv` keeps its figures, and `spec/run.txt` names the run), on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high) and ff_hot (1.98 V, 70 C, low). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -30,20 +30,27 @@ The figures below come from one `signoff run signoff/domas.toml` on the extracte
 | ip1db_boost, VNEG -0.8 V (dBm) | at least 10 | 18 or more | 18 or more | 18 or more | 18 or more | compress |
 | ip1db_boost_stretch (dBm) | at least 13, stretch | 18 or more | 18 or more | 18 or more | 18 or more | compress |
 | ip1db_normal, VNEG 0 (dBm) | at least 5, tt only | 15.2 | | | | compress |
-| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.942 | -0.947 | -0.950 | -0.940 | boost |
-| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.021 | -1.015 | -1.013 | -1.029 | boost |
+| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.943 | -0.955 | -0.942 | -0.934 | boost |
+| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.023 | -1.016 | -1.017 | -1.037 | boost |
 | vneg_settle, EN to rail in window (us) | at most 10 | 3.26 | 3.87 | 3.76 | 3.06 | boost |
-| idd_boost, boosted supply current (uA) | at most 80, tt only | 14.8 | 12.5 | 11.9 | 21.3 | boost |
-| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.450 | 0.485 | 0.541 | 0.462 | boost |
+| idd_boost, boosted supply current (uA) | at most 80, tt only | 13.5 | 12.6 | 12.7 | 19.9 | boost |
+| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.451 | 0.485 | 0.541 | 0.461 | boost |
 | function_tt, failed steps of the mode sequence | 0, tt only | 0 | | | | system |
 | startup, failed power-up checks | 0 | 0 | 0 | 0 | 0 | startup |
 | stress_rf, excess over a device rating added by the RF drive up to 13 dBm (V), own row | at most 0 | 0.091 | 0.086 | 0.093 | 0.105 | stress |
+| model_agreement, model against transistors, receive loss (dB) | at most 0.3 | 0.0003 | 0.0003 | 0.0006 | 0.0006 | model |
+| model_rx_loss, model receive loss (dB), own row | at most 1.5 | 0.440 | 0.478 | 0.536 | 0.449 | model |
+| logic_bench, failed checks of the RTL bench | 0 | 0 | | | | logic |
+| logic_reset, unknown outputs of the gate netlist after reset | 0 | 0 | | | | logic |
+| flow_setup, worst setup slack, slow Liberty, 5% derate (ns) | at least 0 | 27.344 | | | | flow |
+| flow_hold, worst hold slack, fast Liberty, 5% derate (ns) | at least 0 | 0.469 | | | | flow |
+| flow_route, routing violations | 0 | 0 | | | | flow |
 
 The stress_rf row is missed and stays in `signoff/pending` (see Device ratings). Every other row is met.
 
-The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.993 and -0.925 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.051 and -1.005 V (vneg_low_mismatch). The settling time lies between 3.06 and 3.36 us and the supply current between 11.3 and 15.6 uA.
+The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.982 and -0.924 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.055 and -1.004 V (vneg_low_mismatch). The settling time lies between 3.26 and 3.36 us and the supply current between 11.4 and 15.1 uA.
 
-The boosted compression point lies beyond the largest step of the bench (18 dBm), so it is printed as that step, a lower bound. Figures outside a row's corners (idd_boost away from tt) are printed for information. The model agreement, logic bench, reset test and flow rows are not built yet and stand in `signoff/pending`.
+The boosted compression point lies beyond the largest step of the bench (18 dBm), so it is printed as that step, a lower bound. Figures outside a row's corners (idd_boost away from tt) are printed for information. The logic and flow rows have no process corner, so they stand under tt. The model rows come from the model on parameters simulated on the extracted core, the logic rows from the RTL and its gate netlist, and the flow rows from the routed database.
 
 The drawn blocks have their own rows, each in a configuration of kind analog (`signoff/CELL.toml`) with the same corners, judged on the extracted layout after DRC (the kit's KLayout deck and Magic's full rules) and LVS.
 
@@ -59,7 +66,7 @@ The 3.6 V limit of hbm_vdd_peak is twice the nominal supply, well under the drai
 
 ![Compression at tt](doc/compress_tt.png)
 
-The two plots are written by `make plots` (`tools/plot_datasheet.py`) from the tt runs of `boost` and `compress` with the extracted core.
+The plots are written by `make plots` (`tools/plot_datasheet.py`) from the tt runs of `boost` and `compress` and from the Touchstone files, all with the extracted core. `doc/datasheet.rst` is the datasheet, with every figure's source and run.
 
 ## Getting started
 
@@ -70,7 +77,7 @@ You need the tools of this machine image on the PATH (ngspice, xschem, Magic, Ne
 | `make` | Installs the Python packages, netlists every cell, draws the core, synthesises `ctrl`, and runs the whole circuit in the `boost` bench at tt, printing its figures |
 | `make test` | Installs the Python packages and runs the measurement tests |
 
-`.ci/run` is the whole CI job: build, tests, then `signoff run` on each configuration in `signoff/`, then the pending list. The runs outside CI are `make blocks` (block decks), `make crossings` (the crossings of the ranges), `make esd-bipolar` (the ESD string's parasitic bipolars) and `make layout-png` (the layout pictures in `doc/`).
+`.ci/run` is the whole CI job: build, tests, then `signoff run` on each configuration in `signoff/`, then the pending list. The runs outside CI are `make blocks` (block decks), `make crossings` (the crossings of the ranges), `make esd-bipolar` (the ESD string's parasitic bipolars), `make layout-png` (the layout pictures in `doc/`), `make model-sweeps` (the model's sweeps in `doc/model/`), `make touchstone` (the Touchstone files in `doc/touchstone/`), `make plots` and `make datasheet` (the datasheet from the last `signoff run`), and `make logic` and `make flow` (the logic bench and the flow, outside `signoff`).
 
 ## Sign-off
 
@@ -209,6 +216,39 @@ Even a body that follows exactly half the swing leaves only 45 mV of margin at 1
 
 A second deck, `bench/stress_rail.sp` (`make blocks`), judges the whole circuit from 4.6 to 6.4 us of a boosted run with the rail regulating and a TXEN change, with no RF. The pump, level-shifter and body-driver devices (g5v0d10v5) keep at least 2.2 V of margin at tt and ff_hot. The clamp and switch devices stay within their ratings at tt and go 0.03 V over at ff_hot, from the supply, and the clock detector 0.08 V at ff_hot. Internal stack nodes of `comp` (the SR latch's lower NMOS node up to 2.45 V and the input pair's drains down to -0.72 V) and of the synthesised logic (down to -1.41 V) go past the 1.8 V ratings in that run, by up to 0.77 V in `comp` and 2.9 V in the logic at ff_hot. The logic's nodes float from the run's start with `uic`, and the comparator's are not yet explained, so the case stands in `signoff/pending`.
 
+## RF model
+
+`model/` is a lumped network of the front end on numpy and scikit-rf (`model/README.md` gives its equations). At ANT it holds `ant_esd` (C1, the diodes and their wiring) and the 100 fF pad estimate, then the 1.6 nH coil with the series resistance of a Q of 15 at 2.42 GHz, then the switch as the branches of its three-port admittance at 2.42 GHz: each series device is 1/Ron when on and Coff when off, and each shunt device, C2 and the wells the same way. It gives the 3-port S-parameters in both states, and from them both losses, both isolations, both S11 and the receive noise figure, NF = 10 log10(1 + (L - 1) T / 290 K) at the corner's physical temperature. The compression figure is the conduction onset of the weaker off device, Vpk = (Vth(Vbs) - VNEG) / (1 - k_gate) with Vbs = VNEG + (1 - k_body) Vpk, so it is a lower bound of the 1-dB point. The same follow ratios give the TX input at which an off device reaches the 1.95 V rating from gate or body to drain (the model does not judge the body forward bias, which the `stress` bench does).
+
+The `model` bench simulates the block decks `bench/model_switch.sp`, `model_follow.sp`, `model_esd.sp` and `model_turnon.sp` at the corner on the extracted `rf_switch` and `ant_esd` with the schematic arm drivers, writes their parameters to `params.json` in its run folder, runs the model on them, and simulates `rf_front` with both arm drivers (`bench/model_front.sp`) for the transistor receive loss. Figures from the same `signoff run`, on parameters from the extracted core:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| rx_loss_error_db, model against transistors (dB) | 0.0003 | 0.0003 | 0.0006 | 0.0006 |
+| Model receive loss (dB) | 0.440 | 0.478 | 0.536 | 0.449 |
+| Model receive noise figure (dB) | 0.441 | 0.432 | 0.602 | 0.515 |
+| Series Ron (ohm) and Coff (fF) | 2.70, 158 | 3.00, 166 | 3.64, 170 | 2.87, 150 |
+| TX shunt follow ratios k_gate, k_body | 0.472, 0.452 | 0.464, 0.448 | 0.492, 0.468 | 0.451, 0.432 |
+| Conduction onset, VNEG 0 (dBm) | 9.0 | 9.6 | 9.4 | 7.9 |
+| Conduction onset, VNEG -0.8 V (dBm) | 17.0 | 17.4 | 17.1 | 16.6 |
+| TX input at the rating, VNEG -1.2 V (dBm) | 12.2 | 12.3 | 12.2 | 12.1 |
+
+The agreement is close because the decks and `rf_front` share their netlists, and the model's only approximation is to hold the branch elements constant over the band. The onset lies 6 dB under the transistor 1-dB point in the normal range at tt (9.0 against 15.2 dBm) and under it boosted too (16.6 to 17.4 dBm, where the transistors stay within 1 dB up to 18 dBm), because the equation leaves out the growth of the conduction beyond onset and the clamping of the body junction. The rating limit at VNEG -1.2 V, 12.2 dBm, agrees with the `stress` bench, whose highest step within every rating is 12 dBm. `make model-sweeps` writes the loss, isolation and noise figure from 2.0 to 2.9 GHz at every corner, the onset against VNEG from -0.8 to -1.2 V and the rating-limited TX input into `doc/model/`, with `doc/model_band.png` and `doc/model_compression.png`.
+
+## Control logic checks
+
+`tb/ctrl_tb.sv` is a self-checking Icarus bench of `rtl/ctrl.sv` around a model of the rail: each pump transfer lowers VNEG by (VDD + VNEG) Cf / (Cf + Cout) with 2 pF and 50 pF, the divider and leakage raise it every cycle, RAIL_GND pulls it to 0 V, and the comparator decides on each COMP_CLK edge with a 15 mV offset, held set by COMP_SET. It enables every mode, runs all twelve transitions, holds DEC at "at target" across the BOOST rise for 0 to 40 cycles, disables the logic 60 times by EN, CLK_OK or a stopped clock at random points, and starts from 500 fixed-seed random register states, the illegal arm code and rail counts of 17 to 31 among them. It checks at every edge that TX_ON and RX_ON are never both high, that an arm change passes through a whole cycle with both arms off, that READY is high only with the arm reached and the modelled rail in its window or the rail switch on for 16 cycles, that a disable reaches the safe state at once, and that from a random start the arms, RAIL_GND and the pump enable are right within four cycles and READY within the rail count plus five (21 cycles in the normal range). `tb/ctrl_reset_tb.sv` runs two copies of the synthesised gate netlist on the kit's cell models with every flop unknown, one held in reset by EN and one by CLK_OK, and counts any output that is X or Z after reset and after release.
+
+`tools/flow/run_flow.py` runs the kit's OpenROAD flow (`$FLOW_HOME`, sky130hd) on the same RTL with `tools/flow/config.mk` and `ctrl.sdc` (10 MHz CLK, 20 ns of input and output delay on the ports, EN and CLK_OK as asynchronous resets), repairing at the slow and fast Liberty corners with a 0.5 ns hold margin. It then times the routed database with OpenSTA at ss_100C_1v60 and ss_n40C_1v60 for setup and at ff_n40C_1v95 and ff_100C_1v95 for hold, each with a 5% derate, and counts the detailed router's violations. Its work folder is the run folder, so nothing is written under `$FLOW_HOME`.
+
+One weakness is known and has no row. Once READY is high in the boosted range, the logic does not clear it if the rail leaves its window without a change of EN, TXEN or BOOST. From a random register state that already reads "boosted and ready" with the rail at 0 V, READY stays high for about 20 cycles while the pump brings the rail back. The clock detector resets the logic at power-up, so normal operation does not reach that state, and none of the bench's 500 random starts does.
+
+## Datasheet and Touchstone files
+
+`doc/datasheet.rst` is generated by `make datasheet` (`tools/datasheet.py`) from `doc/datasheet.rst.in`, the figures of the last `signoff run` (`spec/values.csv`, with `spec/run.txt`), the limits, the pending list, the model's sweeps and the Touchstone files. Each figure's source comes from the layout keys of `signoff/domas.toml` and the cells that each deck instantiates, because `signoff`'s values file reads "schematic" for any bench that also holds a schematic cell. A test checks that the committed datasheet is what the generator makes from the committed inputs.
+
+`make touchstone` writes `doc/touchstone/domas_CORNER_STATE.s3p`, the 3-port S-parameters of the extracted `rf_front` with both arm drivers (port 1 ANT, 2 TX, 3 RX, 50 ohm) from 1 to 5 GHz, in receive and transmit in the normal range (VNEG 0) and the boosted range (VNEG -1.0 V), at the four corners, through the `touchstone` bench of `bench/blocks.toml` and scikit-rf.
+
 ## Benches
 
 Every bench is a plain ngspice deck in `bench/` that prints the figure names of the locked limits. Clocks and controls come through 200 ohm with 200 ps edges. The whole-circuit benches start from initial conditions with the supply present, because the whole circuit has no operating point that ngspice finds (see `doc/failures.rst`), and their figures are computed by the measurement scripts in `tools/measure/`. `signoff/domas.toml` selects ngspice's KLU solver (no deck runs `.noise`, which KLU breaks).
@@ -223,11 +263,14 @@ Every bench is a plain ngspice deck in `bench/` that prints the figure names of 
 | `system` | Whole `domas` through normal and boosted receive and transmit, a 10 dBm transmit burst, BOOST 1 to 0 to 1 and a 30 us stop of CLK, with tones | errors, one for each failed step |
 | `rf_switch_ron` | `rf_switch` alone, 1 mA from COM into each grounded arm with its series gate at VDD | ron_tx_ohm, ron_rx_ohm, ron_ohm |
 | `ant_esd_leak` | `ant_esd` alone, ANT at -1.6 and +1.6 V DC | leak_neg_ua, leak_pos_ua, leak_ua |
+| `model` | Command (`python3 -m model.bench`): block decks of `rf_switch`, `arm_drv` and `ant_esd` at the corner, the RF model from their parameters, and the transistor receive loss of `rf_front` | rx_loss_error_db, model_rx_loss_db and the model's figures and parameters |
+| `logic` | Command (`tools/logic_bench.py`): `tb/ctrl_tb.sv` on the RTL and `tb/ctrl_reset_tb.sv` on the gate netlist, in Icarus | failures, unknown_outputs |
+| `flow` | Command (`tools/flow/run_flow.py`): the kit's OpenROAD flow of `ctrl` on sky130hd, then OpenSTA at each slow and fast Liberty corner with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 | `hbm` | `rail_clamp` alone, unpowered, with 10 pF on VDD, struck by a 100 pF, 1.5 kohm, 7.5 uH network charged to 2.18 kV (1.33 A peak) | vdd_peak |
 
 A figure that a run leaves out fails its row. The compression script prints the largest step with `ip1db_lower_bound = 1` when the gain stays within 1 dB up to it, so such a figure is a lower bound. Steps three times longer (`--at step=12n`) put the normal-range point at tt 0.14 dB lower, 14.98 against 15.12 dBm on the schematic, so the 4 ns figure is within 0.15 dB of a settled one.
 
-The circuit fault of `signoff/domas.toml` (`tests/faults/ls_neg_shunt_buffer_swap.patch`) makes the shunt-gate buffer of `ls_neg` read the wrong latch node, so both devices of an arm switch together. It misses rx_loss (12.3 dB at tt). The layout fault of `signoff/rf_switch.toml` (`tests/faults/rf_switch_long_channel.patch`) draws the RX series device with a 1.5 um channel for 0.15 um in `layout/rf_switch.tcl`. It misses series_ron (19.5 to 27.1 ohm), and LVS fails with it too.
+The circuit fault of `signoff/domas.toml` (`tests/faults/ls_neg_shunt_buffer_swap.patch`) makes the shunt-gate buffer of `ls_neg` read the wrong latch node, so both devices of an arm switch together. It misses rx_loss (11.0 to 13.3 dB over the corners and VNEG levels). The model fault (`tests/faults/ls_neg_output_swap.patch`) swaps the output labels of the two buffers of `ls_neg`, so each arm takes the opposite state to its control. The block decks and the transistors both see it, so model_agreement still holds, and the model's own row model_rx_loss misses (35.2 to 37.7 dB). The logic fault (`tests/faults/ctrl_arm_skips_off.patch`) lets an arm change skip the off cycle, and the logic bench counts 301 failed checks with it. The layout fault of `signoff/rf_switch.toml` (`tests/faults/rf_switch_long_channel.patch`) draws the RX series device with a 1.5 um channel for 0.15 um in `layout/rf_switch.tcl`. It misses series_ron (19.5 to 27.1 ohm), and LVS fails with it too.
 
 ## Block decks
 
@@ -298,6 +341,8 @@ One run of `.ci/run` on a clean clone of this version, with an empty HOME, took 
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet, written for a user of the IP.
+- `model/README.md` describes the RF model and its equations.
 - `doc/design_review.rst` keeps the review of the plan, each case with its fix and the run that covers it.
 - `doc/failures.rst` keeps each design failure met, with its cause and fix.
 - `signoff/pending` lists every row and part that is not met or not built yet, with its reason.
