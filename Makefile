@@ -27,7 +27,18 @@ build/spice/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/spice -N $*.spice $*.sch >/dev/null
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-layout: $(LAYOUTS:%=build/layout/%.mag) build/esd/ant_esd_dc.spice build/esd/ant_esd_tran.spice
+layout: $(LAYOUTS:%=build/layout/%.mag) build/esd/ant_esd_dc.spice build/esd/ant_esd_tran.spice \
+  build/merged/rf_switch.spice build/merged/rail_clamp.spice
+
+# rf_switch and rail_clamp as simulated: their extractions with the parallel fingers of each
+# device written once with m, which ngspice evaluates once for all of them
+build/extracted/rf_switch.spice build/extracted/rail_clamp.spice: build/extracted/%.spice: \
+  build/layout/%.mag build/spice/%.spice bench/extract.toml
+	@signoff extract bench/extract.toml $* > /dev/null
+
+build/merged/%.spice: build/extracted/%.spice tools/merge_fingers.py
+	@mkdir -p build/merged
+	@$(PYTHON) tools/merge_fingers.py $< $@ || { rm -f $@; exit 1; }
 
 # ant_esd as simulated: its extraction, with the kit's plain diodes given no internal series
 # resistance (the kit's own _esd models do the same), because the near-zero one makes the

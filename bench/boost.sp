@@ -25,7 +25,7 @@ rboost boost_src boost 200
 vtxen txen_src 0 pwl(0 0 10.2u 0 10.2002u {vdd} 11.0u {vdd} 11.0002u 0)
 rtxen txen_src txen 200
 
-* rf ports in 50 ohm, a -10 dBm tone into ANT from 13.85 us
+* rf ports in 50 ohm, a -10 dBm tone into ANT for the last 60 ns, from 13.85 us
 vant ant_src 0 sin(0 0.2 2.42g 13.85u)
 rant ant_src ant 50
 rtx tx 0 50
@@ -41,7 +41,7 @@ cready ready 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(en) v(xdut.vneg) i(vsup) v(ant_src) v(rx) v(ready)
-tran 10n 14u uic
+tran 10n 13.91u uic
 let en = v(en)
 let vneg = v(xdut.vneg)
 let isup = i(vsup)

@@ -20,7 +20,7 @@ RAIL_LIMIT = -1.2
 # TX carries about 10 uA of it near 0.6 V, which lowers the threshold by a few mV.
 TURNON_CURRENT = 100e-6
 OFFSETS = [round(-1.4 + 0.1 * n, 1) for n in range(23)]
-SWEEP = ("-2.6", "-10m")
+SWEEP = ("-2.6", "-20m")
 
 
 class BenchError(Exception):

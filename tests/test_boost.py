@@ -36,7 +36,7 @@ def run(folder):
 
 
 def synthetic(folder, excursion):
-    time = np.concatenate([np.linspace(0, 13.9e-6, 14001), np.linspace(13.9e-6 + 1e-12, 14e-6, 8001)])
+    time = np.concatenate([np.linspace(0, 13.85e-6, 14001), np.linspace(13.85e-6 + 1e-12, 13.91e-6, 8001)])
     en = np.where(time > 0.2e-6, 1.8, 0.0)
     vneg = np.clip(-0.8 * (time - 0.2e-6) / 4.8e-6, -1.0, 0.0)
     vneg[(time > 10.5e-6) & (time < 10.6e-6)] = excursion

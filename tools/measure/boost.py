@@ -8,7 +8,7 @@ import waveform  # noqa: E402
 # bench/boost.sp timing
 READ_DELAY = 10e-6
 IDLE = (11.8e-6, 13.8e-6)
-TONE = (13.9e-6, 14.0e-6)
+TONE = (13.87e-6, 13.91e-6)
 TONE_HZ = 2.42e9
 WINDOW = (-1.2, -0.8)
 

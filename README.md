@@ -258,7 +258,7 @@ Every bench is a plain ngspice deck in `bench/` that prints the figure names of 
 | `sparam` | `rf_front` with both arm drivers, VNEG from the row, S-parameters over 2.36 to 2.48 GHz in both states | rx_loss_db, s11_rx_db, s11_tx_db, iso_ant_tx_db |
 | `compress` | Same circuit in transmit, TX driven through 50 ohm at 2.42 GHz in 14 amplitude steps from -4 to 18 dBm, 4 ns a step after 8 ns (parameters `first` and `step`) | ip1db_dbm and the gate and body follow ratios of both off devices |
 | `stress` | Same circuit, TX (mode 1) or ANT (mode 0) driven in steps from 4 to 16 dBm after 8 ns with no drive | the rating figures of Device ratings |
-| `boost` | Whole `domas`, EN rising at 0.2 us in boosted receive, TXEN to transmit at 10.2 us and back at 11.0 us, current averaged from 11.8 to 13.8 us, a -10 dBm tone from ANT to RX from 13.85 us to the end at 14 us | settle_us, vneg_high_v, vneg_low_v (from 10 us after EN), idd_ua, rx_loss_db |
+| `boost` | Whole `domas`, EN rising at 0.2 us in boosted receive, TXEN to transmit at 10.2 us and back at 11.0 us, current averaged from 11.8 to 13.8 us, a -10 dBm tone from ANT to RX from 13.85 us to the end at 13.91 us, measured over its last 40 ns (97 periods) | settle_us, vneg_high_v, vneg_low_v (from 10 us after EN), idd_ua, rx_loss_db |
 | `startup` | Whole `domas`, VDD ramped from 0 in 20 us with EN and BOOST high, and .ic setting both arms' level-shifter latches toward "on" at the start of the ramp | errors: arms joined, rail out of its window 10 us after VDD reaches 1.62 V, READY high in a wrong state, READY low at the end |
 | `system` | Whole `domas` through normal and boosted receive and transmit, a 10 dBm transmit burst, BOOST 1 to 0 to 1 and a 30 us stop of CLK, with tones | errors, one for each failed step |
 | `rf_switch_ron` | `rf_switch` alone, 1 mA from COM into each grounded arm with its series gate at VDD | ron_tx_ohm, ron_rx_ohm, ron_ohm |
