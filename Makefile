@@ -31,7 +31,7 @@ layout: $(LAYOUTS:%=build/layout/%.mag) build/esd/ant_esd_dc.spice build/esd/ant
   build/merged/rf_switch.spice build/merged/rail_clamp.spice
 
 # rf_switch and rail_clamp as simulated: their extractions with the parallel fingers of each
-# device written once with m, which ngspice evaluates once for all of them
+# device and orientation written once with m, which ngspice evaluates once for all of them
 build/extracted/rf_switch.spice build/extracted/rail_clamp.spice: build/extracted/%.spice: \
   build/layout/%.mag build/spice/%.spice bench/extract.toml
 	@signoff extract bench/extract.toml $* > /dev/null

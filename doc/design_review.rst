@@ -45,7 +45,7 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - R7
      - The CPU budget counted one whole-circuit run where the locked rows need about 25.
      - Serious
-     - ``boost`` ends at 13.91 us, after a 60 ns tone, and RF windows stay short. The drawn switch and clamp are simulated with the parallel fingers of each device merged, so the whole circuit carries 178 fewer transistor instances.
+     - ``boost`` ends at 13.91 us, after a 60 ns tone, and RF windows stay short. The drawn switch and clamp are simulated with the parallel fingers of each device merged, so the whole circuit carries 170 fewer transistor instances.
      - Timing of the tt ``boost`` run and of CI, in the README
    * - R8
      - The divider draws 4 uA, not 2 uA (4.6 uA at ff_hot).

@@ -23,27 +23,31 @@ def devices(text):
 
 
 def test_parallel_fingers_become_one_device():
-    print("merge three fingers, one drawn the other way round")
+    print("merge two fingers drawn the same way, and keep the one drawn the other way apart")
     text, fingers, count = merge_fingers.merge(open(os.path.join(CASES, "merge_fingers.spice")).read())
     merged = devices(text)
-    assert (fingers, count) == (6, 4)
+    assert (fingers, count) == (6, 5)
     name, drain, gate, source, body, model, parameters = merged["X0"]
     assert (drain, gate, source, body) == ("A", "G", "B", "W")
-    assert parameters["m"] == 3 and parameters["mult"] == 3
+    assert parameters["m"] == 2 and parameters["mult"] == 2
     assert parameters["w"] == 20 and parameters["l"] == 0.15
+    assert parameters["ad"] * 2 == pytest.approx(3 + 5)
+    assert parameters["as"] * 2 == pytest.approx(1 + 1)
+    assert parameters["pd"] * 2 == pytest.approx(20 + 30)
+    assert parameters["ps"] * 2 == pytest.approx(10 + 10)
 
-    # X1's drain junction sits on B, so it adds to the group's source side
-    assert parameters["ad"] * 3 == pytest.approx(3 + 1 + 3)
-    assert parameters["as"] * 3 == pytest.approx(1 + 3 + 1)
-    assert parameters["pd"] * 3 == pytest.approx(20 + 10 + 20)
-    assert parameters["ps"] * 3 == pytest.approx(10 + 20 + 10)
+    # the reversed finger keeps its own orientation and junctions
+    name, drain, gate, source, body, model, parameters = merged["X1"]
+    assert (drain, source) == ("B", "A")
+    assert parameters["m"] == 1
+    assert (parameters["ad"], parameters["as"]) == (3, 1)
 
 
 def test_other_gate_width_or_type_stays_apart():
     print("keep fingers with another gate, width or model")
     text, _, _ = merge_fingers.merge(open(os.path.join(CASES, "merge_fingers.spice")).read())
     merged = devices(text)
-    assert set(merged) == {"X0", "X3", "X4", "X5"}
+    assert set(merged) == {"X0", "X1", "X3", "X4", "X5"}
     assert merged["X3"][2] == "VDD" and merged["X3"][6]["m"] == 1
     assert merged["X4"][6]["w"] == 10 and merged["X4"][6]["m"] == 1
     assert merged["X5"][5] == "sky130_fd_pr__pfet_01v8"

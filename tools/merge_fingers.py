@@ -7,7 +7,6 @@ import sys
 # kit transistors that Magic writes finger by finger
 DEVICE = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
 JUNCTIONS = ("ad", "as", "pd", "ps")
-SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class MergeError(Exception):
@@ -57,17 +56,17 @@ def merge_cell(lines):
         if parameters.get("m", 1) != 1 or parameters.get("mult", 1) != 1:
             raise MergeError(f"already multiplied: {line.strip()}")
         shape = tuple(sorted((k, v) for k, v in parameters.items() if k not in JUNCTIONS + ("m", "mult")))
-        key = (model.lower(), gate, body, frozenset((drain, source)), shape)
+        # Fingers drawn the other way round stay a device of their own, because BSIM4 splits
+        # the gate charge by the sign of Vds, and at Vds = 0 one merged orientation would
+        # take all of it one way.
+        key = (model.lower(), drain, gate, source, body, shape)
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate, "body": body,
                            "model": model, "shape": shape, "junctions": {k: 0.0 for k in JUNCTIONS}, "count": 0}
             order.append(("group", key))
         group = groups[key]
-
-        # a finger drawn the other way round brings its drain junction to the group's source
-        flipped = drain != group["drain"]
         for k in JUNCTIONS:
-            group["junctions"][SWAPPED[k] if flipped else k] += parameters[k]
+            group["junctions"][k] += parameters[k]
         group["count"] += 1
 
     merged = []

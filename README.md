@@ -166,7 +166,7 @@ The pictures are written by `make layout-png` (`tools/plot_layout.py`, KLayout's
 
 Magic extracts the well capacitances but no well diodes, so the estimated well capacitors and the kit's well diodes are gone from the drawn schematics. The extraction of `rf_switch` gives 24 fF from each series p-well to the deep n-well (36 fF in all on the net) and 11 fF from each shunt p-well (18 fF), against the 80 fF and 44 fF estimated before, and 117 fF from the deep n-well to the substrate. Each string p-well of `ant_esd` has 16 fF of well area capacitance against VDD (22 fF with its wiring), and its deep n-well 148 fF to the substrate.
 
-Magic writes each finger of a drawn device as its own transistor, 76 in `rf_switch` and 113 in `rail_clamp`. ngspice would then evaluate the same model once for each finger, so the netlists that `signoff/domas.toml` simulates are the extractions of `signoff extract` with the parallel fingers of each device written once, with `m` and `mult` set to their count (`tools/merge_fingers.py`, 4 and 7 devices). The fingers share every node in a capacitance-only extraction, so the merge is exact: `sparam` at tt gives the same rx_loss to 0.0001 dB, `compress` the same normal-range point to 0.01 dB, and `stress` the same excess to 0.1 mV. `mult` keeps the kit's mismatch of the whole device. The analog configurations still run DRC and LVS on the layouts and simulate their own extractions.
+Magic writes each finger of a drawn device as its own transistor, 76 in `rf_switch` and 113 in `rail_clamp`. ngspice would then evaluate the same model once for each finger, so the netlists that `signoff/domas.toml` simulates are the extractions of `signoff extract` with the parallel fingers of each device written once for each orientation, with `m` and `mult` set to their count (`tools/merge_fingers.py`, 8 and 11 devices). Fingers drawn the other way round stay apart, because BSIM4 splits the gate charge by the sign of Vds: with all of them merged one way, the model deck's follow ratios at VNEG 0, where the off devices sit at Vds = 0, moved by up to 0.06 at ss_hot. The fingers share every node in a capacitance-only extraction, so the merge is exact: `sparam` at tt gives the same rx_loss to 0.0001 dB, `compress` the same normal-range point to 0.01 dB, and `stress` the same excess to 0.1 mV. `mult` keeps the kit's mismatch of the whole device. The analog configurations still run DRC and LVS on the layouts and simulate their own extractions.
 
 `ant_esd` needs two changes to the kit's plain diodes before it simulates, both made on its extraction by the Makefile (`build/esd/`). The plain pw2nd_05v5 and pd2nw_05v5 carry a series resistance of almost zero ohms, which makes the operating point singular, so the simulated netlists set it to zero, as the kit's own `_esd` models do. The pw2nd_05v5 sidewall stops every transient with "timestep too small" at the first drive step, so the netlist that `signoff/domas.toml` simulates leaves the string diodes' perimeter out (about 2 fF a diode and a third of the string's reverse current). The `ant_leak` row keeps the perimeter, because its operating point runs, and the configuration names that netlist with `extracted`, so LVS matches it against the schematic. The missing sidewall stands in `signoff/pending`.
 
