@@ -30,16 +30,16 @@ The figures below come from one `signoff run signoff/domas.toml` of this version
 | ip1db_boost, VNEG -0.8 V (dBm) | at least 10 | 18 or more | 18 or more | 18 or more | 18 or more | compress |
 | ip1db_boost_stretch (dBm) | at least 13, stretch | 18 or more | 18 or more | 18 or more | 18 or more | compress |
 | ip1db_normal, VNEG 0 (dBm) | at least 5, tt only | 15.2 | | | | compress |
-| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.943 | -0.955 | -0.942 | -0.934 | boost |
-| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.023 | -1.016 | -1.017 | -1.037 | boost |
+| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.939 | -0.954 | -0.953 | -0.930 | boost |
+| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.020 | -1.017 | -1.017 | -1.030 | boost |
 | vneg_settle, EN to rail in window (us) | at most 10 | 3.26 | 3.87 | 3.76 | 3.06 | boost |
-| idd_boost, boosted supply current (uA) | at most 80, tt only | 13.5 | 12.6 | 12.7 | 19.9 | boost |
-| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.451 | 0.485 | 0.541 | 0.461 | boost |
+| idd_boost, boosted supply current (uA) | at most 80, tt only | 13.4 | 12.6 | 12.0 | 20.2 | boost |
+| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.451 | 0.486 | 0.541 | 0.462 | boost |
 | function_tt, failed steps of the mode sequence | 0, tt only | 0 | | | | system |
 | startup, failed power-up checks | 0 | 0 | 0 | 0 | 0 | startup |
 | stress_rf, excess over a device rating added by the RF drive up to 13 dBm (V), own row | at most 0 | 0.091 | 0.086 | 0.093 | 0.105 | stress |
 | model_agreement, model against transistors, receive loss (dB) | at most 0.3 | 0.0003 | 0.0003 | 0.0006 | 0.0006 | model |
-| model_rx_loss, model receive loss (dB), own row | at most 1.5 | 0.440 | 0.478 | 0.536 | 0.449 | model |
+| model_rx_loss, model receive loss (dB), own row | at most 1.5 | 0.440 | 0.478 | 0.536 | 0.448 | model |
 | logic_bench, failed checks of the RTL bench | 0 | 0 | | | | logic |
 | logic_reset, unknown outputs of the gate netlist after reset | 0 | 0 | | | | logic |
 | flow_setup, worst setup slack, slow Liberty, 5% derate (ns) | at least 0 | 27.344 | | | | flow |
@@ -48,7 +48,7 @@ The figures below come from one `signoff run signoff/domas.toml` of this version
 
 The stress_rf row is missed and stays in `signoff/pending` (see Device ratings). Every other row is met.
 
-The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.982 and -0.924 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.055 and -1.004 V (vneg_low_mismatch). The settling time lies between 3.26 and 3.36 us and the supply current between 11.4 and 15.1 uA.
+The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.970 and -0.905 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.047 and -0.993 V (vneg_low_mismatch). The settling time lies between 3.26 and 3.36 us and the supply current between 11.8 and 15.4 uA.
 
 The boosted compression point lies beyond the largest step of the bench (18 dBm), so it is printed as that step, a lower bound. Figures outside a row's corners (idd_boost away from tt) are printed for information. The logic and flow rows have no process corner, so they stand under tt. The model rows come from the model on parameters simulated on the extracted core, the logic rows from the RTL and its gate netlist, and the flow rows from the routed database.
 
@@ -227,7 +227,7 @@ The `model` bench simulates the block decks `bench/model_switch.sp`, `model_foll
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | rx_loss_error_db, model against transistors (dB) | 0.0003 | 0.0003 | 0.0006 | 0.0006 |
-| Model receive loss (dB) | 0.440 | 0.478 | 0.536 | 0.449 |
+| Model receive loss (dB) | 0.440 | 0.478 | 0.536 | 0.448 |
 | Model receive noise figure (dB) | 0.441 | 0.432 | 0.602 | 0.515 |
 | Series Ron (ohm) and Coff (fF) | 2.70, 158 | 3.00, 166 | 3.64, 170 | 2.87, 150 |
 | TX shunt follow ratios k_gate, k_body | 0.472, 0.452 | 0.464, 0.448 | 0.492, 0.468 | 0.451, 0.432 |
@@ -337,9 +337,11 @@ Negative supply currents flow back into VDD. The leakage stays under 1 uA at eve
 
 ## Run time
 
-The whole-circuit benches dominate the CI time. `[spice] options = "klu"` ran the tt `boost` deck in 206 s against 320 s with ngspice's default solver, one core each with other runs beside them, with the same figures to four digits.
+The whole-circuit benches dominate the CI time. `signoff` starts the runs in the order of the rows, so the tt `system` run, the longest, waits for the 20 `boost` runs ahead of it. `[spice] options = "klu"` ran the tt `boost` deck in 206 s against 320 s with ngspice's default solver, with the same figures to four digits. Two changes of this version shortened the runs: the merged fingers of the drawn switch and clamp (170 fewer transistor instances, 28.2 s against 32.4 s for the first 3 us of the tt `boost` deck, side by side on two cores) and the 60 ns tone at the end of `boost` (10,650 time points against 12,271). A `signoff run signoff/domas.toml` on this machine took 1893 s for its rows before them and 1106 s after them, though the machine's speed also varied by up to a third between runs within the hour.
 
-One run of `.ci/run` on a clean clone of this version, with an empty HOME, took 1283 s (21.4 minutes) of wall time and 118 CPU-minutes on 8 cores. `signoff run signoff/domas.toml` took 1238 s of it, and the three analog configurations 5 to 10 s each. The longest bench was the tt `system` run at 737 s, then the tt `startup` run at 315 s and each `boost` run at about 270 to 285 s. `.ci/run` prints the wall time of each configuration and of the whole job.
+Two other speed-ups were tried on the tt runs and dropped. A clock stop made of two counted pulse trains, which leaves the solver free to take long steps in the 30 us stop of `system`, made that run slower: it had not finished after 1500 s, against 858 s for the deck as it is, though with more runs beside it. ngspice's device bypass (`.options bypass=1`) ran the first 3 us of `boost` 7 to 30% faster, which is within this machine's spread from run to run, and it moved idd_boost by 1.2 uA, so it is not used. The supply current of `boost` moves by about 1 uA between runs that differ only in the solver's steps anyway, because one pump transfer more or less in its 2 us window is about 0.8 uA.
+
+One run of `.ci/run` on a clean clone of commit 59ce5f9, which differs from this version only in this README and the datasheet files generated from that run, with an empty HOME, took 1092 s (18.2 minutes) of wall time on 8 cores. `signoff run signoff/domas.toml` took 1042 s of it (1029 s for its rows and 12 s for the three faults), and the three analog configurations 4 to 9 s each. The longest bench was the tt `system` run at 606 s, then the `startup` runs at 332 to 383 s and the `boost` runs at 134 to 273 s. The simulations of that run add up to about 107 CPU-minutes. `.ci/run` prints the wall time of each configuration and of the whole job.
 
 ## Documents
 
