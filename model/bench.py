@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import extract, figures, params, spice
+from model import extract, figures, network, params, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQ = 2.42e9
@@ -83,7 +83,7 @@ def block_parameters(env):
     table = spice.parse_wrdata(table_path)
 
     front = spice.front_values(ROOT / "spice" / "rf_front.spice", ROOT / "spice" / "coil.spice")
-    resistance = 2 * np.pi * front["centre_hz"] * front["l_h"] / front["quality"]
+    resistance = network.coil_resistance(front["l_h"], front["quality"], front["centre_hz"])
     rails = []
     for rail in RAILS:
         turnon = [spice.turn_on(table, rail, o, TURNON_CURRENT) for o in OFFSETS]
