@@ -42,8 +42,9 @@ build/merged/%.spice: build/extracted/%.spice tools/merge_fingers.py
 
 # ant_esd as simulated: its extraction, with the kit's plain diodes given no internal series
 # resistance (the kit's own _esd models do the same), because the near-zero one makes the
-# operating point singular; the transient benches also drop the string diodes' sidewall,
-# which stops them with "timestep too small"
+# operating point singular. ant_esd_tran.spice also drops the string diodes' sidewall, which
+# stops a transient with "timestep too small"; it serves every bench of signoff/domas.toml,
+# the small-signal ones too. Only the leakage row of signoff/ant_esd.toml keeps the sidewall.
 build/extracted/ant_esd.spice: build/layout/ant_esd.mag build/spice/ant_esd.spice bench/extract.toml
 	@signoff extract bench/extract.toml ant_esd > /dev/null
 
