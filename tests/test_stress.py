@@ -47,17 +47,21 @@ def supply(time, step):
     return -(10e-6 + 100e-6 * step) + 0.0 * time
 
 
-def write_run(folder, devices, nodes, rated=13):
-    """A run folder whose cell holds `devices` and whose nodes follow `nodes[name](time, step)`."""
+def write_run(folder, devices, nodes, rated=13, inner=(), settled=None):
+    """A run folder whose cell holds `devices` and whose nodes follow `nodes[name](time, step)`.
+
+    Nodes named in `inner` stay inside the cell, as xtop.NAME."""
+    ports = sorted({n for _, _, ns in devices for n in ns} - {"0"} - set(inner))
     with open(folder / "cells.spice", "w") as handle:
-        handle.write("* cells\n.subckt cell " + " ".join(sorted({n for _, _, ns in devices for n in ns} - {"0"})) + "\n")
+        handle.write("* cells\n.subckt cell " + " ".join(ports) + "\n")
         for name, model, terminals in devices:
             handle.write(f"{name} {' '.join(terminals)} sky130_fd_pr__{model} l=0.15 w=1 ad='0.29 * W'\n+ nf=1\n")
         handle.write(".ends cell\n")
-    ports = sorted({n for _, _, ns in devices for n in ns} - {"0"})
     with open(folder / "run.sp", "w") as handle:
         handle.write("* test deck\n.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice\n")
         handle.write(f".include cells.spice\n.param rated_dbm={rated}\n")
+        if settled is not None:
+            handle.write(f".param settled={settled}\n")
         handle.write("xtop " + " ".join(ports) + " cell\n.end\n")
     time = time_axis()
     step = step_index(time)
@@ -65,6 +69,8 @@ def write_run(folder, devices, nodes, rated=13):
     vectors = {"time": time, "level": level, "i(vsup)": supply(time, step)}
     for name in ports:
         vectors[name] = nodes[name](time, step) if name in nodes else np.zeros(len(time))
+    for name in inner:
+        vectors[f"xtop.{name}"] = nodes[name](time, step)
     write_raw(folder / "stress.raw", vectors)
 
 
@@ -284,3 +290,79 @@ def test_driven_run_without_level_fails(tmp_path):
     code, _, text = run(tmp_path)
     assert code != 0
     assert "no drive level" in text
+
+
+def stack_devices(top, middle, bottom):
+    """Two nfets in series from `top` through `middle` to `bottom`, gates and bodies apart."""
+    return [("xm1", "nfet_01v8", [top, f"g{top}", middle, f"b{top}"]),
+            ("xm2", "nfet_01v8", [middle, f"g{bottom}", bottom, f"b{bottom}"])]
+
+
+@pytest.mark.parametrize("share", [0.4, 0.6])
+def test_stack_split_is_the_smaller_share(tmp_path, share):
+    # the middle node carries `share` of the top swing, so the devices hold 1 - share and share
+    devices = stack_devices("a", "m", "0")
+    peaks = [0.4, 1.0, 1.6]
+    scaled = sine([share * peak for peak in peaks])
+    write_run(tmp_path, devices, {"a": sine(peaks), "m": scaled}, inner=["m"])
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["split_m"] == pytest.approx(0.4, abs=1e-3)
+    assert f"share {1 - share:.3f}" in text and f"share {share:.3f}" in text
+
+
+def test_on_stack_has_no_split(tmp_path):
+    # the second stack carries 2% of the first one's swing, as an on stack carries its channel drop
+    devices = stack_devices("a", "m", "0") + [
+        ("xm3", "nfet_01v8", ["c", "gc", "n", "bc"]), ("xm4", "nfet_01v8", ["n", "gd", "d", "bd"])]
+    peaks = [0.4, 1.0, 1.6]
+    write_run(tmp_path, devices, {"a": sine(peaks), "m": sine([0.5 * peak for peak in peaks]),
+                                  "c": sine([0.02 * peak for peak in peaks]),
+                                  "n": sine([0.01 * peak for peak in peaks])}, inner=["m", "n"])
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["split_m"] == pytest.approx(0.5, abs=1e-3)
+    assert "split_n" not in figures
+    assert "stack xtop.n is on" in text
+
+
+def test_port_between_two_devices_is_no_stack(tmp_path):
+    # a node that reaches the bench is a port between two arms, not a stack middle
+    devices = stack_devices("a", "m", "0")
+    write_run(tmp_path, devices, {"a": sine([0.4, 1.0, 1.6]), "m": sine([0.2, 0.5, 0.8])})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert not any(name.startswith("split_") for name in figures)
+
+
+def test_arm_change_is_judged_apart(tmp_path):
+    # the gate overshoots to 2.5 V in the first nanosecond, before the 2 ns settled time
+    devices = [("xm1", "nfet_01v8", ["d", "g", "0", "0"])]
+    gate = lambda time, step: np.where(time < 1e-9, 2.5, 0.0)  # noqa: E731
+    write_run(tmp_path, devices, {"d": sine([0.5, 1.0, 1.5]), "g": gate}, settled="2n")
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["switch_excess_v"] == pytest.approx(0.55, abs=1e-6)
+    assert figures["zero_excess_nfet_01v8_v"] == 0
+    assert figures["rf_excess_v"] == 0
+
+
+def test_overshoot_without_settled_time_is_zero_input(tmp_path):
+    # the same overshoot with no settled time raises the zero-input floor instead
+    devices = [("xm1", "nfet_01v8", ["d", "g", "0", "0"])]
+    gate = lambda time, step: np.where(time < 1e-9, 2.5, 0.0)  # noqa: E731
+    write_run(tmp_path, devices, {"d": sine([0.5, 1.0, 1.5]), "g": gate})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["zero_excess_nfet_01v8_v"] == pytest.approx(0.55, abs=1e-6)
+    assert "switch_excess_v" not in figures
+
+
+@pytest.mark.parametrize("settled", ["2x", "5n"])
+def test_bad_settled_time_fails(tmp_path, settled):
+    # a garbled time, and one past the start of the drive at 4 ns
+    off_device(tmp_path, -1.2, [0.5, 1.0, 1.5])
+    text = (tmp_path / "run.sp").read_text().replace(".end\n", f".param settled={settled}\n.end\n")
+    (tmp_path / "run.sp").write_text(text)
+    code, _, output = run(tmp_path)
+    assert code != 0, output

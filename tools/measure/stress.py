@@ -31,6 +31,9 @@ MOS_RATINGS = {
 DIODE_REVERSE = 5.0
 MIM_RATING = 5.0
 
+# a stack with less than this share of the largest stack swing is taken as on
+ON_STACK = 0.25
+
 CLASSES = [
     (re.compile(r"(special_)?nfet_01v8(_lvt|_hvt)?$"), "nfet_01v8"),
     (re.compile(r"(special_)?pfet_01v8(_lvt|_hvt|_mvt)?$"), "pfet_01v8"),
@@ -243,11 +246,13 @@ def steps(time, level):
     return windows
 
 
-def measure(devices, vectors, rated_dbm):
+def measure(devices, vectors, rated_dbm, settled=0.0):
     """Zero-input excess, RF excess up to the rated input, body forward bias and the safe input.
 
-    With rated_dbm None the run has no drive, and the whole of it is judged as zero input."""
+    With rated_dbm None the run has no drive, and the whole of it is judged as zero input.
+    Samples before `settled` (an arm change and its recovery) are judged apart, as switch_excess_v."""
     time = vectors["time"]
+    early = time < settled
     if rated_dbm is None:
         zero_mask = np.ones(len(time), dtype=bool)
         drive = []
@@ -259,6 +264,12 @@ def measure(devices, vectors, rated_dbm):
         drive = windows[1:]
         if rated_dbm < drive[0][0] - 1e-6 or rated_dbm > drive[-1][0] + 1e-6:
             raise MeasureError(f"rated input {rated_dbm} dBm lies outside the steps")
+    if settled > 0:
+        if np.any(early & ~zero_mask):
+            raise MeasureError(f"the drive starts before the settled time, {settled:g} s")
+        zero_mask = zero_mask & ~early
+        if np.count_nonzero(zero_mask) < 10:
+            raise MeasureError(f"fewer than 10 zero-input samples after the settled time, {settled:g} s")
     judged = [index for index, (power, _) in enumerate(drive) if power <= rated_dbm + 1e-6]
 
     def volts(name):
@@ -273,6 +284,7 @@ def measure(devices, vectors, rated_dbm):
     added = {}
     worst_zero = (0.0, "none")
     worst_rf = (0.0, "none")
+    worst_switch = (0.0, "none")
     forward = (-math.inf, "none")
     forward_zero = -math.inf
     skipped = 0
@@ -286,6 +298,10 @@ def measure(devices, vectors, rated_dbm):
         for pair, quantity, rating, is_forward in pairs(kind, nodes, volts):
             at_zero = float(np.max(quantity[zero_mask]))
             peaks = [float(np.max(quantity[mask])) for _, mask in drive]
+            if np.any(early) and not is_forward:
+                during = float(np.max(quantity[early])) - max(rating, at_zero)
+                if during > worst_switch[0]:
+                    worst_switch = (during, f"{kind} {path} {pair}")
             if is_forward:
                 forward_zero = max(forward_zero, at_zero)
                 for index in judged:
@@ -310,6 +326,8 @@ def measure(devices, vectors, rated_dbm):
             results[f"rf_excess_{kind}_v"] = max([0.0] + [added[kind][index] for index in judged])
     if forward_zero > -math.inf:
         results["body_forward_zero_v"] = forward_zero
+    if np.any(early):
+        results["switch_excess_v"] = worst_switch[0]
     notes = [f"worst zero-input excess: {worst_zero[1]}",
              f"devices rated: {len(devices) - skipped}, resistors and bipolars not rated: {skipped}"]
 
@@ -340,7 +358,70 @@ def measure(devices, vectors, rated_dbm):
         raise MeasureError(f"no drive step at the rated input, {rated_dbm} dBm")
     results["idd_rated_ua"] = 1e6 * float(np.mean(supply[rated[0]]))
     notes += [f"worst RF excess: {worst_rf[1]}", f"largest body forward bias: {forward[1]}"]
+    if np.any(early):
+        notes.append(f"worst excess in the arm change: {worst_switch[1]}")
+    found = stacks(devices)
+    swings = [np.ptp((volts(pair[0][0]) - volts(pair[1][0]))[rated[0]]) for _, pair in found]
+    for (middle, pair), swing in zip(found, swings):
+        # An on stack carries only its channel drop, so its split means nothing.
+        if swing < ON_STACK * max(swings):
+            notes.append(f"stack {middle} is on: {swing:.3f} V peak to peak across it at {rated_dbm:.1f} dBm")
+            continue
+        share, lines = split(pair, middle, volts, rated[0], rated_dbm)
+        results[f"split_{middle.rsplit('.', 1)[-1]}"] = share
+        notes += lines
     return results, notes
+
+
+def stacks(devices):
+    """Two-device MOS stacks, as (middle node, [(end node, instances)] * 2).
+
+    The instances of one device share gate, body and channel nodes (fingers merged in either
+    orientation). A middle node joins the channels of exactly two such devices, lies inside a
+    subcircuit, and is no terminal of any other rated device."""
+    groups = {}
+    other = set()
+    for path, model, nodes in devices:
+        kind = device_class(model)
+        if kind in MOS_RATINGS:
+            drain, gate, source, body = nodes[:4]
+            key = (kind, gate, body, frozenset((drain, source)))
+            groups.setdefault(key, []).append((path, model, nodes))
+            other.update((gate, body))
+        elif kind not in UNRATED:
+            other.update(nodes)
+    found = []
+    nodes = sorted({node for key in groups for node in key[3]})
+    for middle in nodes:
+        if middle == "0" or "." not in middle or middle in other:
+            continue
+        members = [key for key in groups if middle in key[3]]
+        if len(members) != 2 or any(len(key[3]) != 2 for key in members):
+            continue
+        ends = [next(iter(key[3] - {middle})) for key in members]
+        found.append((middle, [(end, groups[key]) for end, key in zip(ends, members)]))
+    return found
+
+
+def split(pair, middle, volts, mask, power):
+    """Smaller share of the stack's swing held by one device at the given step, and a
+    line for each device with its largest terminal differences there."""
+    (end_a, group_a), (end_b, group_b) = pair
+    total = np.ptp((volts(end_a) - volts(end_b))[mask])
+    if total <= 0:
+        raise MeasureError(f"stack at {middle} has no swing at {power:.1f} dBm")
+    shares = [np.ptp((volts(end) - volts(middle))[mask]) / total for end in (end_a, end_b)]
+    lines = []
+    for (end, group), share in zip(pair, shares):
+        peaks = {}
+        for path, model, nodes in group:
+            for name, quantity, _, _ in pairs(device_class(model), nodes, volts):
+                if name in ("gd", "gs", "ds", "db reverse", "sb reverse"):
+                    peaks[name] = max(peaks.get(name, -math.inf), float(np.max(quantity[mask])))
+        figures = ", ".join(f"{name} {value:.3f}" for name, value in peaks.items())
+        lines.append(f"stack {middle}, device {group[0][0]} ({end} side, share {share:.3f}) "
+                     f"at {power:.1f} dBm: {figures} V")
+    return float(min(shares)), lines
 
 
 def rated_input(lines):
@@ -351,12 +432,27 @@ def rated_input(lines):
     raise MeasureError("the deck sets no rated_dbm")
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def settled_time(lines):
+    """The deck's settled time in seconds, 0 when it sets none."""
+    for line in lines:
+        match = re.match(r"\.param\s+settled\s*=\s*(\S+)", line)
+        if match:
+            number = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", match.group(1))
+            if not number:
+                raise MeasureError(f"settled time {match.group(1)} is not a number")
+            return float(number.group(1)) * SCALE[number.group(2)]
+    return 0.0
+
+
 def run(folder, driven=True):
     lines = read_lines(os.path.join(folder, "run.sp"))
     cells, top = parse(lines)
     devices = flatten(cells, top)
     vectors = read_raw(os.path.join(folder, "stress.raw"))
-    results, notes = measure(devices, vectors, rated_input(lines) if driven else None)
+    results, notes = measure(devices, vectors, rated_input(lines) if driven else None, settled_time(lines))
     for note in notes:
         print(note, flush=True)
     for name, value in results.items():
