@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots touchstone datasheet model-sweeps test clean logic flow
+.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots touchstone datasheet model-sweeps sparam-rc test clean logic flow
 all: deps netlist layout ctrl main
 
 deps:
@@ -118,6 +118,13 @@ touchstone: netlist layout ctrl
 # datasheet from the newest whole run (spec/ keeps its copy); CI_RUN=1 marks a clean-clone CI run
 datasheet:
 	$(PYTHON) tools/datasheet.py --take build/signoff/domas $(if $(CI_RUN),--ci)
+
+# sparam and the series on-resistance on the switch's extraction with contact and wire
+# resistance, every corner, outside CI; the rows use the capacitance-only extraction
+RC_CORNERS := tt,ss_cold,ss_hot,ff_hot,fs_cold
+sparam-rc: netlist layout
+	signoff sim bench/rc.toml sparam --corner $(RC_CORNERS) --at vneg=0,-0.8,-1.2 -j $(SIM_JOBS) --out build/sparam_rc/sparam
+	signoff sim bench/rc.toml rf_switch_ron --corner $(RC_CORNERS) -j $(SIM_JOBS) --out build/sparam_rc/ron
 
 # block decks that are not rows
 blocks: netlist layout ctrl
