@@ -35,16 +35,34 @@ def run(folder):
     return run_script("boost.py", folder)
 
 
-def synthetic(folder, excursion):
+def columns(vneg_of):
+    """Columns of a good run whose rail is given as a function of time."""
     time = np.concatenate([np.linspace(0, 13.85e-6, 14001), np.linspace(13.85e-6 + 1e-12, 13.91e-6, 8001)])
     en = np.where(time > 0.2e-6, 1.8, 0.0)
-    vneg = np.clip(-0.8 * (time - 0.2e-6) / 4.8e-6, -1.0, 0.0)
-    vneg[(time > 10.5e-6) & (time < 10.6e-6)] = excursion
     isup = np.full_like(time, -30e-6)
     antsrc = np.where(time > 13.85e-6, 0.2 * np.sin(2 * math.pi * 2.42e9 * time), 0.0)
     rxout = 0.09 / 0.2 * antsrc
-    write_table(folder / "boost.txt", {"time": time, "en": en, "vneg": vneg, "isup": isup,
-                                       "antsrc": antsrc, "rxout": rxout})
+    return {"time": time, "en": en, "vneg": vneg_of(time), "isup": isup, "antsrc": antsrc, "rxout": rxout}
+
+
+def synthetic(folder, excursion):
+    def rail(time):
+        vneg = np.clip(-0.8 * (time - 0.2e-6) / 4.8e-6, -1.0, 0.0)
+        vneg[(time > 10.5e-6) & (time < 10.6e-6)] = excursion
+        return vneg
+    write_table(folder / "boost.txt", columns(rail))
+
+
+def arm_changes(folder, first, second):
+    """Write a rail that rises in two dumps one cycle apart after each TXEN edge, then recovers."""
+    def rail(time):
+        vneg = np.clip(-0.8 * (time - 0.2e-6) / 4.8e-6, -1.0, 0.0)
+        for edge, total in ((10.2e-6, first), (11.0e-6, second)):
+            vneg += np.where(time >= edge + 0.25e-6, 0.7 * total, 0.0)
+            vneg += np.where(time >= edge + 0.35e-6, 0.3 * total, 0.0)
+            vneg -= total * np.clip((time - edge - 0.35e-6) / 0.3e-6, 0.0, 1.0)
+        return vneg
+    write_table(folder / "boost.txt", columns(rail))
 
 
 def test_known_run(tmp_path):
@@ -56,6 +74,8 @@ def test_known_run(tmp_path):
     assert abs(figures["vneg_low_v"] + 1.0) < 1e-6
     assert abs(figures["idd_ua"] - 30.0) < 0.01
     assert abs(figures["rx_loss_db"] - 0.9151) < 0.005
+    assert abs(figures["rail_step_rx_tx_mv"] - 250.0) < 0.1
+    assert abs(figures["rail_step_tx_rx_mv"]) < 0.1
 
 
 def test_low_excursion_is_the_low_figure(tmp_path):
@@ -64,6 +84,44 @@ def test_low_excursion_is_the_low_figure(tmp_path):
     assert code == 0
     assert abs(figures["vneg_high_v"] + 1.0) < 1e-6
     assert abs(figures["vneg_low_v"] + 1.25) < 1e-6
+
+
+def test_arm_change_steps(tmp_path):
+    arm_changes(tmp_path, 0.1, 0.06)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["rail_step_rx_tx_mv"] - 100.0) < 0.5
+    assert abs(figures["rail_step_tx_rx_mv"] - 60.0) < 0.5
+    assert abs(figures["vneg_high_v"] + 0.9) < 1e-3
+
+
+def test_arm_change_steps_keep_their_edges(tmp_path):
+    arm_changes(tmp_path, 0.04, 0.12)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["rail_step_rx_tx_mv"] - 40.0) < 0.5
+    assert abs(figures["rail_step_tx_rx_mv"] - 120.0) < 0.5
+
+
+def test_truncated_run_fails(tmp_path):
+    arm_changes(tmp_path, 0.1, 0.06)
+    lines = (tmp_path / "boost.txt").read_text().splitlines()
+    (tmp_path / "boost.txt").write_text("\n".join(lines[:11400]) + "\n")
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "rail_step_tx_rx_mv" not in figures
+
+
+def test_garbled_rail_fails(tmp_path):
+    arm_changes(tmp_path, 0.1, 0.06)
+    lines = (tmp_path / "boost.txt").read_text().splitlines()
+    words = lines[10600].split()
+    words[2] = "-0.9x7"
+    lines[10600] = " ".join(words)
+    (tmp_path / "boost.txt").write_text("\n".join(lines) + "\n")
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
 
 
 def test_missing_table_fails(tmp_path):

@@ -7,6 +7,9 @@ import waveform  # noqa: E402
 
 # bench/boost.sp timing
 READ_DELAY = 10e-6
+ARM_EDGES = {"rx_tx": 10.2e-6, "tx_rx": 11.0e-6}
+STEP_WINDOW = 0.7e-6
+CLOCK_PERIOD = 100e-9
 IDLE = (11.8e-6, 13.8e-6)
 TONE = (13.87e-6, 13.91e-6)
 TONE_HZ = 2.42e9
@@ -30,6 +33,14 @@ def measure(folder):
     high, low = waveform.extremes(time, data["vneg"], enable + READ_DELAY, time[-1])
     waveform.report("vneg_high_v", high)
     waveform.report("vneg_low_v", low)
+
+    # measure the rise at each arm change
+    # The level before a TXEN edge is its mean over one clock period, so the phase of the pump's
+    # ripple does not move it. Each window closes before the next edge and the current window.
+    for name, edge in ARM_EDGES.items():
+        before = waveform.mean(time, data["vneg"], edge - CLOCK_PERIOD, edge)
+        peak, _ = waveform.extremes(time, data["vneg"], edge, edge + STEP_WINDOW)
+        waveform.report(f"rail_step_{name}_mv", (peak - before) * 1e3)
 
     # supply current flows out of the source's positive end
     waveform.report("idd_ua", -waveform.mean(time, data["isup"], *IDLE) * 1e6)
