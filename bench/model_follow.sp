@@ -1,4 +1,4 @@
-DOMAS model: gate and well follow of the off devices in transmit, small signal
+DOMAS model: gate and well follow and middle nodes of the off stacks in transmit, small signal
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/spice/arm_drv.spice"
@@ -31,7 +31,9 @@ set num_threads=1
 foreach rail @VNEGS@
   alter vrail dc = $rail
   ac lin 3 @FSTART@ @FSTOP@
-  foreach node tx com rx xsw.tx_shunt_gate xsw.tx_shunt_well xsw.rx_series_gate xsw.rx_series_well
+  foreach node tx com rx xsw.tx_shunt_mid xsw.rx_series_mid
++ xsw.tx_shunt_top_gate xsw.tx_shunt_top_well xsw.tx_shunt_bot_gate xsw.tx_shunt_bot_well
++ xsw.rx_series_top_gate xsw.rx_series_top_well xsw.rx_series_bot_gate xsw.rx_series_bot_well
     let value = v($node)
     let re = real(value[1])
     let im = imag(value[1])

@@ -16,9 +16,10 @@ JUDGED = (0.0, -0.8, -1.2)
 BOOSTED = -0.8
 RAIL_LIMIT = -1.2
 
-# Turn-on is read at 1 uA per um of the 100 um shunt device. The 60 kohm return at
-# TX carries about 10 uA of it near 0.6 V, which lowers the threshold by a few mV.
-TURNON_CURRENT = 100e-6
+# Turn-on is read at 1 uA per um of the 170 um quiet-end device of the TX shunt stack.
+# The DC return at TX and the 60 kohm across that device carry about 20 uA of it near
+# 0.6 V, which lowers the threshold by a few mV.
+TURNON_CURRENT = 170e-6
 OFFSETS = [round(-1.4 + 0.1 * n, 1) for n in range(23)]
 SWEEP = ("-2.6", "-20m")
 
@@ -68,13 +69,13 @@ def block_parameters(env):
     # switch branches in both states
     switch = spice.parse_sparam(simulate("switch", env, near), RAILS)
 
-    # follow ratios of the off devices in transmit
+    # follow ratios and shares of the off stacks in transmit
     follow = spice.parse_follow(simulate("follow", env, near), RAILS, extract.FOLLOW_NODES)
 
     # ESD and C1 at ANT
     esd = spice.parse_esd(simulate("esd", env, {"FSTART": near["FSTART"], "FSTOP": near["FSTOP"]}))
 
-    # turn-on of the off shunt device against body bias
+    # turn-on of the off TX shunt stack against well bias
     table_path = folder / "turnon.txt"
     if table_path.exists():
         table_path.unlink()
@@ -176,10 +177,12 @@ def model_figures(parameter_file, transistor):
     out["l_coil_nh"] = model["coil"]["l_h"] * 1e9
     out["r_coil_ohm"] = model["coil"]["r_ohm"]
     zero = params.rail(model, 0.0)
-    out["k_gate"] = zero["follow"]["tx_shunt"]["k_gate"]
-    out["k_body"] = zero["follow"]["tx_shunt"]["k_body"]
-    out["k_gate_rx_series"] = zero["follow"]["rx_series"]["k_gate"]
-    out["k_body_rx_series"] = zero["follow"]["rx_series"]["k_body"]
+    for stack, follow in zero["follow"].items():
+        out[f"split_{stack}"] = min(figures.shares(follow).values())
+        out[f"share_{stack}_bot"] = follow["share_bot"]
+        for device in params.STACK_DEVICES:
+            out[f"k_gate_{stack}_{device}"] = follow[device]["k_gate"]
+            out[f"k_body_{stack}_{device}"] = follow[device]["k_body"]
     out["vth_v"] = figures.threshold(zero["turnon"], 0.0)
     return out
 

@@ -5,8 +5,15 @@ import skrf
 from model.network import Z0, omega
 
 SWITCH_PORTS = ("com", "tx", "rx")
-FOLLOW_NODES = ("tx", "com", "rx", "xsw.tx_shunt_gate", "xsw.tx_shunt_well",
-                "xsw.rx_series_gate", "xsw.rx_series_well")
+
+# off stacks in transmit: swinging end, middle node and quiet end (None for VSS)
+OFF_STACKS = {
+    "tx_shunt": ("tx", "xsw.tx_shunt_mid", None),
+    "rx_series": ("com", "xsw.rx_series_mid", "rx"),
+}
+FOLLOW_NODES = ("tx", "com", "rx") + tuple(
+    node for stack, (_, middle, _) in OFF_STACKS.items()
+    for node in [middle] + [f"xsw.{stack}_{device}_{part}" for device in ("top", "bot") for part in ("gate", "well")])
 
 
 def element(y, freq):
@@ -32,10 +39,19 @@ def follow_ratio(node, drain, source):
     return float(1 - abs(1 - (node - source) / (drain - source)))
 
 
+def stack_follow(volts, stack):
+    """Share of one off stack's swing held by its bottom device, at the quiet end, and
+    the follow ratios of each device against its own two terminals."""
+    top, middle, quiet = OFF_STACKS[stack]
+    low = volts[quiet] if quiet else 0
+    across = volts[top] - low
+    out = {"share_bot": float(abs(volts[middle] - low) / abs(across))}
+    for device, drain, source in (("top", volts[top], volts[middle]), ("bot", volts[middle], low)):
+        prefix = f"xsw.{stack}_{device}"
+        out[device] = {"k_gate": follow_ratio(volts[prefix + "_gate"], drain, source),
+                       "k_body": follow_ratio(volts[prefix + "_well"], drain, source)}
+    return out
+
+
 def follow_ratios(volts):
-    return {
-        "tx_shunt": {"k_gate": follow_ratio(volts["xsw.tx_shunt_gate"], volts["tx"], 0),
-                     "k_body": follow_ratio(volts["xsw.tx_shunt_well"], volts["tx"], 0)},
-        "rx_series": {"k_gate": follow_ratio(volts["xsw.rx_series_gate"], volts["com"], volts["rx"]),
-                      "k_body": follow_ratio(volts["xsw.rx_series_well"], volts["com"], volts["rx"])},
-    }
+    return {stack: stack_follow(volts, stack) for stack in OFF_STACKS}

@@ -1,20 +1,4 @@
-"""Loss, isolation, match, noise figure, compression and rating of the model
-
-The compression estimate follows one off device at a time. With its gate and body
-AC-floating behind their 20 kohm feeds, the gate follows the drain by k_gate and the
-body by k_body. At the negative drain peak the drain acts as the source, so the device
-conducts once (1 - k_gate) Vpk + Vgate reaches Vth at a body-to-drain bias of
-Vbody + (1 - k_body) Vpk, where Vgate and Vbody are the off levels (VNEG). The
-solution Vpk is the drain swing at which conduction starts, and the input power that
-gives it is the model's compression figure.
-
-The estimate leaves out the growth of the conduction with drive beyond onset (the
-transistor 1-dB point lies above onset), the body junction clamping the body once it
-is forward-biased, the change of the follow ratios with amplitude (they come from a
-small-signal run), the drain-to-source voltage at onset (the threshold is taken from a
-DC sweep with the gate at its off level), the ESD diodes at ANT and the settling of the
-gate and body feeds. It is a lower bound of the transistor compression point.
-"""
+"""Loss, isolation, match, noise figure, compression and rating of the model"""
 import math
 
 import numpy as np
@@ -71,7 +55,7 @@ def threshold(turnon, offset):
 
 
 def onset_vpk(vneg, k_gate, k_body, turnon, points=2000):
-    """Drain peak at which an off device starts to conduct:
+    """Peak of an off device's own drain-source swing at which it starts to conduct:
     Vpk = (Vth(Vbs) - VNEG) / (1 - k_gate), Vbs = VNEG + (1 - k_body) Vpk."""
     if not (0 <= k_gate < 1 and 0 <= k_body < 1):
         raise ModelError(f"follow ratios out of range: k_gate {k_gate}, k_body {k_body}")
@@ -114,29 +98,47 @@ def swing_gains(level, freq):
     }
 
 
+def shares(follow):
+    """Share of its stack's swing that each device holds."""
+    return {"top": 1 - follow["share_bot"], "bot": follow["share_bot"]}
+
+
 def compression(level):
-    """Conduction onset of the weaker off device in transmit, at the model frequency."""
+    """Conduction onset of the weakest device of the off stacks in transmit, at the model
+    frequency. A device conducts once its share of the stack's swing reaches its own onset."""
     gains = swing_gains(level, level["freq_hz"])
     results = []
-    for device, gain in gains.items():
-        follow = level["follow"][device]
-        vpk = onset_vpk(level["vneg"], follow["k_gate"], follow["k_body"], level["turnon"])
-        results.append((input_dbm(vpk, gain), vpk, device))
+    for stack, gain in gains.items():
+        follow = level["follow"][stack]
+        for device, share in shares(follow).items():
+            ratios = follow[device]
+            try:
+                vpk = onset_vpk(level["vneg"], ratios["k_gate"], ratios["k_body"], level["turnon"]) / share
+            except ModelError as error:
+                raise ModelError(f"{stack} {device}: {error}") from error
+            results.append((input_dbm(vpk, gain), vpk, f"{stack} {device}"))
     dbm, vpk, device = min(results)
     return {"onset_dbm": dbm, "onset_vpk": vpk, "device": device}
 
 
 def rating(level):
-    """Highest TX input at which every off device stays within its rating:
-    gate to drain |VNEG| + (1 - k_gate) Vpk and drain to body |VNEG| + (1 - k_body) Vpk."""
+    """Highest TX input at which every device of the off stacks stays within its rating.
+    A device holding share s of the stack swing Vpk sees gate to drain |VNEG| + (1 - k_gate) s Vpk,
+    drain to body |VNEG| + (1 - k_body) s Vpk and drain to source s Vpk."""
     gains = swing_gains(level, level["freq_hz"])
+    limit = level["rating_v"]
     results = []
-    for device, gain in gains.items():
-        follow = level["follow"][device]
-        for pair, k in (("gate-drain", follow["k_gate"]), ("drain-body", follow["k_body"])):
-            vpk = (level["rating_v"] - abs(level["vneg"])) / (1 - k)
-            if vpk <= 0:
-                raise ModelError(f"VNEG {level['vneg']} V alone exceeds the {level['rating_v']} V rating")
-            results.append((input_dbm(vpk, gain), f"{device} {pair}"))
+    for stack, gain in gains.items():
+        follow = level["follow"][stack]
+        for device, share in shares(follow).items():
+            ratios = follow[device]
+            headroom = limit - abs(level["vneg"])
+            if headroom <= 0:
+                raise ModelError(f"VNEG {level['vneg']} V alone exceeds the {limit} V rating")
+            own = {"gate-drain": headroom / (1 - ratios["k_gate"]),
+                   "drain-body": headroom / (1 - ratios["k_body"]),
+                   "drain-source": limit}
+            for pair, vpk in own.items():
+                results.append((input_dbm(vpk / share, gain), f"{stack} {device} {pair}"))
     dbm, pair = min(results)
     return {"max_tx_dbm": dbm, "binding_pair": pair}

@@ -4,7 +4,8 @@ import math
 
 STATES = ("receive", "transmit")
 ELEMENTS = ("at_com", "at_tx", "at_rx", "series_tx", "series_rx", "tx_rx")
-OFF_DEVICES = ("tx_shunt", "rx_series")
+OFF_STACKS = ("tx_shunt", "rx_series")
+STACK_DEVICES = ("top", "bot")
 
 
 class ParameterError(Exception):
@@ -49,11 +50,17 @@ def validate(data):
             table = _table(_table(rail, "switch", where), state, where + ".switch")
             level["switch"][state] = {name: _element(_table(table, name, f"{where}.{state}"),
                                                      f"{where}.{state}.{name}") for name in ELEMENTS}
-        for device in OFF_DEVICES:
-            table = _table(_table(rail, "follow", where), device, where + ".follow")
-            level["follow"][device] = {key: _number(_table(table, key, f"{where}.{device}"),
-                                                    f"{where}.{device}.{key}")
-                                       for key in ("k_gate", "k_body")}
+        for stack in OFF_STACKS:
+            table = _table(_table(rail, "follow", where), stack, where + ".follow")
+            share = _number(_table(table, "share_bot", f"{where}.{stack}"), f"{where}.{stack}.share_bot")
+            if not 0 < share < 1:
+                raise ParameterError(f"{where}.{stack}.share_bot: {share} is not a share of the swing")
+            level["follow"][stack] = {"share_bot": share}
+            for device in STACK_DEVICES:
+                ratios = _table(table, device, f"{where}.{stack}")
+                level["follow"][stack][device] = {
+                    key: _number(_table(ratios, key, f"{where}.{stack}.{device}"), f"{where}.{stack}.{device}.{key}")
+                    for key in ("k_gate", "k_body")}
         turnon = _table(rail, "turnon", where)
         offsets = _table(turnon, "body_offset_v", where + ".turnon")
         vth = _table(turnon, "vth_v", where + ".turnon")

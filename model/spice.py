@@ -36,9 +36,12 @@ def render(template, values):
 
 def run(deck, log, folder, done):
     """Run ngspice in batch on one deck; a failed run or a missing end marker raises."""
+    # Keep stderr apart and append it after the run, because ngspice flushes its
+    # buffered stdout in blocks and a note on stderr would otherwise split an echoed line.
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.PIPE)
+        handle.write(result.stderr.decode(errors="replace"))
     text = open(log, errors="replace").read()
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {deck} (see {log})")

@@ -12,8 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "measure" / "compression.py"
 CASES = ROOT / "tests" / "cases"
 FREQUENCY = 2.42e9
-COLUMNS = ["time", "level", "ant", "tx", "com", "rx",
-           "txshunt_gate", "txshunt_well", "rxseries_gate", "rxseries_well"]
+STACKS = ("tx_shunt", "rx_series")
+COLUMNS = ["time", "level", "ant", "tx", "com", "rx"] + [
+    column for stack in STACKS
+    for column in [f"{stack}_mid"] + [f"{stack}_{d}_{p}" for d in ("top", "bot") for p in ("gate", "well")]]
+FOLLOW = {"tx_shunt_top": (0.46, 0.41), "tx_shunt_bot": (0.50, 0.52),
+          "rx_series_top": (0.47, 0.43), "rx_series_bot": (0.51, 0.49)}
+BOTTOM_SHARE = {"tx_shunt": 0.45, "rx_series": 0.56}
 
 
 def amplitude(dbm):
@@ -22,11 +27,13 @@ def amplitude(dbm):
 
 
 def write_table(path, powers, drops, gain_db=-0.5, step_ns=4.0, unsettled=False,
-                follow=(0.46, 0.42, 0.48, 0.45)):
-    """Write a stepped-sine table whose gain falls by drops[i] dB at powers[i] dBm."""
+                follow=FOLLOW, bottom_share=BOTTOM_SHARE, columns=COLUMNS):
+    """Write a stepped-sine table whose gain falls by drops[i] dB at powers[i] dBm.
+
+    Each off stack's middle node holds bottom_share of the stack's swing above its quiet end,
+    and each device's gate and well follow its own drain-source swing by follow."""
     rows = []
     omega = 2 * math.pi * FREQUENCY
-    gate_shunt, body_shunt, gate_series, body_series = follow
     per_step = round(step_ns * 1e-9 / 5e-12)
     for step, (power, drop) in enumerate(zip(powers, drops)):
         level = amplitude(power)
@@ -34,17 +41,23 @@ def write_table(path, powers, drops, gain_db=-0.5, step_ns=4.0, unsettled=False,
         for sample in range(per_step):
             time = (step * per_step + sample) * 5e-12
             settle = 0.5 if unsettled and sample < per_step // 2 else 1.0
-            wave = math.sin(omega * time + 0.3)
-            tx = level / 2 * wave
-            com = 0.95 * tx
-            rx = 0.05 * level / 2 * math.sin(omega * time + 1.1)
-            rows.append([
-                time, level, settle * out * math.sin(omega * time - 0.7), tx, com, rx,
-                gate_shunt * tx, body_shunt * tx,
-                rx + gate_series * (com - rx), rx + body_series * (com - rx),
-            ])
+            node = {"time": time, "level": level,
+                    "ant": settle * out * math.sin(omega * time - 0.7),
+                    "tx": level / 2 * math.sin(omega * time + 0.3)}
+            node["com"] = 0.95 * node["tx"]
+            node["rx"] = 0.05 * level / 2 * math.sin(omega * time + 1.1)
+
+            # stacks from the swinging end to the quiet end, VSS for the TX shunt
+            for stack, top, quiet in (("tx_shunt", "tx", 0.0), ("rx_series", "com", node["rx"])):
+                middle = quiet + bottom_share[stack] * (node[top] - quiet)
+                node[f"{stack}_mid"] = middle
+                for device, drain, source in (("top", node[top], middle), ("bot", middle, quiet)):
+                    gate, well = follow[f"{stack}_{device}"]
+                    node[f"{stack}_{device}_gate"] = source + gate * (drain - source)
+                    node[f"{stack}_{device}_well"] = source + well * (drain - source)
+            rows.append([node[column] for column in columns])
     with open(path, "w") as handle:
-        handle.write(" ".join(COLUMNS) + "\n")
+        handle.write(" ".join(columns) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
     return path
@@ -108,13 +121,47 @@ def test_beyond_the_largest_step_is_a_lower_bound(tmp_path):
     assert "lower bound" in result.stdout
 
 
-def test_follow_ratios(tmp_path):
+def test_follow_ratios_against_own_terminals(tmp_path):
     table = write_table(tmp_path / "c.txt", [-4, 6, 10], [0, 0.1, 1.5])
     stdout = run(table).stdout
-    assert figure(stdout, "follow_gate_txshunt") == pytest.approx(0.46, abs=0.005)
-    assert figure(stdout, "follow_body_txshunt") == pytest.approx(0.42, abs=0.005)
-    assert figure(stdout, "follow_gate_rxseries") == pytest.approx(0.48, abs=0.005)
-    assert figure(stdout, "follow_body_rxseries") == pytest.approx(0.45, abs=0.005)
+    for device, (gate, well) in FOLLOW.items():
+        print(f"follow ratios of {device}")
+        assert figure(stdout, f"follow_gate_{device}") == pytest.approx(gate, abs=0.003)
+        assert figure(stdout, f"follow_body_{device}") == pytest.approx(well, abs=0.003)
+
+
+@pytest.mark.parametrize("bottom_share", [{"tx_shunt": 0.45, "rx_series": 0.56},
+                                          {"tx_shunt": 0.56, "rx_series": 0.45}])
+def test_shares_and_split(tmp_path, bottom_share):
+    print(f"bottom devices holding {bottom_share}")
+    table = write_table(tmp_path / "c.txt", [-4, 6, 10], [0, 0.1, 1.5], bottom_share=bottom_share)
+    stdout = run(table).stdout
+    for stack, share in bottom_share.items():
+        assert figure(stdout, f"share_{stack}_bot") == pytest.approx(share, abs=0.003)
+        assert figure(stdout, f"share_{stack}_top") == pytest.approx(1 - share, abs=0.003)
+        assert figure(stdout, f"split_{stack}") == pytest.approx(min(share, 1 - share), abs=0.003)
+
+
+def test_follow_ratios_swapped_between_devices(tmp_path):
+    swapped = {"tx_shunt_top": FOLLOW["tx_shunt_bot"], "tx_shunt_bot": FOLLOW["tx_shunt_top"],
+               "rx_series_top": FOLLOW["rx_series_bot"], "rx_series_bot": FOLLOW["rx_series_top"]}
+    table = write_table(tmp_path / "c.txt", [-4, 6, 10], [0, 0.1, 1.5], follow=swapped)
+    stdout = run(table).stdout
+    for device, (gate, well) in swapped.items():
+        print(f"swapped follow ratios of {device}")
+        assert figure(stdout, f"follow_gate_{device}") == pytest.approx(gate, abs=0.003)
+        assert figure(stdout, f"follow_body_{device}") == pytest.approx(well, abs=0.003)
+
+
+@pytest.mark.parametrize("column", ["tx_shunt_mid", "rx_series_bot_well", "tx_shunt_top_gate", "com"])
+def test_missing_stack_node_fails(tmp_path, column):
+    print(f"table without {column}")
+    table = write_table(tmp_path / "c.txt", [-4, 6, 10], [0, 0.1, 1.5],
+                        columns=[name for name in COLUMNS if name != column])
+    result = run(table)
+    assert result.returncode != 0
+    assert column in result.stderr
+    assert "ip1db_dbm" not in result.stdout
 
 
 def test_reads_signoff_dir(tmp_path):

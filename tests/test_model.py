@@ -132,7 +132,7 @@ def test_input_power():
 
 
 def synthetic_level(follow, vneg=-1.2):
-    """Transmit through a short from TX to ANT, RX isolated, so both off devices swing
+    """Transmit through a short from TX to ANT, RX isolated, so both off stacks swing
     half the open-circuit source voltage."""
     nothing = {"g_s": 0.0, "c_f": 0.0}
     short = {"g_s": 1e9, "c_f": 0.0}
@@ -143,35 +143,72 @@ def synthetic_level(follow, vneg=-1.2):
             "esd": nothing, "freq_hz": F0, "temp_c": 27.0, "rating_v": 1.95}
 
 
+def stacks(k_gate, k_body, share_bot=0.5):
+    """Both off stacks with the same shares and every device with the same follow ratios."""
+    return {stack: {"share_bot": share_bot, "top": {"k_gate": k_gate, "k_body": k_body},
+                    "bot": {"k_gate": k_gate, "k_body": k_body}} for stack in ("tx_shunt", "rx_series")}
+
+
+def dbm_for_stack_swing(vpk):
+    """Available TX power that puts vpk on a stack swinging half the source voltage."""
+    return 10 * math.log10((2 * vpk) ** 2 / 400 / 1e-3)
+
+
 def test_swing_gains():
-    level = synthetic_level({"tx_shunt": {"k_gate": 0.5, "k_body": 0.4},
-                             "rx_series": {"k_gate": 0.5, "k_body": 0.4}})
-    gains = figures.swing_gains(level, F0)
+    gains = figures.swing_gains(synthetic_level(stacks(0.5, 0.4)), F0)
     assert gains["tx_shunt"] == pytest.approx(0.5, rel=1e-5)
     assert gains["rx_series"] == pytest.approx(0.5, rel=1e-5)
 
 
-@pytest.mark.parametrize("weaker", ["tx_shunt", "rx_series"])
-def test_rating_picks_the_binding_pair(weaker):
-    print(f"rating with the {weaker} body following least")
-    follow = {"tx_shunt": {"k_gate": 0.47, "k_body": 0.45}, "rx_series": {"k_gate": 0.47, "k_body": 0.45}}
-    follow[weaker]["k_body"] = 0.40
+@pytest.mark.parametrize("stack", ["tx_shunt", "rx_series"])
+@pytest.mark.parametrize("device", ["top", "bot"])
+def test_rating_picks_the_binding_pair(stack, device):
+    print(f"rating with the body of {stack} {device} following least")
+    follow = stacks(0.47, 0.45)
+    follow[stack][device]["k_body"] = 0.40
     result = figures.rating(synthetic_level(follow))
-    vpk = (1.95 - 1.2) / (1 - 0.40)
-    assert result["max_tx_dbm"] == pytest.approx(10 * math.log10((2 * vpk) ** 2 / 400 / 1e-3), abs=1e-4)
-    assert result["max_tx_dbm"] == pytest.approx(11.938, abs=1e-3)
-    assert result["binding_pair"] == f"{weaker} drain-body"
+    vpk = (1.95 - 1.2) / (1 - 0.40) / 0.5
+    assert result["max_tx_dbm"] == pytest.approx(dbm_for_stack_swing(vpk), abs=1e-4)
+    assert result["max_tx_dbm"] == pytest.approx(17.959, abs=1e-3)
+    assert result["binding_pair"] == f"{stack} {device} drain-body"
 
 
-@pytest.mark.parametrize("weaker", ["tx_shunt", "rx_series"])
-def test_compression_picks_the_weaker_device(weaker):
-    follow = {"tx_shunt": {"k_gate": 0.47, "k_body": 0.43}, "rx_series": {"k_gate": 0.47, "k_body": 0.43}}
-    follow[weaker]["k_gate"] = 0.40
+@pytest.mark.parametrize("share_bot,device,share", [(0.42, "top", 0.58), (0.58, "bot", 0.58)])
+def test_rating_follows_the_shares(share_bot, device, share):
+    print(f"rating with {share_bot} of the swing on the bottom device, so that {device} holds {share}")
+    result = figures.rating(synthetic_level(stacks(0.47, 0.42, share_bot)))
+    vpk = (1.95 - 1.2) / (1 - 0.42) / share
+    assert result["max_tx_dbm"] == pytest.approx(dbm_for_stack_swing(vpk), abs=1e-4)
+    assert result["binding_pair"].split()[1:] == [device, "drain-body"]
+
+
+def test_rating_at_vneg_0_is_drain_to_source():
+    print("rating at VNEG 0, where the device's own drain-to-source swing binds")
+    result = figures.rating(synthetic_level(stacks(0.47, 0.42, 0.45), vneg=0.0))
+    assert result["max_tx_dbm"] == pytest.approx(dbm_for_stack_swing(1.95 / 0.55), abs=1e-4)
+    assert result["binding_pair"].endswith("top drain-source")
+
+
+@pytest.mark.parametrize("stack", ["tx_shunt", "rx_series"])
+@pytest.mark.parametrize("device", ["top", "bot"])
+def test_compression_picks_the_weakest_device(stack, device):
+    print(f"onset with the gate of {stack} {device} following least")
+    follow = stacks(0.47, 0.43)
+    follow[stack][device]["k_gate"] = 0.40
     result = figures.compression(synthetic_level(follow, vneg=0.0))
-    vpk = 0.6 / (0.60 + 0.3 * 0.57)
-    assert result["device"] == weaker
+    vpk = 0.6 / (0.60 + 0.3 * 0.57) / 0.5
+    assert result["device"] == f"{stack} {device}"
     assert result["onset_vpk"] == pytest.approx(vpk, abs=1e-6)
     assert result["onset_dbm"] == pytest.approx(figures.input_dbm(vpk, 0.5), abs=1e-4)
+
+
+@pytest.mark.parametrize("share_bot,device,share", [(0.4, "top", 0.6), (0.6, "bot", 0.6)])
+def test_compression_follows_the_shares(share_bot, device, share):
+    print(f"onset with {share_bot} of the swing on the bottom device, so that {device} holds {share}")
+    result = figures.compression(synthetic_level(stacks(0.47, 0.43, share_bot), vneg=0.0))
+    vpk = 0.6 / (0.53 + 0.3 * 0.57) / share
+    assert result["device"].split()[1] == device
+    assert result["onset_vpk"] == pytest.approx(vpk, abs=1e-6)
 
 
 # Parameters from the block decks
@@ -253,13 +290,35 @@ def test_parameter_file_bad_value(tmp_path, value):
 
 
 def test_model_from_tt_parameters():
-    print("model receive loss from the tt parameter file")
+    print("model receive loss from the tt parameter file of the stacked switch")
     model = params.load(CASES / "model_params_tt.json")
     band = figures.band_figures(params.rail(model, 0.0), np.linspace(2.36e9, 2.48e9, 25))
-    # the transistor figure of the same run is 0.440 dB
-    assert np.max(band["rx_loss_db"]) == pytest.approx(0.440, abs=0.01)
+    # the transistor figure of the same run is 0.571 dB
+    assert np.max(band["rx_loss_db"]) == pytest.approx(0.571, abs=0.01)
     assert np.min(band["iso_ant_tx_db"]) > 30
     assert np.all(band["nf_rx_db"] > band["rx_loss_db"])
+
+
+@pytest.mark.parametrize("share", ["0.5", None, 0.0, 1.0, 1.3])
+def test_parameter_file_bad_share(tmp_path, share):
+    data = json.loads((CASES / "model_params_tt.json").read_text())
+    if share is None:
+        del data["rails"][1]["follow"]["rx_series"]["share_bot"]
+    else:
+        data["rails"][1]["follow"]["rx_series"]["share_bot"] = share
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(params.ParameterError):
+        params.load(path)
+
+
+def test_parameter_file_needs_both_devices(tmp_path):
+    data = json.loads((CASES / "model_params_tt.json").read_text())
+    del data["rails"][3]["follow"]["tx_shunt"]["bot"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(params.ParameterError):
+        params.load(path)
 
 
 def test_model_follows_a_slower_series_device():
@@ -317,13 +376,39 @@ def test_parse_sparam_incomplete_and_garbled():
         spice.parse_sparam(wrong, (0.0,))
 
 
+def test_stack_follow():
+    print("shares and own-terminal follow ratios of a known stack")
+    volts = {"tx": 1.0, "com": 0.9, "rx": 0.1,
+             "xsw.tx_shunt_mid": 0.45, "xsw.rx_series_mid": 0.1 + 0.56 * 0.8}
+    for stack, top, middle, quiet, ratios in (
+            ("tx_shunt", 1.0, 0.45, 0.0, {"top": (0.46, 0.41), "bot": (0.50, 0.53)}),
+            ("rx_series", 0.9, volts["xsw.rx_series_mid"], 0.1, {"top": (0.47, 0.43), "bot": (0.52, 0.49)})):
+        for device, drain, source in (("top", top, middle), ("bot", middle, quiet)):
+            gate, well = ratios[device]
+            volts[f"xsw.{stack}_{device}_gate"] = source + gate * (drain - source)
+            volts[f"xsw.{stack}_{device}_well"] = source + well * (drain - source)
+    out = extract.follow_ratios(volts)
+    assert out["tx_shunt"]["share_bot"] == pytest.approx(0.45)
+    assert out["rx_series"]["share_bot"] == pytest.approx(0.56)
+    assert out["tx_shunt"]["top"]["k_gate"] == pytest.approx(0.46)
+    assert out["tx_shunt"]["top"]["k_body"] == pytest.approx(0.41)
+    assert out["tx_shunt"]["bot"]["k_body"] == pytest.approx(0.53)
+    assert out["rx_series"]["top"]["k_body"] == pytest.approx(0.43)
+    assert out["rx_series"]["bot"]["k_gate"] == pytest.approx(0.52)
+    assert out["rx_series"]["bot"]["k_body"] == pytest.approx(0.49)
+
+
 def test_parse_follow():
     text = (CASES / "model_follow_output.txt").read_text()
     volts = spice.parse_follow(text, (0.0,), extract.FOLLOW_NODES)
     ratios = extract.follow_ratios(volts[0.0])
-    assert 0.4 < ratios["tx_shunt"]["k_gate"] < 0.55
-    assert 0.4 < ratios["tx_shunt"]["k_body"] < 0.55
-    short = "\n".join(line for line in text.splitlines() if "tx_shunt_well" not in line)
+    assert 0.5 < ratios["tx_shunt"]["share_bot"] < 0.6
+    assert 0.5 < ratios["rx_series"]["share_bot"] < 0.6
+    for stack in ("tx_shunt", "rx_series"):
+        for device in ("top", "bot"):
+            assert 0.35 < ratios[stack][device]["k_gate"] < 0.55
+            assert 0.35 < ratios[stack][device]["k_body"] < 0.55
+    short = "\n".join(line for line in text.splitlines() if "tx_shunt_mid" not in line)
     with pytest.raises(spice.SpiceError):
         spice.parse_follow(short, (0.0,), extract.FOLLOW_NODES)
 

@@ -16,19 +16,28 @@ MeasureError = waveform.MeasureError
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 
-# off devices in transmit: (name, drain, source, gate, body)
-OFF_DEVICES = [
-    ("txshunt", "tx", None, "txshunt_gate", "txshunt_well"),
-    ("rxseries", "com", "rx", "rxseries_gate", "rxseries_well"),
+# off stacks in transmit: (name, swinging end, middle node, quiet end), None for VSS
+OFF_STACKS = [
+    ("tx_shunt", "tx", "tx_shunt_mid", None),
+    ("rx_series", "com", "rx_series_mid", "rx"),
 ]
+
+# devices of the off stacks: (name, drain, source, gate, body), the drain at the swinging end
+OFF_DEVICES = [
+    (f"{stack}_{device}", drain, source, f"{stack}_{device}_gate", f"{stack}_{device}_well")
+    for stack, top, middle, quiet in OFF_STACKS
+    for device, drain, source in (("top", top, middle), ("bot", middle, quiet))
+]
+
+REQUIRED = sorted({"level", "ant"} | {column for device in OFF_DEVICES for column in device[1:] if column})
 
 
 def load(path):
     """Read the compress table, keeping the last of the repeated time points that ngspice writes at breakpoints."""
     columns = waveform.read_table(path)
-    for name in ("level", "ant"):
-        if name not in columns:
-            raise MeasureError(f"{path}: no column {name}")
+    missing = [name for name in REQUIRED if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
     keep = np.append(np.diff(columns["time"]) > 0, True)
     return {name: values[keep] for name, values in columns.items()}
 
@@ -83,8 +92,6 @@ def measure(columns, frequency, periods):
         # peak forward gate and body drive of each off device
         mask = (time >= begin) & (time <= end)
         for name, drain, source, gate, body in OFF_DEVICES:
-            if drain not in columns or gate not in columns or body not in columns:
-                continue
             low = np.minimum(columns[drain][mask], columns[source][mask] if source else 0.0)
             row[f"gate_drive_{name}"] = float(np.max(columns[gate][mask] - low))
             row[f"body_drive_{name}"] = float(np.max(columns[body][mask] - low))
@@ -106,22 +113,32 @@ def compression_point(results):
 
 
 def follow_ratios(columns, steps, frequency, periods):
-    """Gate and body RF amplitude over the drain-source amplitude of each off device, first step."""
+    """Gate and body RF amplitude of each off device over its own drain-source amplitude,
+    the share of its stack's swing that each device holds, and each stack's split (the
+    smaller share), first step."""
     time = columns["time"]
     start, end, _ = steps[0]
     begin = end - periods / frequency
+
+    def node(column):
+        return phasor(time, columns[column], begin, end, frequency) if column else 0.0
+
     ratios = {}
     for name, drain, source, gate, body in OFF_DEVICES:
-        needed = [drain, gate, body] + ([source] if source else [])
-        if any(column not in columns for column in needed):
-            continue
-        reference = phasor(time, columns[source], begin, end, frequency) if source else 0.0
-        across = phasor(time, columns[drain], begin, end, frequency) - reference
+        across = node(drain) - node(source)
         if abs(across) == 0:
             raise MeasureError(f"no drain-source swing on {name}")
         for part, column in (("gate", gate), ("body", body)):
-            swing = phasor(time, columns[column], begin, end, frequency) - reference
-            ratios[f"follow_{part}_{name}"] = abs(swing) / abs(across)
+            ratios[f"follow_{part}_{name}"] = abs(node(column) - node(source)) / abs(across)
+    for name, top, middle, quiet in OFF_STACKS:
+        across = node(top) - node(quiet)
+        if abs(across) == 0:
+            raise MeasureError(f"no swing across the {name} stack")
+        shares = {"top": abs(node(top) - node(middle)) / abs(across),
+                  "bot": abs(node(middle) - node(quiet)) / abs(across)}
+        for device, share in shares.items():
+            ratios[f"share_{name}_{device}"] = share
+        ratios[f"split_{name}"] = min(shares.values())
     return ratios
 
 
@@ -145,13 +162,12 @@ def main(argv=None):
         columns = load(path)
         steps, results = measure(columns, args.frequency, args.periods)
         print(f"{len(steps)} amplitude steps at {args.frequency / 1e9:g} GHz, last {args.periods} periods of each")
-        print("  Pav dBm  Pout dBm  gain dB  drop dB  gate/body drive of off devices (V)")
+        names = ", ".join(name for name, *_ in OFF_DEVICES)
+        print(f"  Pav dBm  Pout dBm  gain dB  drop dB  gate/body drive (V) of {names}")
         reference = results[0]["gain_db"]
         for row in results:
             drives = "  ".join(
-                f"{name} {row[f'gate_drive_{name}']:.3f}/{row[f'body_drive_{name}']:.3f}"
-                for name, *_ in OFF_DEVICES
-                if f"gate_drive_{name}" in row
+                f"{row[f'gate_drive_{name}']:.3f}/{row[f'body_drive_{name}']:.3f}" for name, *_ in OFF_DEVICES
             )
             print(
                 f"  {row['available_dbm']:7.2f}  {row['output_dbm']:8.2f}  {row['gain_db']:7.3f}"

@@ -1,6 +1,6 @@
 # DOMAS RF model
 
-The model is a lumped network of the front end, ANT to COM to the two arms, built on numpy and scikit-rf. It gives the 3-port S-parameters (ANT = 1, TX = 2, RX = 3, 50 ohm) in receive and transmit, and from them the receive and transmit loss (-dB|S31|, -dB|S21|), the isolations (ANT to TX in receive, ANT to RX in transmit), both S11 and the receive noise figure. It also estimates the compression onset of the off devices and the TX input at which they reach their rating. Every parameter comes from block decks simulated at the same corner, on the extracted `rf_switch` and `ant_esd`.
+The model is a lumped network of the front end, ANT to COM to the two arms, built on numpy and scikit-rf. It gives the 3-port S-parameters (ANT = 1, TX = 2, RX = 3, 50 ohm) in receive and transmit, and from them the receive and transmit loss (-dB|S31|, -dB|S21|), the isolations (ANT to TX in receive, ANT to RX in transmit), both S11 and the receive noise figure. It also estimates the compression onset of the off stacks and the TX input at which their devices reach their rating. Every parameter comes from block decks simulated at the same corner, on the extracted `rf_switch` and `ant_esd`.
 
 ## Network
 
@@ -11,27 +11,45 @@ The model is a lumped network of the front end, ANT to COM to the two arms, buil
 | COM, TX, RX to VSS | row sums of the switch's admittance matrix (C2, the shunt devices, the wells and wiring) as G + jwC | `bench/model_switch.sp` |
 | COM to TX, COM to RX, TX to RX | -Y_ij of the same matrix as G + jwC | `bench/model_switch.sp` |
 
-The switch deck runs `rf_switch` with both `arm_drv` at each VNEG in both states, with ports on COM, TX and RX, at 2.42 GHz, and converts S to Y. An on series device is then a conductance 1/Ron with a small parallel capacitance, and an off one a capacitance Coff with a small conductance, so each branch follows the state that its drivers actually set. The elements are held constant over frequency, with the capacitances scaled by frequency, so figures far outside 2.36 to 2.48 GHz (the 2.0 to 2.9 GHz of `doc/model/band.csv`) carry no frequency dependence of the devices themselves. The model reproduces the transistor receive loss of `rf_front` to within 0.001 dB, because the decks and `rf_front` share the netlists and the only approximation is that frequency scaling.
+The switch deck runs `rf_switch` with both `arm_drv` at each VNEG in both states, with ports on COM, TX and RX, at 2.42 GHz, and converts S to Y. An on series device is then a conductance 1/Ron with a small parallel capacitance, and an off one a capacitance Coff with a small conductance, so each branch follows the state that its drivers actually set. The elements are held constant over frequency, with the capacitances scaled by frequency, so figures far outside 2.36 to 2.48 GHz (the 2.0 to 2.9 GHz of `doc/model/band.csv`) carry no frequency dependence of the devices themselves. The model reproduces the transistor receive loss of `rf_front` to within a few thousandths of a dB, because the decks and `rf_front` share the netlists and the only approximation is that frequency scaling.
 
 The noise figure of the receive path is that of a passive network at the corner's physical temperature T, NF = 10 log10(1 + (L - 1) T / 290 K), with L the available-gain loss from ANT to RX and TX terminated in 50 ohm. It equals the loss only at 290 K, so it lies under the loss at ss_cold (0 C) and above it at 70 C.
 
 ## Compression and rating
 
-An off device with its gate and body AC-floating behind the 20 kohm feeds follows its drain by k_gate on its gate and k_body on its body. At the negative drain peak the drain acts as the source, so the device conducts when
+The devices that are off in transmit form two stacks, the RX series stack from COM to RX and the TX shunt stack from TX to VSS. Each stack has a top device at its swinging end (COM or TX) and a bottom device at its quiet end (RX or VSS), joined at a middle node (`rx_series_mid`, `tx_shunt_mid`). For a stack swing Vpk each device holds s Vpk, with the shares
 
-Vpk = (Vth(Vbs) - VNEG) / (1 - k_gate), with Vbs = VNEG + (1 - k_body) Vpk.
+s_bot = |V(mid) - V(quiet end)| / |V(swinging end) - V(quiet end)|, s_top = 1 - s_bot.
 
-The model solves this for Vpk for the TX shunt device and for the RX series device, in transmit, and turns each into the available TX power that puts that swing on the device in the model network. The lower of the two is the printed compression figure (`onset_dbm`, with `onset_vpk`). The ratios come from `bench/model_follow.sp`, a small-signal run of the switch in transmit, and are taken so that (1 - k) Vpk is the exact amplitude of the gate-to-drain or body-to-drain voltage. Vth(Vbs) comes from `bench/model_turnon.sp`, a DC sweep of the TX shunt device's drain below its source with the gate at its off level (VNEG) and the well held at a fixed offset from the drain. The threshold is the drain voltage at which 100 uA flows (1 uA per um of width), and the table is indexed by the well-to-drain bias that the well node actually reaches.
+The split of a stack is the smaller of its two shares, as `stress` and `compress` print it. Unequal sizing aims to bring it near 0.49 with the bottom device holding the smaller share.
 
-The equation leaves out the following, so its figure is the onset of conduction and a lower bound of the transistor 1-dB point:
+Each device's gate and body are AC-floating behind their feeds and follow the device's own drain-to-source swing by k_gate and k_body. At the negative peak of its own swing the device's drain acts as its source, so the device conducts when
+
+s Vpk = (Vth(Vbs) - VNEG) / (1 - k_gate), with Vbs = VNEG + (1 - k_body) s Vpk.
+
+The model solves this for each of the four devices in transmit, divides each solution by the device's share to get the stack swing, and turns that into the available TX power that puts the swing on the stack in the model network. The lowest of the four is the printed compression figure (`onset_dbm`, with the stack swing `onset_vpk`).
+
+The ratios and shares come from `bench/model_follow.sp`, a small-signal run of the switch in transmit. Each k is taken against the device's own drain and source so that (1 - k) s Vpk is the exact amplitude of its gate-to-drain or body-to-drain voltage. The bottom share is taken from the same phasors, and 1 - s_bot agrees with the top device's own share to within 0.001 at tt.
+
+Vth(Vbs) comes from `bench/model_turnon.sp`, a DC sweep of TX below VSS with both TX shunt gates at the off level (VNEG) and both wells at a fixed offset from TX. The top device has the larger gate drive and the larger width, so it conducts with a drop of 35 to 90 mV at tt, the middle node follows TX, and the bottom device sets the current. The threshold is the gate level less the middle-node voltage at which 170 uA flows (1 uA per um of the 170 um bottom device), and the table is indexed by the bottom well's bias to the middle node. Every switch device has L 0.15 um and 10 um fingers, so the same table serves the top devices and the RX series stack.
+
+The equation leaves out the following, so its figure is the onset of conduction in the off stacks:
 
 - the growth of the conduction with drive beyond onset, which compresses the gain by 1 dB only some way above it;
 - the body junction, which clamps a forward-biased body near 0.65 V (the turn-on table stops there);
-- the change of k_gate and k_body with amplitude, and their settling through the feeds;
-- the drain-to-source voltage at onset, which is about twice that of the DC sweep;
+- the change of k_gate, k_body and the shares with amplitude, and their settling through the feeds and the 60 kohm across each device;
+- the drain-to-source voltage at onset, which differs from that of the DC sweep;
 - the ESD diodes at ANT, D1 and the rest of the large-signal behaviour of the on devices.
 
-The rating limit uses the same ratios. The gate-to-drain voltage of an off device reaches |VNEG| + (1 - k_gate) Vpk and its drain-to-body voltage |VNEG| + (1 - k_body) Vpk, each against the 1.95 V nfet_01v8 rating of `tools/measure/stress.py`. Because k_body is the smaller ratio, drain to body binds, as the `stress` bench finds.
+The onset bounds the transistor 1-dB point only where the off stacks set it. In the boosted range the `compress` point does not move with VNEG, so something the model leaves out (the ESD diodes at ANT or the on devices) compresses first, and the onset there can lie above the transistor point.
+
+The rating limit uses the same shares and ratios. A device holding s Vpk reaches
+
+- gate to drain |VNEG| + (1 - k_gate) s Vpk,
+- drain to body |VNEG| + (1 - k_body) s Vpk,
+- drain to source s Vpk,
+
+each against the 1.95 V nfet_01v8 rating of `tools/measure/stress.py`. The lowest TX input over the four devices and three pairs is the printed limit, with the device and pair in `binding_pair` of `doc/model/rating.csv`. Drain to source binds while |VNEG| is small, and drain to body at the far end of the rail window.
 
 ## Running it
 
@@ -56,7 +74,9 @@ python3 -m pytest -q tests/test_model.py
 | `model_onset_boost_dbm`, `model_onset_boost_vpk` | Conduction onset at VNEG -0.8 V |
 | `model_max_tx_normal_dbm`, `model_max_tx_boost_dbm` | TX input at the rating, VNEG 0 and -1.2 V |
 | `model_compression_errors` | Compression or rating figures that the equation could not give (0 when all are printed) |
-| `ron_series_ohm`, `coff_series_ff`, `ron_shunt_ohm`, `c_off_shunt_side_ff`, `c_com_ff`, `c_esd_ff`, `c_pad_ff`, `l_coil_nh`, `r_coil_ohm`, `k_gate`, `k_body`, `vth_v` | Parameters (worst over the three levels; follow ratios of the TX shunt device and threshold at zero body bias, VNEG 0) |
+| `ron_series_ohm`, `coff_series_ff`, `ron_shunt_ohm`, `c_off_shunt_side_ff`, `c_com_ff`, `c_esd_ff`, `c_pad_ff`, `l_coil_nh`, `r_coil_ohm` | Parameters, worst over the three levels |
+| `split_STACK`, `share_STACK_bot`, `k_gate_STACK_DEVICE`, `k_body_STACK_DEVICE` | Split, share of the bottom device and follow ratios at VNEG 0, STACK `tx_shunt` or `rx_series`, DEVICE `top` or `bot` |
+| `vth_v` | Threshold of the bottom TX shunt device at zero well bias, VNEG 0 |
 
 ## Model fault
 
