@@ -69,6 +69,21 @@ Repeated time points in the compression table
 Off devices past their rating at 13 dBm in the boosted range
    With VNEG at -1.2 V and 13 dBm at TX, the off TX shunt's drain-to-body reverse bias reached 2.10 V at tt on the schematic, 0.15 V over the 1.95 V rating, because the body follows only about 0.4 of the drain swing at that level. The small drawn p-wells raise the follow ratio and bring the excess to 0.11 V on the extracted switch. Even a body that follows exactly half the swing leaves only 45 mV of margin at 13 dBm, so the row stays open (``signoff/pending``).
 
+Single TX series and RX shunt devices in receive at 16 dBm
+   With the drive raised to 16 dBm, the single off TX series device in receive reached 0.39 V over its rating at tt with VNEG at -1.2 V on the extracted switch, because COM swings 2 V peak in receive as TX does in transmit. Only the two devices that are off in transmit were to be stacked, so all four devices are now stacks of two.
+
+Equal stack devices
+   A stack of two equal devices (560 and 200 um) on the stacked schematic left the wider share of the swing on one device and held every rating only up to 16 dBm in the boosted range at tt. The device at the swinging end is now 1.2 times and the other 0.85 times the width (680 and 480 um, 240 and 170 um), which holds 17 dBm.
+
+On devices at 1.98 V
+   At ff_hot the supply puts 1.98 V on the gate oxide of every on device, and the gate follows the mean of drain and source, so the RF current's drop across the channel adds 17 mV at 4 dBm and 48 mV at 16 dBm on the stacked schematic. Gate feeds of 20 and 40 kohm in place of 8 and 10 kohm raised the excess to 52 and 72 mV. The case stays in ``signoff/pending``.
+
+Rail step of the stacked switch
+   A receive-to-transmit change of the stacked switch raised VNEG by 126 mV at tt on 50 pF, to -0.873 V, because it turns off about 1,570 um of gate and its bodies. The reservoir is now 100 pF, ten MIMs on metal4 over the ten on metal3, and the flying capacitors grew from 2 to 3 pF to keep the settling time (and the rail switch from 4 to 8 um).
+
+Compression steps of 4 ns with the stacks
+   With the stacks, 4 ns steps put the normal-range compression point 0.19 dB above a 12 ns-step run at tt, because the stacks' middle nodes settle through their 60 kohm. The steps are now 6 ns (0.09 dB).
+
 Braced parameters in a B source
    The receive drive of the stress deck was written as ``{1-mode}*v(level)*sin(...)`` and sat at -1 V DC, because ngspice pasted the braced expression into the B source as text. The drive gains are now ``.param`` values, used as ``{drive_tx}`` and ``{drive_ant}``.
 
