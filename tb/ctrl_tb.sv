@@ -19,8 +19,8 @@ module ctrl_tb;
     // Rail model
     localparam real VDD          = 1.8;
     localparam real VREF         = 1.0;
-    localparam real FLY_CAP      = 2.0e-12;
-    localparam real RAIL_CAP     = 50.0e-12;
+    localparam real FLY_CAP      = 3.0e-12;
+    localparam real RAIL_CAP     = 100.0e-12;
     localparam real DIVIDER_OHMS = 500.0e3;
     localparam real LEAK_AMPS    = 1.0e-6;
     localparam real SWITCH_OHMS  = 1.0e3;
