@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the locked limits, working concrete cases in numbers from the PDK model files. No simulation was run for the review itself. The table keeps each failing case with its fix and the run that now covers it. A second review of the plan added case S1, and the reviews of the first landing and of the next work added F1 to F4 and G1 to G9.
+The plan was reviewed before design work by reading the specification, the plan and the locked limits, working concrete cases in numbers from the PDK model files. No simulation was run for the review itself. The table keeps each failing case with its fix and the run that now covers it. A second review of the plan added case S1, the reviews of the first landing and of the next work added F1 to F4 and G1 to G9, and the review of the drawn core and of the changed plan added H1, H5, H6, H10 and J1 to J3 and J6 below (H2 to H4 and H7 to H9, J4 and J5 are still open).
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,43 @@ The plan was reviewed before design work by reading the specification, the plan 
      - Minor
      - The model gives NF = 10 log10(1 + (L - 1) T / 290 K) at the corner's physical temperature.
      - ``tests/test_model.py`` (290 K and 343 K cases) and the ``model`` bench at every corner
+   * - H1
+     - In boosted transmit at VNEG -1.2 V and 13 dBm the off TX shunt's drain-to-body bias reached 2.04 V and its gate-to-drain 1.99 V, over the 1.95 V rating, so the boosted range was rated to 12 dBm against 16 dBm in the normal range. In receive at 16 dBm the single off TX series device reached 0.39 V over its rating too.
+     - Serious
+     - Every switch device is a stack of two devices of about twice the width, each in its own p-well with its own gate and body feeds. The TX series and RX shunt are stacked too, because receive at 16 dBm puts the same swing on them. Every device holds its rating to 16 dBm in both ranges at tt, ss_cold, ss_hot and fs_cold. At ff_hot the on devices' gates sit at the 1.98 V supply and the channel drop adds 0.03 to 0.05 V, so the row stays open there.
+     - ``stress`` to 18 dBm in both ranges and both states at every corner (row ``stress_rf`` up to 16 dBm), and ``compress`` to 24 dBm
+   * - H5
+     - ``signoff/domas.toml`` included the merged and edited extractions as ``netlist``, so nothing tied the simulated netlists to the checked layouts.
+     - Serious
+     - ``rf_switch``, ``ant_esd`` and ``rail_clamp`` have ``layout`` and ``extracted`` keys, and signoff matches each extracted form against the schematic and Magic's capacitance.
+     - LVS and pex of the three blocks in every ``signoff run signoff/domas.toml``
+   * - H6
+     - The shunt and C2 returns ran through a 1.6 um metal1 tap ring to one corner pin, and the series Ron with contact and wire resistance was 4.23 ohm at tt and 5.19 ohm at ss_hot.
+     - Serious
+     - The shunt returns and C2 go to a VSS pin on each side on metal5, the finger straps carry separate via squares, and ``make sparam-rc`` records the RF figures on the resistance extraction. Isolation there rose from 28.6 to 32.6 dB at tt. The Ron is 4.01 and 4.96 ohm, because 1.2 ohm sits in the contacts inside the generated fingers, so the budget stays open in ``signoff/pending``.
+     - ``make sparam-rc``, recorded in the README
+   * - H10
+     - The Touchstone headers did not say that the extraction holds no wire resistance, and the comment on ``ant_esd_tran.spice`` claimed it served only the transient benches.
+     - Minor
+     - The Makefile and the domas configuration state that the netlist without string perimeter serves every bench. The Touchstone headers are still to be regenerated.
+     - ``signoff/domas.toml`` and the Makefile
+   * - J1
+     - An equal stack holds about 0.42 to 0.44 of the swing on its quiet device, so it would pass 1.95 V near 15.7 dBm at ff_hot.
+     - Serious
+     - The device at the swinging end is 1.2 times and the other 0.85 times the width (680 and 480 um, 240 and 170 um). On the extraction the quiet device now holds the larger share (splits 0.45 to 0.48), and every device stays within its rating to 17 dBm at tt in the boosted range.
+     - ``stress`` and ``compress``, which print each stack's split and each device's terminal differences
+   * - J2
+     - A stack's middle node has no DC path, so the falling gates leave it 0.7 to 0.8 V below ground after the stack turns off.
+     - Serious
+     - A 60 kohm res_high_po across each device. On the stacked schematic the middle node dips to -0.89 V at the arm change and is back within 40 mV 80 ns later.
+     - ``stress``, which starts with a transient arm change and judges from 120 ns on, printing the arm change's own excess
+   * - J3
+     - A receive-to-transmit change turns off about 1,570 um of gate, so the rail would rise by about 113 mV at tt and 145 mV at ff_hot.
+     - Serious
+     - The reservoir is 100 pF (MIMs on metal4 over those on metal3) and the flying capacitors 3 pF. The rail step fell from 130 to 75 mV at tt and from 163 to 93 mV at ff_hot on the stacked schematic.
+     - ``boost`` at every corner and its 16 samples (``rail_step_rx_tx_mv``, ``rail_step_tx_rx_mv``), and 16 samples at ff_hot outside CI
+   * - J6
+     - A 560 um gate at 20 kohm has a time constant near 19 ns.
+     - Minor
+     - 8 kohm on the 680 um devices and 10 kohm on the 480 um devices. The gate reaches 1.0 V about 9 ns after its driver at tt.
+     - An arm-change run on the stacked schematic outside the project, and the arm changes of ``system``

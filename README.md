@@ -126,7 +126,7 @@ Leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `bu
 
 | Block | Form | Contents |
 |---|---|---|
-| `rf_switch` | xschem, drawn | Four nfet_01v8 at L 0.15 um, each in its own p-well inside one deep n-well tied to VDD through 75 kohm. Series devices 280 um (Ron 2.7 ohm at tt and 3.7 ohm at ss_hot, extracted), shunt devices 100 um. Gate and body fed through 20 kohm res_high_po. C2 (8.5 um MIM) at COM and 60 kohm DC returns on COM, TX and RX |
+| `rf_switch` | xschem, drawn | Four stacks of two nfet_01v8 at L 0.15 um, each device in its own p-well inside one deep n-well tied to VDD through 75 kohm. Series stacks 680 um at COM and 480 um at the port (Ron 2.7 ohm at tt and 3.6 ohm at ss_hot, extracted), shunt stacks 240 um at the port and 170 um at VSS. Each gate fed through its own res_high_po (8 kohm on the 680 um devices, 10 kohm on the 480 um devices, 20 kohm on the shunts), each body through 20 kohm, and 60 kohm across each device for the middle node's DC level. C2 (8.5 um MIM) at COM and 60 kohm DC returns on COM, TX and RX |
 | `ant_esd` | xschem, drawn | D1 (pd2nw_05v5) from ANT to VDD, four pw2nd_05v5 in series from VSS to ANT, each in its own p-well inside a deep n-well at VDD, and C1 (9 um MIM) at ANT |
 | `rail_clamp` | xschem, drawn | RC trigger (250 kohm and 2 pF), three inverters and a 2000 um nfet_01v8 clamp |
 | `coil` | SPICE | 1.6 nH with the series resistance of a Q of 15 at 2.42 GHz |
@@ -134,7 +134,7 @@ Leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `bu
 | `ls_neg` | xschem | Cross-coupled g5v0d10v5 level shifter with buffered outputs GS and GH swinging from VDD to VNEG |
 | `body_drv` | xschem | Two g5v0d10v5 NMOS for each body net in the VNEG p-well, gated from GS and GH |
 | `arm_drv` | SPICE | `ls_neg` and `body_drv` for one arm |
-| `cp_neg` | xschem | Cross-coupled inverting charge pump with 2 pF flying MIMs, NMOS resets and switched transfer p-wells, the 50 pF reservoir and the rail switch |
+| `cp_neg` | xschem | Cross-coupled inverting charge pump with 3 pF flying capacitors (MIMs on metal3 and metal4 stacked), NMOS resets and switched transfer p-wells, the 100 pF reservoir (ten 5 pF MIMs on metal4 over ten on metal3) and the rail switch |
 | `pump` | SPICE | `cp_neg` with one `ls_neg` for the pump phase and one for the rail switch |
 | `vdiv` | xschem | Two interleaved 250 kohm res_high_po strings from VREF to TAP to VNEG, and a MIM on TAP |
 | `comp` | xschem | StrongARM latch with a PMOS input pair, then an SR latch with a set input. DEC = 1 asks for charge |
@@ -152,7 +152,7 @@ Each drawn block is one Magic Tcl script that places the kit's device generators
 
 | Block | Size | Layout |
 |---|---|---|
-| `rf_switch` | 6468 um2 | The four devices in their own p-wells (15.1 x 12.1 um series, 6.5 x 12.1 um shunt) inside one deep n-well with its n-well ring and separators, the arms mirrored about COM. Drains strapped above and sources below, on metal2 to metal5. COM over both series drains and the MIM, TX and RX on 8.7 um metal5. Each device in its own tap ring. The gate contacts are joined along one side of each device and the body taps on the other, both run on metal1 to the 20 kohm feeds outside the deep n-well, and C2 sits over field |
+| `rf_switch` | 147.0 x 84.2 um | The eight devices in their own p-wells inside one deep n-well with its n-well ring, the arms mirrored about COM. Each stack stands as a column of two rows, top device above bottom device, joined by one short wide middle strap on metal2 to metal5. COM runs on metal5 over both series tops and up through C2, TX and RX on metal5 bands under their series bottoms and shunt tops. Each shunt bottom and C2 return to a VSS pin on its own side on metal5. The finger straps carry separate via squares, because Magic's resistance extraction joins a solid via area to its metals at one point. The gate and well lines run down to the feed bank below the deep n-well, and the 60 kohm resistors stand in columns beside each arm |
 | `ant_esd` | 54.8 x 43 um | Each diode two 1 x 25 um stripes (area 50 um2, perimeter 104 um). The four string p-wells in one deep n-well at VDD, D1 in its n-well, beside the ANT pin. C1 over bare substrate. ANT, VDD and VSS stacked to wide metal5 |
 | `rail_clamp` | 62 x 60.6 um | M7 as 100 fingers of 20 um in its tap ring, VDD and VSS plates over it on metal2 to metal5 (150 and 210 via4 cuts). The inverters beside the clamp gate, R1 a 10-segment serpentine, C1 over no active device |
 
@@ -166,7 +166,7 @@ The pictures are written by `make layout-png` (`tools/plot_layout.py`, KLayout's
 
 Magic extracts the well capacitances but no well diodes, so the estimated well capacitors and the kit's well diodes are gone from the drawn schematics. The extraction of `rf_switch` gives 24 fF from each series p-well to the deep n-well (36 fF in all on the net) and 11 fF from each shunt p-well (18 fF), against the 80 fF and 44 fF estimated before, and 117 fF from the deep n-well to the substrate. Each string p-well of `ant_esd` has 16 fF of well area capacitance against VDD (22 fF with its wiring), and its deep n-well 148 fF to the substrate.
 
-Magic writes each finger of a drawn device as its own transistor, 76 in `rf_switch` and 113 in `rail_clamp`. ngspice would then evaluate the same model once for each finger, so the netlists that `signoff/domas.toml` simulates are the extractions of `signoff extract` with the parallel fingers of each device written once for each orientation, with `m` and `mult` set to their count (`tools/merge_fingers.py`, 8 and 11 devices). Fingers drawn the other way round stay apart, because BSIM4 splits the gate charge by the sign of Vds: with all of them merged one way, the model deck's follow ratios at VNEG 0, where the off devices sit at Vds = 0, moved by up to 0.06 at ss_hot. The fingers share every node in a capacitance-only extraction, so the merge is exact: `sparam` at tt gives the same rx_loss to 0.0001 dB, `compress` the same normal-range point to 0.01 dB, and `stress` the same excess to 0.1 mV. `mult` keeps the kit's mismatch of the whole device. The analog configurations still run DRC and LVS on the layouts and simulate their own extractions.
+Magic writes each finger of a drawn device as its own transistor, 314 in `rf_switch` and 113 in `rail_clamp`. ngspice would then evaluate the same model once for each finger, so the netlists that `signoff/domas.toml` simulates are the extractions of `signoff extract` with the parallel fingers of each device written once for each orientation, with `m` and `mult` set to their count (`tools/merge_fingers.py`, 16 and 11 devices). Fingers drawn the other way round stay apart, because BSIM4 splits the gate charge by the sign of Vds: with all of them merged one way, the model deck's follow ratios at VNEG 0, where the off devices sit at Vds = 0, moved by up to 0.06 at ss_hot. The fingers share every node in a capacitance-only extraction, so the merge is exact: `sparam` at tt gives the same rx_loss to 0.0001 dB, `compress` the same normal-range point to 0.01 dB, and `stress` the same excess to 0.1 mV. `mult` keeps the kit's mismatch of the whole device. The analog configurations still run DRC and LVS on the layouts and simulate their own extractions.
 
 `ant_esd` needs two changes to the kit's plain diodes before it simulates, both made on its extraction by the Makefile (`build/esd/`). The plain pw2nd_05v5 and pd2nw_05v5 carry a series resistance of almost zero ohms, which makes the operating point singular, so the simulated netlists set it to zero, as the kit's own `_esd` models do. The pw2nd_05v5 sidewall stops every transient with "timestep too small" at the first drive step, so the netlist that `signoff/domas.toml` simulates leaves the string diodes' perimeter out (about 2 fF a diode and a third of the string's reverse current). The `ant_leak` row keeps the perimeter, because its operating point runs, and the configuration names that netlist with `extracted`, so LVS matches it against the schematic. The missing sidewall stands in `signoff/pending`.
 
@@ -180,7 +180,16 @@ Magic writes each finger of a drawn device as its own transistor, 76 in `rf_swit
 
 The drawn series devices have a lower on-resistance than their schematic, because the schematic symbol's source and drain resistance (nrd, nrs) adds about 0.9 ohm that Magic does not write. COM carries 149 fF of wiring capacitance in the extraction, of which 57 fF couples to each of TX and RX through the interleaved finger metal. That coupling costs about 3 dB of isolation. At tt the diodes and wiring of `ant_esd` put 121 fF on ANT in the extraction, and with the 100 fF pad estimate that is 221 fF, under the 0.3 pF budget. C1 adds 167 fF. The drawn diodes are larger than the schematic's, which moves S11 from -28 to -25 dB at tt.
 
-With wire and contact resistance extracted as well (`parasitics = "rc"`, a run outside the configurations), the series on-resistance is 4.23 ohm at tt and 5.19 ohm at ss_hot, over the 4.5 ohm budget. About 0.45 ohm of each side is contact resistance. The rows use the capacitance-only extraction, and the case stands in `signoff/pending`.
+`make sparam-rc` runs `sparam` and the series on-resistance on the switch's extraction with contact and wire resistance as well (`parasitics = "rc"`, `bench/rc.toml`), at every corner. The rows stay on the capacitance-only extraction. The figures are the worst over VNEG 0, -0.8 and -1.2 V, from one run of this version:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | fs_cold |
+|---|---|---|---|---|---|
+| rx_loss, resistance extraction (dB) | 0.659 | 0.701 | 0.759 | 0.665 | 0.655 |
+| s11_rx, resistance extraction (dB) | -20.8 | -19.0 | -18.6 | -22.7 | -21.5 |
+| iso_ant_tx, resistance extraction (dB) | 32.6 | 31.7 | 30.6 | 32.8 | 31.8 |
+| series Ron, resistance extraction (ohm) | 4.01 | 4.32 | 4.96 | 4.19 | 4.12 |
+
+On the switch with single devices the same run gave 0.60 and 0.70 dB of receive loss and 28.6 and 27.1 dB of isolation at tt and ss_hot, with 4.23 and 5.19 ohm. The metal5 returns on each side raise the isolation by 4 dB. The stacks add about 0.06 dB of loss, and the Ron with contacts still misses the 4.5 ohm budget at ss_hot, because about 1.2 ohm sits in the contacts inside the generated fingers (one contact every 0.34 um along each 10 um stripe) and scales only with the total width. About 10% more series width would meet it. The case stands in `signoff/pending`, and the aim of 0.5 dB at tt and 0.6 dB at ss_hot on this extraction is not reached.
 
 ## Device ratings
 
@@ -239,7 +248,7 @@ The agreement is close because the decks and `rf_front` share their netlists, an
 
 ## Control logic checks
 
-`tb/ctrl_tb.sv` is a self-checking Icarus bench of `rtl/ctrl.sv` around a model of the rail: each pump transfer lowers VNEG by (VDD + VNEG) Cf / (Cf + Cout) with 2 pF and 50 pF, the divider and leakage raise it every cycle, RAIL_GND pulls it to 0 V, and the comparator decides on each COMP_CLK edge with a 15 mV offset, held set by COMP_SET. It enables every mode, runs all twelve transitions, holds DEC at "at target" across the BOOST rise for 0 to 40 cycles, disables the logic 60 times by EN, CLK_OK or a stopped clock at random points, and starts from 500 fixed-seed random register states, the illegal arm code and rail counts of 17 to 31 among them. It checks at every edge that TX_ON and RX_ON are never both high, that an arm change passes through a whole cycle with both arms off, that READY is high only with the arm reached and the modelled rail in its window or the rail switch on for 16 cycles, that a disable reaches the safe state at once, and that from a random start the arms, RAIL_GND and the pump enable are right within four cycles and READY within the rail count plus five (21 cycles in the normal range). `tb/ctrl_reset_tb.sv` runs two copies of the synthesised gate netlist on the kit's cell models with every flop unknown, one held in reset by EN and one by CLK_OK, and counts any output that is X or Z after reset and after release.
+`tb/ctrl_tb.sv` is a self-checking Icarus bench of `rtl/ctrl.sv` around a model of the rail: each pump transfer lowers VNEG by (VDD + VNEG) Cf / (Cf + Cout) with 3 pF and 100 pF, the divider and leakage raise it every cycle, RAIL_GND pulls it to 0 V, and the comparator decides on each COMP_CLK edge with a 15 mV offset, held set by COMP_SET. It enables every mode, runs all twelve transitions, holds DEC at "at target" across the BOOST rise for 0 to 40 cycles, disables the logic 60 times by EN, CLK_OK or a stopped clock at random points, and starts from 500 fixed-seed random register states, the illegal arm code and rail counts of 17 to 31 among them. It checks at every edge that TX_ON and RX_ON are never both high, that an arm change passes through a whole cycle with both arms off, that READY is high only with the arm reached and the modelled rail in its window or the rail switch on for 16 cycles, that a disable reaches the safe state at once, and that from a random start the arms, RAIL_GND and the pump enable are right within four cycles and READY within the rail count plus five (21 cycles in the normal range). `tb/ctrl_reset_tb.sv` runs two copies of the synthesised gate netlist on the kit's cell models with every flop unknown, one held in reset by EN and one by CLK_OK, and counts any output that is X or Z after reset and after release.
 
 `tools/flow/run_flow.py` runs the kit's OpenROAD flow (`$FLOW_HOME`, sky130hd) on the same RTL with `tools/flow/config.mk` and `ctrl.sdc` (10 MHz CLK, 20 ns of input and output delay on the ports, EN and CLK_OK as asynchronous resets), repairing at the slow and fast Liberty corners with a 0.5 ns hold margin. It then times the routed database with OpenSTA at ss_100C_1v60 and ss_n40C_1v60 for setup and at ff_n40C_1v95 and ff_100C_1v95 for hold, each with a 5% derate, and counts the detailed router's violations. Its work folder is the run folder, so nothing is written under `$FLOW_HOME`.
 
