@@ -15,48 +15,48 @@ DOMAS is a 2.4 GHz antenna transmit/receive switch with pad ESD for the body-are
  VDD ── rail_clamp ── VSS
 ```
 
-The core (`rf_switch`, `ant_esd` and `rail_clamp`) is drawn in Magic, and every bench simulates its extracted netlist, `ant_esd` with two changes to the kit's diode models (see Layout). The other blocks are schematics.
+The core (`rf_switch`, `ant_esd` and `rail_clamp`) is drawn in Magic, every position of the switch is a stack of two devices so that the boosted range carries as much power as the normal range, and every bench simulates its extracted netlist, `ant_esd` with two changes to the kit's diode models (see Layout). The other blocks are schematics.
 
 ## Results
 
-The figures below come from one `signoff run signoff/domas.toml` of this version (`spec/values.csv` keeps its figures, and `spec/run.txt` names the run), on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high) and ff_hot (1.98 V, 70 C, low). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
+The figures below come from one `signoff run signoff/domas.toml` of this version (`spec/values.csv` keeps its figures, and `spec/run.txt` names the run), on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high), ff_hot (1.98 V, 70 C, low) and fs_cold (fs, 1.62 V, 0 C, high resistors and low capacitors). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| rx_loss, receive insertion loss (dB) | at most 1.5 | 0.440 | 0.478 | 0.537 | 0.449 | sparam |
-| s11_rx, antenna S11 in receive (dB) | at most -10 | -24.7 | -22.2 | -21.5 | -26.9 | sparam |
-| s11_tx, antenna S11 in transmit (dB) | at most -10 | -24.6 | -22.2 | -21.5 | -26.9 | sparam |
-| iso_ant_tx, ANT to TX isolation in receive (dB) | at least 20 | 35.7 | 34.5 | 32.8 | 35.6 | sparam |
-| ip1db_boost, VNEG -0.8 V (dBm) | at least 10 | 18 or more | 18 or more | 18 or more | 18 or more | compress |
-| ip1db_boost_stretch (dBm) | at least 13, stretch | 18 or more | 18 or more | 18 or more | 18 or more | compress |
-| ip1db_normal, VNEG 0 (dBm) | at least 5, tt only | 15.2 | | | | compress |
-| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.939 | -0.954 | -0.953 | -0.930 | boost |
-| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.020 | -1.017 | -1.017 | -1.030 | boost |
-| vneg_settle, EN to rail in window (us) | at most 10 | 3.26 | 3.87 | 3.76 | 3.06 | boost |
-| idd_boost, boosted supply current (uA) | at most 80, tt only | 13.4 | 12.6 | 12.0 | 20.2 | boost |
-| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.451 | 0.486 | 0.541 | 0.462 | boost |
-| function_tt, failed steps of the mode sequence | 0, tt only | 0 | | | | system |
-| startup, failed power-up checks | 0 | 0 | 0 | 0 | 0 | startup |
-| stress_rf, excess over a device rating added by the RF drive up to 13 dBm (V), own row | at most 0 | 0.091 | 0.086 | 0.093 | 0.105 | stress |
-| model_agreement, model against transistors, receive loss (dB) | at most 0.3 | 0.0003 | 0.0003 | 0.0006 | 0.0006 | model |
-| model_rx_loss, model receive loss (dB), own row | at most 1.5 | 0.440 | 0.478 | 0.536 | 0.448 | model |
-| logic_bench, failed checks of the RTL bench | 0 | 0 | | | | logic |
-| logic_reset, unknown outputs of the gate netlist after reset | 0 | 0 | | | | logic |
-| flow_setup, worst setup slack, slow Liberty, 5% derate (ns) | at least 0 | 27.344 | | | | flow |
-| flow_hold, worst hold slack, fast Liberty, 5% derate (ns) | at least 0 | 0.469 | | | | flow |
-| flow_route, routing violations | 0 | 0 | | | | flow |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| rx_loss, receive insertion loss (dB) | at most 1.5 | 0.535 | 0.575 | 0.633 | 0.542 | 0.531 | sparam |
+| s11_rx, antenna S11 in receive (dB) | at most -10 | -21.2 | -19.3 | -18.9 | -23.3 | -21.9 | sparam |
+| s11_tx, antenna S11 in transmit (dB) | at most -10 | -21.2 | -19.3 | -18.9 | -23.3 | -21.9 | sparam |
+| iso_ant_tx, ANT to TX isolation in receive (dB) | at least 20 | 35.7 | 34.5 | 32.9 | 35.6 | 34.7 | sparam |
+| ip1db_boost, VNEG -0.8 V (dBm) | at least 10 | 22.3 | 22.2 | 21.6 | 22.3 | 22.1 | compress |
+| ip1db_boost_stretch (dBm) | at least 13, stretch | 22.3 | 22.2 | 21.6 | 22.3 | 22.1 | compress |
+| ip1db_normal, VNEG 0 (dBm) | at least 5, tt only | 20.4 | | | | | compress |
+| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.942 | -0.946 | -0.947 | -0.939 | -0.933 | boost |
+| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.021 | -1.017 | -1.014 | -1.036 | -1.013 | boost |
+| vneg_settle, EN to rail in window (us) | at most 10 | 3.67 | 4.37 | 4.26 | 3.46 | 4.77 | boost |
+| idd_boost, boosted supply current (uA) | at most 80, tt only | 10.5 | | | | | boost |
+| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.541 | 0.579 | 0.632 | 0.550 | 0.535 | boost |
+| function_tt, failed steps of the mode sequence | 0, tt only | 0 | | | | | system |
+| startup, failed power-up checks | 0 | 0 | 0 | 0 | 0 | 0 | startup |
+| stress_rf, excess over a device rating added by the RF drive up to 16 dBm (V), own row | at most 0 | 0 | 0 | 0 | 0.050 | 0 | stress |
+| model_agreement, model against transistors, receive loss (dB) | at most 0.3 | 0.0006 | 0.0007 | 0.0006 | 0.0006 | 0.0005 | model |
+| model_rx_loss, model receive loss (dB), own row | at most 1.5 | 0.534 | 0.575 | 0.632 | 0.541 | 0.530 | model |
+| logic_bench, failed checks of the RTL bench | 0 | 0 | | | | | logic |
+| logic_reset, unknown outputs of the gate netlist after reset | 0 | 0 | | | | | logic |
+| flow_setup, worst setup slack, slow Liberty, 5% derate (ns) | at least 0 | 27.344 | | | | | flow |
+| flow_hold, worst hold slack, fast Liberty, 5% derate (ns) | at least 0 | 0.469 | | | | | flow |
+| flow_route, routing violations | 0 | 0 | | | | | flow |
 
-The stress_rf row is missed and stays in `signoff/pending` (see Device ratings). Every other row is met.
+The stress_rf row is missed at ff_hot only and stays in `signoff/pending` (see Device ratings). Every other row is met.
 
-The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.970 and -0.905 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.047 and -0.993 V (vneg_low_mismatch). The settling time lies between 3.26 and 3.36 us and the supply current between 11.8 and 15.4 uA.
+The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.984 and -0.927 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.068 and -1.009 V (vneg_low_mismatch).
 
-The boosted compression point lies beyond the largest step of the bench (18 dBm), so it is printed as that step, a lower bound. Figures outside a row's corners (idd_boost away from tt) are printed for information. The logic and flow rows have no process corner, so they stand under tt. The model rows come from the model on parameters simulated on the extracted core, the logic rows from the RTL and its gate netlist, and the flow rows from the routed database.
+Every compression point is found within the 24 dBm of the bench. Figures outside a row's corners are printed for information. The logic and flow rows have no process corner, so they stand under tt. The model rows come from the model on parameters simulated on the extracted core, the logic rows from the RTL and its gate netlist, and the flow rows from the routed database.
 
 The drawn blocks have their own rows, each in a configuration of kind analog (`signoff/CELL.toml`) with the same corners, judged on the extracted layout after DRC (the kit's KLayout deck and Magic's full rules) and LVS.
 
-| Block | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| `rf_switch` | series_ron, on-resistance of the worse series device (ohm) | at most 4.5 | 2.71 | 3.01 | 3.66 | 2.88 |
+| Block | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold |
+|---|---|---|---|---|---|---|---|
+| `rf_switch` | series_ron, on-resistance of the worse series stack (ohm) | at most 4.5 | 2.69 | 2.99 | 3.64 | 2.86 | 2.80 |
 | `ant_esd` | ant_leak, leakage at ANT for +1.6 and -1.6 V (uA) | at most 1 | 0.022 | 0.002 | 0.52 | 0.52 |
 | `rail_clamp` | hbm_vdd_peak, VDD peak during a 1.33 A HBM pulse (V) | at most 3.6 | 2.23 | 2.33 | 2.27 | 2.33 |
 
@@ -81,7 +81,7 @@ You need the tools of this machine image on the PATH (ngspice, xschem, Magic, Ne
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges each locked row of the specification over the corners tt, ss_cold, ss_hot and ff_hot and a 16-sample fixed-seed mismatch run. Only `SIGNOFF PASS`, its last line, is signed off. While any row or part stands in `signoff/pending`, the verdict is `SIGNOFF OPEN`. The locked limits are in `signoff/domas.limits.toml`, and `signoff/domas.toml` lists the leaf cells, their layouts and the benches. `signoff/rf_switch.toml`, `signoff/ant_esd.toml` and `signoff/rail_clamp.toml` sign off the drawn blocks.
+The project needs the `signoff` command, which judges each locked row of the specification over the corners tt, ss_cold, ss_hot, ff_hot and fs_cold and a 16-sample fixed-seed mismatch run. Only `SIGNOFF PASS`, its last line, is signed off. While any row or part stands in `signoff/pending`, the verdict is `SIGNOFF OPEN`. The locked limits are in `signoff/domas.limits.toml`, and `signoff/domas.toml` lists the leaf cells, their layouts and the benches. `signoff/rf_switch.toml`, `signoff/ant_esd.toml` and `signoff/rail_clamp.toml` sign off the drawn blocks.
 
 To run one bench at one corner while you work:
 
@@ -164,21 +164,13 @@ Each drawn block is one Magic Tcl script that places the kit's device generators
 
 The pictures are written by `make layout-png` (`tools/plot_layout.py`, KLayout's Python module) from the GDS of the built layouts.
 
-Magic extracts the well capacitances but no well diodes, so the estimated well capacitors and the kit's well diodes are gone from the drawn schematics. The extraction of `rf_switch` gives 24 fF from each series p-well to the deep n-well (36 fF in all on the net) and 11 fF from each shunt p-well (18 fF), against the 80 fF and 44 fF estimated before, and 117 fF from the deep n-well to the substrate. Each string p-well of `ant_esd` has 16 fF of well area capacitance against VDD (22 fF with its wiring), and its deep n-well 148 fF to the substrate.
+Magic extracts the well capacitances but no well diodes, so the estimated well capacitors and the kit's well diodes are gone from the drawn schematics. The extraction of `rf_switch` gives 55 and 38 fF from the p-wells of the 680 and 480 um series devices to the deep n-well, 21 and 17 fF from those of the 240 and 170 um shunt devices, and 439 fF from the deep n-well to VSS. Each string p-well of `ant_esd` has 16 fF of well area capacitance against VDD (22 fF with its wiring), and its deep n-well 148 fF to the substrate.
 
 Magic writes each finger of a drawn device as its own transistor, 314 in `rf_switch` and 113 in `rail_clamp`. ngspice would then evaluate the same model once for each finger, so the netlists that `signoff/domas.toml` simulates are the extractions of `signoff extract` with the parallel fingers of each device written once for each orientation, with `m` and `mult` set to their count (`tools/merge_fingers.py`, 16 and 11 devices). Fingers drawn the other way round stay apart, because BSIM4 splits the gate charge by the sign of Vds: with all of them merged one way, the model deck's follow ratios at VNEG 0, where the off devices sit at Vds = 0, moved by up to 0.06 at ss_hot. The fingers share every node in a capacitance-only extraction, so the merge is exact: `sparam` at tt gives the same rx_loss to 0.0001 dB, `compress` the same normal-range point to 0.01 dB, and `stress` the same excess to 0.1 mV. `mult` keeps the kit's mismatch of the whole device. The analog configurations still run DRC and LVS on the layouts and simulate their own extractions.
 
-`ant_esd` needs two changes to the kit's plain diodes before it simulates, both made on its extraction by the Makefile (`build/esd/`). The plain pw2nd_05v5 and pd2nw_05v5 carry a series resistance of almost zero ohms, which makes the operating point singular, so the simulated netlists set it to zero, as the kit's own `_esd` models do. The pw2nd_05v5 sidewall stops every transient with "timestep too small" at the first drive step, so the netlist that `signoff/domas.toml` simulates leaves the string diodes' perimeter out (about 2 fF a diode and a third of the string's reverse current). The `ant_leak` row keeps the perimeter, because its operating point runs, and the configuration names that netlist with `extracted`, so LVS matches it against the schematic. The missing sidewall stands in `signoff/pending`.
+`ant_esd` needs two changes to the kit's plain diodes before it simulates, both made on its extraction by the Makefile (`build/esd/`). The plain pw2nd_05v5 and pd2nw_05v5 carry a series resistance of almost zero ohms, which makes the operating point singular, so the simulated netlists set it to zero, as the kit's own `_esd` models do. The pw2nd_05v5 sidewall stops every transient with "timestep too small" at the first drive step, so the netlist that `signoff/domas.toml` simulates leaves the string diodes' perimeter out (about 2 fF a diode and a third of the string's reverse current). That netlist serves every bench of `signoff/domas.toml`, the small-signal ones too. The `ant_leak` row keeps the perimeter, because its operating point runs. Each configuration names its netlist with `extracted` beside the `layout` key, so signoff matches it against the schematic and against Magic's capacitance. `rf_switch` and `rail_clamp` reach `signoff/domas.toml` the same way, with their merged extractions as `extracted`. The missing sidewall stands in `signoff/pending`.
 
-`sparam` at tt on the schematic core (before it was drawn) and on the extracted core:
-
-| VNEG | rx_loss schematic | rx_loss extracted | s11_rx schematic | s11_rx extracted | iso_ant_tx schematic | iso_ant_tx extracted |
-|---|---|---|---|---|---|---|
-| 0 V | 0.472 | 0.440 | -28.2 | -24.7 | 38.9 | 35.7 |
-| -0.8 V | 0.463 | 0.432 | -27.0 | -25.3 | 41.0 | 37.0 |
-| -1.2 V | 0.462 | 0.431 | -26.7 | -25.5 | 41.6 | 37.3 |
-
-The drawn series devices have a lower on-resistance than their schematic, because the schematic symbol's source and drain resistance (nrd, nrs) adds about 0.9 ohm that Magic does not write. COM carries 149 fF of wiring capacitance in the extraction, of which 57 fF couples to each of TX and RX through the interleaved finger metal. That coupling costs about 3 dB of isolation. At tt the diodes and wiring of `ant_esd` put 121 fF on ANT in the extraction, and with the 100 fF pad estimate that is 221 fF, under the 0.3 pF budget. C1 adds 167 fF. The drawn diodes are larger than the schematic's, which moves S11 from -28 to -25 dB at tt.
+The stacks cost receive loss and match. On the extracted core the single-device switch gave rx_loss 0.440, 0.478, 0.537 and 0.449 dB, s11_rx -24.7, -22.2, -21.5 and -26.9 dB and iso_ant_tx 35.7, 34.5, 32.8 and 35.6 dB at tt, ss_cold, ss_hot and ff_hot. The stacked switch gives 0.535, 0.575, 0.633 and 0.542 dB, -21.2, -19.3, -18.9 and -23.3 dB and 35.7, 34.5, 32.9 and 35.6 dB (Results). The extra loss comes from the wider devices' capacitance at COM, TX and RX and from the gate and body feeds of two on devices in each path. C2 is still 8.5 um. On a copy of the extraction with C2 at 4.5 um, outside the project, S11 at tt came to -24.7 dB and the loss fell by 0.03 dB, because the stacks now carry much of the COM-end capacitance of the pi match. The drawn series stacks have a lower on-resistance than their schematic, because the schematic symbol's source and drain resistance (nrd, nrs) adds resistance that Magic does not write. COM no longer couples to TX and RX through interleaved finger metal, but each middle node couples to its stack's ends (139 fF to COM and 98 fF to TX for the TX series stack).
 
 `make sparam-rc` runs `sparam` and the series on-resistance on the switch's extraction with contact and wire resistance as well (`parasitics = "rc"`, `bench/rc.toml`), at every corner. The rows stay on the capacitance-only extraction. The figures are the worst over VNEG 0, -0.8 and -1.2 V, from one run of this version:
 
@@ -193,7 +185,7 @@ On the switch with single devices the same run gave 0.60 and 0.70 dB of receive 
 
 ## Device ratings
 
-The `stress` bench drives `rf_front` with both arm drivers in steps of 6 ns from 4 to 16 dBm at 2.42 GHz, after 8 ns with no drive. In transmit (mode 1) the drive comes into TX, and in receive (mode 0) into ANT, each through 50 ohm, in the normal range (VNEG 0) and in the boosted range with VNEG at -1.2 V, the far end of the rail window. `tools/measure/stress.py` reads the deck's netlist, finds every kit device under it, and judges each terminal pair against the kit's rating, from the SKY130 PDK documentation, Device Details, "Operating Voltages where SPICE models are valid" of each device:
+The `stress` bench starts with the arms in the other state, changes them at 2 ns, and judges from 120 ns on, once the stacks' middle nodes have settled through their 60 kohm. It then drives `rf_front` with both arm drivers in steps of 6 ns from 4 to 18 dBm at 2.42 GHz, after 10 ns with no drive. In transmit (mode 1) the drive comes into TX, and in receive (mode 0) into ANT, each through 50 ohm, in the normal range (VNEG 0) and in the boosted range with VNEG at -1.2 V, the far end of the rail window. `tools/measure/stress.py` reads the deck's netlist, finds every kit device under it, and judges each terminal pair against the kit's rating, from the SKY130 PDK documentation, Device Details, "Operating Voltages where SPICE models are valid" of each device:
 
 | Class | Gate to source and drain | Drain to source | Body junctions, reversed | Body forward (model range) |
 |---|---|---|---|---|
@@ -202,30 +194,45 @@ The `stress` bench drives `rf_front` with both arm drivers in steps of 6 ns from
 | cap_mim_m3_1 (MiM Capacitor) | | | | 5.0 V across the plates |
 | pw2nd_05v5, pd2nw_05v5 | | | 5.0 V | |
 
-The kit gives no gate-to-body rating, so gate to body is held to the gate-to-source rating in accumulation, where the oxide takes all of it. Resistors are not judged. The bench prints the excess at zero input (`zero_excess_CLASS_v`), the excess that the drive adds beyond the larger of the rating and the zero-input level (`rf_excess_CLASS_v` up to the rated input of 13 dBm, and `rf_excess_NNdbm_v` at each step), the largest forward bias of any body junction (`body_forward_v`), the highest step at which nothing is added (`safe_input_dbm`), and the supply current. The row `stress_rf` holds `rf_excess_v` at 0 V at every corner.
+The kit gives no gate-to-body rating, so gate to body is held to the gate-to-source rating in accumulation, where the oxide takes all of it. Resistors are not judged. The bench prints the excess at zero input (`zero_excess_CLASS_v`), the excess during the arm change (`switch_excess_v`), the excess that the drive adds beyond the larger of the rating and the zero-input level (`rf_excess_CLASS_v` up to the rated input of 16 dBm, and `rf_excess_NNdbm_v` at each step), the largest forward bias of any body junction (`body_forward_v`), the highest step at which nothing is added (`safe_input_dbm`), the supply current, and for each off stack its split (`split_MIDDLE`, the smaller share of the stack's swing that one device holds at 16 dBm) with each device's gate-to-source, gate-to-drain, drain-to-source and junction peaks. The row `stress_rf` holds `rf_excess_v` at 0 V at every corner.
 
-At ff_hot the specification's supply of 1.98 V already puts 0.03 V over the 1.95 V rating on the gate oxide of every on switch device and every 1.8 V device across the supply, with no RF at all. This exception is set by the supply range of the specification. The same run gives, on the extracted core:
+Every switch position is a stack of two devices, the one at the swinging end 1.2 times and the other 0.85 times twice the width of a single device, so each holds about half of the swing that a single device held. The same `signoff run` gives, on the extracted core:
 
-| Corner | Normal, transmit | Normal, receive | Boosted, transmit | Boosted, receive | Highest step within every rating, boosted |
+| Corner | Normal, transmit | Normal, receive | Boosted, transmit | Boosted, receive | Highest step within every rating, boosted transmit |
 |---|---|---|---|---|---|
-| tt | 0 | 0 | 0.091 (TX shunt, drain to body) | 0.048 (TX series, drain to body) | 12 dBm |
-| ss_cold | 0 | 0 | 0.086 | 0.048 | 12 dBm |
-| ss_hot | 0 | 0 | 0.093 | 0.051 | 12 dBm |
-| ff_hot | 0.054 (on series device, gate to source) | 0.050 | 0.105 | 0.060 | under 4 dBm |
+| tt | 0 | 0 | 0 | 0 | 17 dBm |
+| ss_cold | 0 | 0 | 0 | 0 | 17 dBm |
+| ss_hot | 0 | 0 | 0 | 0 | 17 dBm |
+| ff_hot | 0.032 (on TX series device, gate to source) | 0.030 | 0.050 | 0.048 | under 4 dBm |
+| fs_cold | 0 | 0 | 0 | 0 | 17 dBm |
 
-Figures are rf_excess_v in volts at 13 dBm. In the normal range every device stays within its rating up to 16 dBm at tt, ss_cold and ss_hot. The off bodies forward-bias by up to 0.65 V in the normal range at 13 dBm (`body_forward_v`), past the kit's +0.3 V model range, which is where normal-range compression starts. At ff_hot the on devices' gates follow about 0.95 of the channel swing, so the drive adds 25 mV over the 1.98 V supply already at 4 dBm, and no drive level is within every rating there.
+Figures are rf_excess_v in volts up to 16 dBm. In the normal range and in boosted receive every device stays within its rating up to the 18 dBm top step at every corner but ff_hot. The splits of the off stacks lie between 0.448 and 0.480, and the device at the quiet end holds the larger share, so the 1.2 to 0.85 sizing slightly overshoots an even split.
 
-The boosted range misses the row. With VNEG at -1.2 V and 13 dBm at TX, the off TX shunt's drain swings 1.4 V peak while its body follows only about 0.4 of it at that level, so its drain-to-body reverse bias reaches 2.04 V. Three attempts are recorded:
+At ff_hot the specification's supply of 1.98 V already puts 0.03 V over the 1.95 V rating on the gate oxide of every on switch device and every 1.8 V device across the supply, with no RF at all. The gate of an on device follows the mean of its drain and source, so the RF current's drop across the channel adds to its gate-to-source voltage on one half-cycle: 0.017 V at 4 dBm and 0.050 V at 16 dBm. The row stays open there after three recorded attempts:
 
-| Attempt | Figure at tt, boosted transmit, 13 dBm | Run |
+| Attempt | Excess at ff_hot, 16 dBm | Run |
 |---|---|---|
-| Schematic with estimated well capacitance (80 and 44 fF) | 0.145 V | `signoff sim signoff/domas.toml stress` before the core was drawn |
-| Drawn switch with small p-wells (24 and 11 fF) | 0.091 V | the sign-off run above |
-| Drawn switch with capacitors from each off body and gate to its drain side (10 to 16 fF and 5 to 10 fF), added to a copy of the extraction | 0 V at tt, 0.003 V at ss_hot, 0.061 V at ff_hot (on-device gate to source) | a scratch configuration, outside the project |
+| Equal stacks (560 and 200 um) with 10 and 20 kohm gate feeds | 0.042 V | stacked schematic, outside the project |
+| Unequal stacks (680 and 480 um, 240 and 170 um), 10 kohm series gate feeds on the schematic and 8 and 10 kohm as drawn | 0.048 V on the schematic, 0.050 V extracted | stacked schematic, and the sign-off run above |
+| Gate feeds of 20 and 40 kohm on every device | 0.052 and 0.072 V | stacked schematic, outside the project |
 
-Even a body that follows exactly half the swing leaves only 45 mV of margin at 13 dBm, and the on-device gate ripple at ff_hot adds to a supply that is already over the rating, so the row stays unmet. The third attempt would be the next layout change. With the core as drawn, the highest TX input at which every device stays within its rating is 16 dBm in the normal range and 12 dBm in the boosted range at tt, ss_cold and ss_hot, with VNEG at its -1.2 V limit. These are the absolute maximum TX inputs of the datasheet.
+A larger feed resistance makes it worse, because the cause is the channel drop and not the feed. The highest TX input at which every device stays within its rating is 18 dBm in the normal range and 17 dBm in the boosted range at tt, ss_cold, ss_hot and fs_cold, with VNEG at its -1.2 V limit, and 18 dBm at ANT in receive in both ranges. These are the absolute maximum inputs of the datasheet. Before the stacks, the boosted range held only 12 dBm, and the single off device in receive went 0.39 V over its rating at 16 dBm at tt.
 
-A second deck, `bench/stress_rail.sp` (`make blocks`), judges the whole circuit from 4.6 to 6.4 us of a boosted run with the rail regulating and a TXEN change, with no RF. The pump, level-shifter and body-driver devices (g5v0d10v5) keep at least 2.2 V of margin at tt and ff_hot. The clamp and switch devices stay within their ratings at tt and go 0.03 V over at ff_hot, from the supply, and the clock detector 0.08 V at ff_hot. Internal stack nodes of `comp` (the SR latch's lower NMOS node up to 2.45 V and the input pair's drains down to -0.72 V) and of the synthesised logic (down to -1.41 V) go past the 1.8 V ratings in that run, by up to 0.77 V in `comp` and 2.9 V in the logic at ff_hot. The logic's nodes float from the run's start with `uic`, and the comparator's are not yet explained, so the case stands in `signoff/pending`.
+A second deck, `bench/stress_rail.sp` (`make blocks`), judges the whole circuit from 4.6 to 6.4 us of a boosted run with the rail regulating and a TXEN change, with no RF. Its figures below were taken before the stacks. The pump, level-shifter and body-driver devices (g5v0d10v5) keep at least 2.2 V of margin at tt and ff_hot. The clamp and switch devices stay within their ratings at tt and go 0.03 V over at ff_hot, from the supply, and the clock detector 0.08 V at ff_hot. Internal stack nodes of `comp` (the SR latch's lower NMOS node up to 2.45 V and the input pair's drains down to -0.72 V) and of the synthesised logic (down to -1.41 V) go past the 1.8 V ratings in that run, by up to 0.77 V in `comp` and 2.9 V in the logic at ff_hot. The logic's nodes float from the run's start with `uic`, and the comparator's are not yet explained, so the case stands in `signoff/pending`.
+
+## Rail budget of an arm change
+
+An arm change passes through "both arms off" for one cycle. Receive to transmit turns off the RX series stack in the first cycle and the TX shunt stack in the next, and transmit to receive does the mirror, so both directions dump the same charge into VNEG before the pump's first transfer. The charge below was measured with current monitors on the stacked schematic, outside the project, and the rise is that charge with two cycles of divider current over the rail's whole capacitance.
+
+| Corner | Series stack off (pC) | Shunt stack off (pC) | Rise on 50 pF | Rise on 100 pF |
+|---|---|---|---|---|
+| tt | 4.05 | 1.58 | 118 mV | 61 mV |
+| ss_cold | 3.71 | 1.46 | 97 mV | 50 mV |
+| ss_hot | 3.77 | 1.49 | 98 mV | 51 mV |
+| ff_hot | 4.37 | 1.71 | 142 mV | 75 mV |
+| fs_cold | 3.75 | 1.48 | 121 mV | 64 mV |
+
+The reservoir is therefore 100 pF, and the flying capacitors grew from 2 to 3 pF to keep the settling time. `boost` prints the measured rise of each change (`rail_step_rx_tx_mv`, `rail_step_tx_rx_mv`). On the stacked schematic the receive-to-transmit rise fell from 130 to 75 mV at tt and from 163 to 93 mV at ff_hot. The transmit-to-receive figure reads lower, because the rail has not recovered from the first change by then. Over 16 mismatch samples at ff_hot, run once outside CI on the stacked schematic, vneg_high lay between -0.957 and -0.910 V and vneg_low between -1.065 and -1.013 V.
 
 ## RF model
 
@@ -233,18 +240,19 @@ A second deck, `bench/stress_rail.sp` (`make blocks`), judges the whole circuit 
 
 The `model` bench simulates the block decks `bench/model_switch.sp`, `model_follow.sp`, `model_esd.sp` and `model_turnon.sp` at the corner on the extracted `rf_switch` and `ant_esd` with the schematic arm drivers, writes their parameters to `params.json` in its run folder, runs the model on them, and simulates `rf_front` with both arm drivers (`bench/model_front.sp`) for the transistor receive loss. Figures from the same `signoff run`, on parameters from the extracted core:
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| rx_loss_error_db, model against transistors (dB) | 0.0003 | 0.0003 | 0.0006 | 0.0006 |
-| Model receive loss (dB) | 0.440 | 0.478 | 0.536 | 0.448 |
-| Model receive noise figure (dB) | 0.441 | 0.432 | 0.602 | 0.515 |
-| Series Ron (ohm) and Coff (fF) | 2.70, 158 | 3.00, 166 | 3.64, 170 | 2.87, 150 |
-| TX shunt follow ratios k_gate, k_body | 0.472, 0.452 | 0.464, 0.448 | 0.492, 0.468 | 0.451, 0.432 |
-| Conduction onset, VNEG 0 (dBm) | 9.0 | 9.6 | 9.4 | 7.9 |
-| Conduction onset, VNEG -0.8 V (dBm) | 17.0 | 17.4 | 17.1 | 16.6 |
-| TX input at the rating, VNEG -1.2 V (dBm) | 12.2 | 12.3 | 12.2 | 12.1 |
+| Figure | tt | ss_cold | ss_hot | ff_hot | fs_cold |
+|---|---|---|---|---|---|
+| rx_loss_error_db, model against transistors (dB) | 0.0006 | 0.0007 | 0.0006 | 0.0006 | 0.0005 |
+| Model receive loss (dB) | 0.534 | 0.574 | 0.632 | 0.541 | 0.530 |
+| Model receive noise figure (dB) | 0.508 | 0.490 | 0.671 | 0.597 | 0.463 |
+| Series Ron (ohm) and Coff (fF) | 2.69, 156 | 2.99, 163 | 3.63, 168 | 2.86, 148 | 2.79, 169 |
+| TX shunt stack split | 0.458 | 0.459 | 0.459 | 0.459 | 0.455 |
+| TX shunt top device k_gate, k_body | 0.424, 0.388 | 0.438, 0.407 | 0.463, 0.425 | 0.442, 0.395 | 0.437, 0.407 |
+| Conduction onset, VNEG 0 (dBm) | 14.9 | 15.8 | 15.0 | 14.1 | 15.7 |
+| Conduction onset, VNEG -0.8 V (dBm) | 23.0 | 23.4 | 23.1 | 22.5 | 23.5 |
+| TX input at the rating, VNEG -1.2 V (dBm) | 17.9 | 18.0 | 18.0 | 17.6 | 18.1 |
 
-The agreement is close because the decks and `rf_front` share their netlists, and the model's only approximation is to hold the branch elements constant over the band. The onset lies 6 dB under the transistor 1-dB point in the normal range at tt (9.0 against 15.2 dBm) and under it boosted too (16.6 to 17.4 dBm, where the transistors stay within 1 dB up to 18 dBm), because the equation leaves out the growth of the conduction beyond onset and the clamping of the body junction. The rating limit at VNEG -1.2 V, 12.2 dBm, agrees with the `stress` bench, whose highest step within every rating is 12 dBm. `make model-sweeps` writes the loss, isolation and noise figure from 2.0 to 2.9 GHz at every corner, the onset against VNEG from -0.8 to -1.2 V and the rating-limited TX input into `doc/model/`, with `doc/model_band.png` and `doc/model_compression.png`.
+The agreement is close because the decks and `rf_front` share their netlists, and the model's only approximation is to hold the branch elements constant over the band. Each device of an off stack holds its share of the stack's swing, and the onset and rating limit are the lowest over the four devices (`model/README.md`). In the normal range the onset lies 5.5 dB under the transistor 1-dB point at tt (14.9 against 20.4 dBm). In the boosted range the transistor point (21.6 to 22.3 dBm) does not move with VNEG, so something that the model leaves out (the ESD diodes at ANT or the on devices) compresses first, and the onset lies above it. The rating limit at VNEG -1.2 V, 17.6 to 18.1 dBm, agrees with the `stress` bench, whose highest step within every rating in boosted transmit is 17 dBm. `make model-sweeps` writes the loss, isolation and noise figure from 2.0 to 2.9 GHz at every corner, the onset against VNEG from -0.8 to -1.2 V and the rating-limited TX input into `doc/model/`, with `doc/model_band.png` and `doc/model_compression.png`. Those files were written before the stacks and are not yet regenerated.
 
 ## Control logic checks
 
@@ -267,9 +275,9 @@ Every bench is a plain ngspice deck in `bench/` that prints the figure names of 
 | Bench | What it runs | Figures |
 |---|---|---|
 | `sparam` | `rf_front` with both arm drivers, VNEG from the row, S-parameters over 2.36 to 2.48 GHz in both states | rx_loss_db, s11_rx_db, s11_tx_db, iso_ant_tx_db |
-| `compress` | Same circuit in transmit, TX driven through 50 ohm at 2.42 GHz in 14 amplitude steps from -4 to 18 dBm, 4 ns a step after 8 ns (parameters `first` and `step`) | ip1db_dbm and the gate and body follow ratios of both off devices |
-| `stress` | Same circuit, TX (mode 1) or ANT (mode 0) driven in steps from 4 to 16 dBm after 8 ns with no drive | the rating figures of Device ratings |
-| `boost` | Whole `domas`, EN rising at 0.2 us in boosted receive, TXEN to transmit at 10.2 us and back at 11.0 us, current averaged from 11.8 to 13.8 us, a -10 dBm tone from ANT to RX from 13.85 us to the end at 13.91 us, measured over its last 40 ns (97 periods) | settle_us, vneg_high_v, vneg_low_v (from 10 us after EN), idd_ua, rx_loss_db |
+| `compress` | Same circuit in transmit, TX driven through 50 ohm at 2.42 GHz in 20 amplitude steps from -4 to 24 dBm, 6 ns a step after 8 ns (parameters `first` and `step`) | ip1db_dbm and the gate and body follow ratios of both off devices |
+| `stress` | Same circuit, an arm change at 2 ns, then TX (mode 1) or ANT (mode 0) driven in steps from 4 to 18 dBm after 130 ns with no drive | the rating figures of Device ratings |
+| `boost` | Whole `domas`, EN rising at 0.2 us in boosted receive, TXEN to transmit at 10.2 us and back at 11.0 us, current averaged from 11.8 to 13.8 us, a -10 dBm tone from ANT to RX from 13.85 us to the end at 13.91 us, measured over its last 40 ns (97 periods) | settle_us, vneg_high_v, vneg_low_v (from 10 us after EN), idd_ua, rx_loss_db, rail_step_rx_tx_mv and rail_step_tx_rx_mv (the rail's rise within 0.7 us of each TXEN edge over its mean in the cycle before) |
 | `startup` | Whole `domas`, VDD ramped from 0 in 20 us with EN and BOOST high, and .ic setting both arms' level-shifter latches toward "on" at the start of the ramp | errors: arms joined, rail out of its window 10 us after VDD reaches 1.62 V, READY high in a wrong state, READY low at the end |
 | `system` | Whole `domas` through normal and boosted receive and transmit, a 10 dBm transmit burst, BOOST 1 to 0 to 1 and a 30 us stop of CLK, with tones | errors, one for each failed step |
 | `rf_switch_ron` | `rf_switch` alone, 1 mA from COM into each grounded arm with its series gate at VDD | ron_tx_ohm, ron_rx_ohm, ron_ohm |
@@ -279,25 +287,25 @@ Every bench is a plain ngspice deck in `bench/` that prints the figure names of 
 | `flow` | Command (`tools/flow/run_flow.py`): the kit's OpenROAD flow of `ctrl` on sky130hd, then OpenSTA at each slow and fast Liberty corner with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 | `hbm` | `rail_clamp` alone, unpowered, with 10 pF on VDD, struck by a 100 pF, 1.5 kohm, 7.5 uH network charged to 2.18 kV (1.33 A peak) | vdd_peak |
 
-A figure that a run leaves out fails its row. The compression script prints the largest step with `ip1db_lower_bound = 1` when the gain stays within 1 dB up to it, so such a figure is a lower bound. Steps three times longer (`--at step=12n`) put the normal-range point at tt 0.14 dB lower, 14.98 against 15.12 dBm on the schematic, so the 4 ns figure is within 0.15 dB of a settled one.
+A figure that a run leaves out fails its row. The compression script prints the largest step with `ip1db_lower_bound = 1` when the gain stays within 1 dB up to it, so such a figure is a lower bound. Steps of 12 ns (`--at step=12n`) put the normal-range point at tt 0.09 dB lower than the 6 ns steps on the stacked schematic, and the boosted point 0.002 dB lower, so the 6 ns figure is within 0.1 dB of a settled one. With the stacks, 4 ns steps were 0.19 dB off.
 
 The circuit fault of `signoff/domas.toml` (`tests/faults/ls_neg_shunt_buffer_swap.patch`) makes the shunt-gate buffer of `ls_neg` read the wrong latch node, so both devices of an arm switch together. It misses rx_loss (11.0 to 13.3 dB over the corners and VNEG levels). The model fault (`tests/faults/ls_neg_output_swap.patch`) swaps the output labels of the two buffers of `ls_neg`, so each arm takes the opposite state to its control. The block decks and the transistors both see it, so model_agreement still holds, and the model's own row model_rx_loss misses (35.2 to 37.7 dB). The logic fault (`tests/faults/ctrl_arm_skips_off.patch`) lets an arm change skip the off cycle, and the logic bench counts 301 failed checks with it. The layout fault of `signoff/rf_switch.toml` (`tests/faults/rf_switch_long_channel.patch`) draws the RX series device with a 1.5 um channel for 0.15 um in `layout/rf_switch.tcl`. It misses series_ron (19.5 to 27.1 ohm), and LVS fails with it too.
 
 ## Block decks
 
-`make blocks` runs the block decks of `bench/blocks.toml`. They are not rows. The figures of `arm_drv_dc` and `cp_neg_junction` below are from the schematic, before the core was drawn.
+`make blocks` runs the block decks of `bench/blocks.toml`. They are not rows. The figures of `arm_drv_dc` below are from the schematic, before the core was drawn, and those of `cp_neg_junction` from the pump with the 100 pF reservoir and 3 pF flying capacitors.
 
 | Deck | Corner | Figure | Value | Budget |
 |---|---|---|---|---|
 | `bench/arm_drv_dc.sp`, VNEG -1.2 V | ff_hot | Current into VNEG, series body net (nA) | 0.103 | under 10 |
 | | ff_hot | Current into VNEG, shunt body net (nA) | 0.094 | under 10 |
 | | tt | Current into VNEG, each body net (nA) | 0.006 | under 10 |
-| `bench/cp_neg_junction.sp`, pump with its level shifters and the divider | ss_cold | Largest junction forward bias (mV) | 235 | under 300 |
-| | ss_cold | Time from 0 to -0.8 V (us) | 2.51 | under 5 |
-| | ss_cold | Rail step of one transfer near -1.0 V (mV) | 11.6 | under 40 |
-| | ff_hot | Largest junction forward bias (mV) | 181 | under 300 |
-| | ff_hot | Time from 0 to -0.8 V (us) | 1.82 | under 5 |
-| | ff_hot | Rail step of one transfer near -1.0 V (mV) | 21.8 | under 40 |
+| `bench/cp_neg_junction.sp`, pump with its level shifters and the divider | ss_cold | Largest junction forward bias (mV) | 219 | under 300 |
+| | ss_cold | Time from 0 to -0.8 V (us) | 2.93 | under 5 |
+| | ss_cold | Rail step of one transfer near -1.0 V (mV) | 11.4 | under 40 |
+| | ff_hot | Largest junction forward bias (mV) | 195 | under 300 |
+| | ff_hot | Time from 0 to -0.8 V (us) | 2.21 | under 5 |
+| | ff_hot | Rail step of one transfer near -1.0 V (mV) | 19.2 | under 40 |
 
 The junction figure covers every n+-to-p-well junction of the pump and its level shifters and each well against the deep n-well, from the first phase edge on. The p-well-to-deep-n-well diodes are read from node voltages, because the PDK diode model breaks charge conservation on the switched wells (see `doc/failures.rst`).
 
