@@ -67,7 +67,7 @@ Repeated time points in the compression table
    The compression measurement rejected the repeated time points that ngspice writes at breakpoints. It now keeps the last of each repeated point and fails only if time runs backwards.
 
 Off devices past their rating at 13 dBm in the boosted range
-   With VNEG at -1.2 V and 13 dBm at TX, the off TX shunt's drain-to-body reverse bias reached 2.10 V at tt on the schematic, 0.15 V over the 1.95 V rating, because the body follows only about 0.4 of the drain swing at that level. The small drawn p-wells raise the follow ratio and bring the excess to 0.11 V on the extracted switch. Even a body that follows exactly half the swing leaves only 45 mV of margin at 13 dBm, so the row stays open (``signoff/pending``).
+   With VNEG at -1.2 V and 13 dBm at TX, the off TX shunt's drain-to-body reverse bias reached 2.10 V at tt on the schematic, 0.15 V over the 1.95 V rating, because the body follows only about 0.4 of the drain swing at that level. The small drawn p-wells raise the follow ratio and bring the excess to 0.11 V on the extracted switch. Even a body that follows exactly half the swing leaves only 45 mV of margin at 13 dBm. Every switch position is now a stack of two devices, which holds every rating to 17 dBm in boosted transmit at every corner but ff_hot.
 
 Single TX series and RX shunt devices in receive at 16 dBm
    With the drive raised to 16 dBm, the single off TX series device in receive reached 0.39 V over its rating at tt with VNEG at -1.2 V on the extracted switch, because COM swings 2 V peak in receive as TX does in transmit. Only the two devices that are off in transmit were to be stacked, so all four devices are now stacks of two.

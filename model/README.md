@@ -21,7 +21,7 @@ The devices that are off in transmit form two stacks, the RX series stack from C
 
 s_bot = |V(mid) - V(quiet end)| / |V(swinging end) - V(quiet end)|, s_top = 1 - s_bot.
 
-The split of a stack is the smaller of its two shares, as `stress` and `compress` print it. Unequal sizing aims to bring it near 0.49 with the bottom device holding the smaller share.
+The split of a stack is the smaller of its two shares, as `stress` and `compress` print it. The unequal sizing was meant to bring it near 0.49. On the extracted switch the top device holds the smaller share, and the split is 0.45 to 0.46.
 
 Each device's gate and body are AC-floating behind their feeds and follow the device's own drain-to-source swing by k_gate and k_body. At the negative peak of its own swing the device's drain acts as its source, so the device conducts when
 
