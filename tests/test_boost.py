@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 import numpy as np
+import pytest
 
 sys.path.insert(0, os.path.dirname(__file__))
 from test_waveform import write_table  # noqa: E402
@@ -86,21 +87,15 @@ def test_low_excursion_is_the_low_figure(tmp_path):
     assert abs(figures["vneg_low_v"] + 1.25) < 1e-6
 
 
-def test_arm_change_steps(tmp_path):
-    arm_changes(tmp_path, 0.1, 0.06)
+@pytest.mark.parametrize("first, second", [(0.1, 0.06), (0.04, 0.12)])
+def test_arm_change_steps_keep_their_edges(tmp_path, first, second):
+    # unequal steps in both orders, so a swapped edge or a factor of 2 shows
+    arm_changes(tmp_path, first, second)
     code, figures = run(tmp_path)
     assert code == 0
-    assert abs(figures["rail_step_rx_tx_mv"] - 100.0) < 0.5
-    assert abs(figures["rail_step_tx_rx_mv"] - 60.0) < 0.5
-    assert abs(figures["vneg_high_v"] + 0.9) < 1e-3
-
-
-def test_arm_change_steps_keep_their_edges(tmp_path):
-    arm_changes(tmp_path, 0.04, 0.12)
-    code, figures = run(tmp_path)
-    assert code == 0
-    assert abs(figures["rail_step_rx_tx_mv"] - 40.0) < 0.5
-    assert abs(figures["rail_step_tx_rx_mv"] - 120.0) < 0.5
+    assert abs(figures["rail_step_rx_tx_mv"] - 1e3 * first) < 0.5
+    assert abs(figures["rail_step_tx_rx_mv"] - 1e3 * second) < 0.5
+    assert abs(figures["vneg_high_v"] + 1.0 - max(first, second)) < 1e-3
 
 
 def test_truncated_run_fails(tmp_path):
