@@ -57,8 +57,8 @@ The drawn blocks have their own rows, each in a configuration of kind analog (`s
 | Block | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
 | `rf_switch` | series_ron, on-resistance of the worse series stack (ohm) | at most 4.5 | 2.69 | 2.99 | 3.64 | 2.86 | 2.80 |
-| `ant_esd` | ant_leak, leakage at ANT for +1.6 and -1.6 V (uA) | at most 1 | 0.022 | 0.002 | 0.52 | 0.52 |
-| `rail_clamp` | hbm_vdd_peak, VDD peak during a 1.33 A HBM pulse (V) | at most 3.6 | 2.23 | 2.33 | 2.27 | 2.33 |
+| `ant_esd` | ant_leak, leakage at ANT for +1.6 and -1.6 V (uA) | at most 1 | 0.022 | 0.002 | 0.52 | 0.52 | 0.002 |
+| `rail_clamp` | hbm_vdd_peak, VDD peak during a 1.33 A HBM pulse (V) | at most 3.6 | 2.23 | 2.33 | 2.27 | 2.33 | 2.15 |
 
 The 3.6 V limit of hbm_vdd_peak is twice the nominal supply, well under the drain snapback and short-pulse oxide limits of the 1.8 V devices on VDD.
 
@@ -358,7 +358,7 @@ The whole-circuit benches dominate the CI time. `signoff` starts the runs in the
 
 Two other speed-ups were tried on the tt runs and dropped. A clock stop made of two counted pulse trains, which leaves the solver free to take long steps in the 30 us stop of `system`, made that run slower: it had not finished after 1500 s, against 858 s for the deck as it is, though with more runs beside it. ngspice's device bypass (`.options bypass=1`) ran the first 3 us of `boost` 7 to 30% faster, which is within this machine's spread from run to run, and it moved idd_boost by 1.2 uA, so it is not used. The supply current of `boost` moves by about 1 uA between runs that differ only in the solver's steps anyway, because one pump transfer more or less in its 2 us window is about 0.8 uA.
 
-One run of `.ci/run` on a clean clone of commit 59ce5f9, which differs from this version only in this README and the datasheet files generated from that run, with an empty HOME, took 1092 s (18.2 minutes) of wall time on 8 cores. `signoff run signoff/domas.toml` took 1042 s of it (1029 s for its rows and 12 s for the three faults), and the three analog configurations 4 to 9 s each. The longest bench was the tt `system` run at 606 s, then the `startup` runs at 332 to 383 s and the `boost` runs at 134 to 273 s. The simulations of that run add up to about 107 CPU-minutes. `.ci/run` prints the wall time of each configuration and of the whole job.
+One run of `.ci/run` on a clean clone of commit 3fffe6f, which differs from this version only in the README, the design documents and one test made parametric, with an empty HOME, took 1633 s (27.2 minutes) of wall time on 8 cores, over the 20-minute aim. `signoff run signoff/domas.toml` took 1559 s of it (1524 s for its rows and 34 s for the three faults), and the three analog configurations 8 to 19 s each. The fifth corner, the stacked switch (16 merged devices in place of 8) and the longer `stress` and `compress` decks added about 8 minutes against the run before them.
 
 ## Documents
 
