@@ -367,7 +367,7 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
         if swing < ON_STACK * max(swings):
             notes.append(f"stack {middle} is on: {swing:.3f} V peak to peak across it at {rated_dbm:.1f} dBm")
             continue
-        share, lines = split(pair, middle, volts, rated[0], rated_dbm)
+        share, lines = split(pair, middle, swing, volts, rated[0], rated_dbm)
         results[f"split_{middle.rsplit('.', 1)[-1]}"] = share
         notes += lines
     return results, notes
@@ -403,11 +403,10 @@ def stacks(devices):
     return found
 
 
-def split(pair, middle, volts, mask, power):
+def split(pair, middle, total, volts, mask, power):
     """Smaller share of the stack's swing held by one device at the given step, and a
     line for each device with its largest terminal differences there."""
-    (end_a, group_a), (end_b, group_b) = pair
-    total = np.ptp((volts(end_a) - volts(end_b))[mask])
+    (end_a, _), (end_b, _) = pair
     if total <= 0:
         raise MeasureError(f"stack at {middle} has no swing at {power:.1f} dBm")
     shares = [np.ptp((volts(end) - volts(middle))[mask]) / total for end in (end_a, end_b)]
