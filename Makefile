@@ -66,7 +66,7 @@ build/layout/%.mag: layout/%.tcl
 
 # synthesise ctrl and write its transistor netlist
 HD_REF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-CTRL_PORTS := CLK EN CLK_OK TXEN BOOST DEC TX_ON RX_ON PUMP_PH RAIL_GND COMP_CLK COMP_SET READY VPWR VGND
+CTRL_PORTS := CLK EN CLK_OK TXEN BOOST DEC TX_ON RX_ON TX_PARK RX_PARK PUMP_PH RAIL_GND COMP_CLK COMP_SET READY VPWR VGND
 
 ctrl: build/ctrl/ctrl.spice
 

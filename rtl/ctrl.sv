@@ -9,6 +9,8 @@ module ctrl (
     input  logic DEC,
     output logic TX_ON,
     output logic RX_ON,
+    output logic TX_PARK,
+    output logic RX_PARK,
     output logic PUMP_PH,
     output logic RAIL_GND,
     output logic COMP_CLK,
@@ -34,7 +36,9 @@ module ctrl (
 
     logic [1:0] arm;
     logic [1:0] arm_wanted;
+    logic [1:0] arm_next;
     logic       arm_reached;
+    logic       parked;
 
     logic       pump_enable;
     logic       rail_ground;
@@ -73,14 +77,27 @@ module ctrl (
     assign arm_wanted  = txen_synced ? ARM_TRANSMIT : ARM_RECEIVE;
     assign arm_reached = (arm == arm_wanted);
 
+    always_comb
+        if (arm == arm_wanted)   arm_next = arm;
+        else if (arm == ARM_OFF) arm_next = arm_wanted;
+        else                     arm_next = ARM_OFF;
+
     always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n)               arm <= ARM_OFF;
-        else if (arm == arm_wanted) arm <= arm;
-        else if (arm == ARM_OFF)    arm <= arm_wanted;
-        else                        arm <= ARM_OFF;
+        if (!reset_n) arm <= ARM_OFF;
+        else          arm <= arm_next;
 
     assign TX_ON = (arm == ARM_TRANSMIT);
     assign RX_ON = (arm == ARM_RECEIVE);
+
+    // Park both arms while off, and the off arm until one cycle after the new arm is on.
+    // Each PARK is the one register gated by the inverse of its own arm's enable. At any
+    // edge only one input of the gate changes, or both rise together, so neither can glitch.
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) parked <= 1'b1;
+        else          parked <= (arm_next == ARM_OFF) | (arm == ARM_OFF);
+
+    assign TX_PARK = parked & ~TX_ON;
+    assign RX_PARK = parked & ~RX_ON;
 
     // Rail switch and pump enable: released before pumping, pumping stopped first
     always_ff @(posedge CLK or negedge reset_n)
@@ -135,8 +152,10 @@ module ctrl (
         else if (!pump_enable | mode_change) charge_seen <= 1'b0;
         else if (dec_valid & dec_sample)     charge_seen <= 1'b1;
 
-    // Ready: rail grounded 16 cycles, or a fresh at-target decision after a request
-    assign ready_hold = arm_reached & ~mode_change &
+    // Ready: rail grounded 16 cycles, or a fresh at-target decision after a request. It is
+    // held off until the arms have been released for a whole cycle, because the arm drivers
+    // need that cycle to settle.
+    assign ready_hold = arm_reached & ~mode_change & ~parked &
                         (boost_synced ? (dec_valid & charge_seen) : (rail_count == RAIL_CYCLES));
     assign ready_rise = boost_synced ? (~dec_sample) : 1'b1;
 

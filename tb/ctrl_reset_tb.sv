@@ -20,28 +20,30 @@ module ctrl_reset_tb;
     int   unknown = 0;
     int   samples = 0;
 
-    wire [6:0] held_by_en;
-    wire [6:0] held_by_clk_ok;
+    wire [8:0] held_by_en;
+    wire [8:0] held_by_clk_ok;
 
     // One copy held by EN, the other by CLK_OK, both starting with every flop unknown
     ctrl by_en (
         .CLK(CLK), .EN(enable), .CLK_OK(1'b1), .TXEN(TXEN), .BOOST(BOOST), .DEC(DEC),
-        .TX_ON(held_by_en[6]), .RX_ON(held_by_en[5]), .PUMP_PH(held_by_en[4]), .RAIL_GND(held_by_en[3]),
-        .COMP_CLK(held_by_en[2]), .COMP_SET(held_by_en[1]), .READY(held_by_en[0]));
+        .TX_ON(held_by_en[8]), .RX_ON(held_by_en[7]), .TX_PARK(held_by_en[6]), .RX_PARK(held_by_en[5]),
+        .PUMP_PH(held_by_en[4]), .RAIL_GND(held_by_en[3]), .COMP_CLK(held_by_en[2]), .COMP_SET(held_by_en[1]),
+        .READY(held_by_en[0]));
 
     ctrl by_clk_ok (
         .CLK(CLK), .EN(1'b1), .CLK_OK(clock_good), .TXEN(TXEN), .BOOST(BOOST), .DEC(DEC),
-        .TX_ON(held_by_clk_ok[6]), .RX_ON(held_by_clk_ok[5]), .PUMP_PH(held_by_clk_ok[4]),
-        .RAIL_GND(held_by_clk_ok[3]), .COMP_CLK(held_by_clk_ok[2]), .COMP_SET(held_by_clk_ok[1]),
-        .READY(held_by_clk_ok[0]));
+        .TX_ON(held_by_clk_ok[8]), .RX_ON(held_by_clk_ok[7]), .TX_PARK(held_by_clk_ok[6]),
+        .RX_PARK(held_by_clk_ok[5]), .PUMP_PH(held_by_clk_ok[4]), .RAIL_GND(held_by_clk_ok[3]),
+        .COMP_CLK(held_by_clk_ok[2]), .COMP_SET(held_by_clk_ok[1]), .READY(held_by_clk_ok[0]));
 
     always #(PERIOD / 2.0) CLK = ~CLK;
 
     // Count every output bit that is X or Z
     task automatic check(string phase);
-        string names [7] = '{"READY", "COMP_SET", "COMP_CLK", "RAIL_GND", "PUMP_PH", "RX_ON", "TX_ON"};
+        string names [9] = '{"READY", "COMP_SET", "COMP_CLK", "RAIL_GND", "PUMP_PH", "RX_PARK", "TX_PARK", "RX_ON",
+                             "TX_ON"};
         samples++;
-        for (int bit_index = 0; bit_index < 7; bit_index++) begin
+        for (int bit_index = 0; bit_index < 9; bit_index++) begin
             if (held_by_en[bit_index] !== 1'b0 && held_by_en[bit_index] !== 1'b1) begin
                 unknown++;
                 if (unknown <= MAX_PRINTED)
@@ -90,7 +92,7 @@ module ctrl_reset_tb;
                 run_cycles(1, "after release");
             end
         end
-        $display("reset test: %0d samples of 7 outputs in 2 copies", samples);
+        $display("reset test: %0d samples of 9 outputs in 2 copies", samples);
         $display("unknown_outputs = %0d", unknown);
         $finish;
     end

@@ -36,7 +36,7 @@ module ctrl_tb;
     logic TXEN = 1'b0;
     logic BOOST = 1'b0;
     wire  DEC;
-    wire  TX_ON, RX_ON, PUMP_PH, RAIL_GND, COMP_CLK, COMP_SET, READY;
+    wire  TX_ON, RX_ON, TX_PARK, RX_PARK, PUMP_PH, RAIL_GND, COMP_CLK, COMP_SET, READY;
 
     ctrl dut (.*);
 
@@ -357,6 +357,7 @@ module ctrl_tb;
         dut.txen_sync    = random_below(8);
         dut.boost_sync   = random_below(8);
         dut.arm          = random_below(4);
+        dut.parked       = random_below(2);
         dut.pump_enable  = random_below(2);
         dut.rail_ground  = random_below(2);
         dut.comp_enable  = random_below(2);

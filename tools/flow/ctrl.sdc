@@ -17,5 +17,5 @@ set_false_path -from [get_ports {EN CLK_OK}]
 # The outputs drive the arm drivers, the pump drivers, the comparator and a pad. Each must
 # settle within 20 ns of the edge, leaving 80 ns of the period to those blocks. COMP_CLK is
 # the gated clock itself and carries no output delay.
-set_output_delay 20 -clock clk [get_ports {TX_ON RX_ON PUMP_PH RAIL_GND COMP_SET READY}]
+set_output_delay 20 -clock clk [get_ports {TX_ON RX_ON TX_PARK RX_PARK PUMP_PH RAIL_GND COMP_SET READY}]
 set_load 0.02 [all_outputs]
