@@ -7,6 +7,7 @@ module ctrl_tb;
     // Clock and bounds, in cycles of CLK
     localparam real PERIOD              = 100.0;
     localparam int  ARM_CYCLES          = 4;
+    localparam int  RELEASE_CYCLES      = 5;
     localparam int  NORMAL_READY_CYCLES = 21;
     localparam int  FALLING_READY_CYCLES = 12;
     localparam int  RISING_READY_CYCLES = 40;
@@ -65,6 +66,12 @@ module ctrl_tb;
     logic       arms_off = 1'b1;
     real        arms_off_since = 0.0;
     logic       last_arm_transmit = 1'b0;
+    int         on_cycles = 0;
+    logic       was_on = 1'b0;
+    logic       was_transmit = 1'b0;
+    logic       was_ready = 1'b0;
+    logic       was_tx_park = 1'b1;
+    logic       was_rx_park = 1'b1;
     real        comp_clk_rise = 0.0;
     int         worst_normal_ready = 0;
     int         worst_boosted_ready = 0;
@@ -157,8 +164,10 @@ module ctrl_tb;
         end
     end
 
-    always @(negedge CLK)
+    always @(negedge CLK) begin
         if (TX_ON === 1'b1 && RX_ON === 1'b1) fail("TX_ON and RX_ON both high at the falling edge");
+        check_park_on("at the falling edge");
+    end
 
     // Sample the pins as the synchroniser and the arm register see them
     always @(posedge CLK) begin
@@ -168,20 +177,54 @@ module ctrl_tb;
     end
 
     task automatic check_disabled(string where);
-        if (TX_ON !== 1'b0 || RX_ON !== 1'b0 || RAIL_GND !== 1'b1 || PUMP_PH !== 1'b0 ||
-            READY !== 1'b0 || COMP_SET !== 1'b1 || COMP_CLK !== 1'b0)
-            fail($sformatf("%s: not disabled (TX_ON %b RX_ON %b RAIL_GND %b PUMP_PH %b READY %b COMP_SET %b COMP_CLK %b)",
-                           where, TX_ON, RX_ON, RAIL_GND, PUMP_PH, READY, COMP_SET, COMP_CLK));
+        if (TX_ON !== 1'b0 || RX_ON !== 1'b0 || TX_PARK !== 1'b1 || RX_PARK !== 1'b1 || RAIL_GND !== 1'b1 ||
+            PUMP_PH !== 1'b0 || READY !== 1'b0 || COMP_SET !== 1'b1 || COMP_CLK !== 1'b0)
+            fail($sformatf("%s: not disabled (TX_ON %b RX_ON %b TX_PARK %b RX_PARK %b RAIL_GND %b PUMP_PH %b READY %b COMP_SET %b COMP_CLK %b)",
+                           where, TX_ON, RX_ON, TX_PARK, RX_PARK, RAIL_GND, PUMP_PH, READY, COMP_SET, COMP_CLK));
+    endtask
+
+    task automatic check_park_on(string where);
+        if (TX_ON === 1'b1 && TX_PARK !== 1'b0) fail($sformatf("TX_PARK %b with TX_ON high %s", TX_PARK, where));
+        if (RX_ON === 1'b1 && RX_PARK !== 1'b0) fail($sformatf("RX_PARK %b with RX_ON high %s", RX_PARK, where));
+    endtask
+
+    // Check the parking and READY after the release
+    task automatic check_park();
+        logic off_arm_park;
+
+        if (TX_ON !== 1'b1 && RX_ON !== 1'b1) begin
+            if (TX_PARK !== 1'b1 || RX_PARK !== 1'b1)
+                fail($sformatf("both arms off but not both parked (TX_PARK %b RX_PARK %b)", TX_PARK, RX_PARK));
+        end else begin
+            off_arm_park = (TX_ON === 1'b1) ? RX_PARK : TX_PARK;
+            if (off_arm_park !== (on_cycles == 0))
+                fail($sformatf("off arm's PARK is %b %0d cycles after the other arm turned on", off_arm_park, on_cycles));
+        end
+
+        if (READY === 1'b1) begin
+            if (TX_PARK !== 1'b0 || RX_PARK !== 1'b0)
+                fail($sformatf("READY high with an arm parked (TX_PARK %b RX_PARK %b)", TX_PARK, RX_PARK));
+            else if (was_ready !== 1'b1 && (was_tx_park === 1'b1 || was_rx_park === 1'b1))
+                fail("READY rose at the edge that released an arm");
+        end
     endtask
 
     task automatic check_cycle();
         cycle++;
         if (TX_ON === 1'b1 && RX_ON === 1'b1) fail("TX_ON and RX_ON both high at the rising edge");
+        check_park_on("at the rising edge");
+
+        // Count the edges since the arm now on turned on
+        if (TX_ON === 1'b1 || RX_ON === 1'b1)
+            on_cycles = (was_on && TX_ON === was_transmit) ? on_cycles + 1 : 0;
+
         if (disabled) begin
             check_disabled("while disabled");
         end else if (settled) begin
-            if ((^{TX_ON, RX_ON, PUMP_PH, RAIL_GND, COMP_CLK, COMP_SET, READY}) === 1'bx)
-                fail($sformatf("unknown output (TX_ON %b RX_ON %b PUMP_PH %b RAIL_GND %b COMP_CLK %b COMP_SET %b READY %b)", TX_ON, RX_ON, PUMP_PH, RAIL_GND, COMP_CLK, COMP_SET, READY));
+            if ((^{TX_ON, RX_ON, TX_PARK, RX_PARK, PUMP_PH, RAIL_GND, COMP_CLK, COMP_SET, READY}) === 1'bx)
+                fail($sformatf("unknown output (TX_ON %b RX_ON %b TX_PARK %b RX_PARK %b PUMP_PH %b RAIL_GND %b COMP_CLK %b COMP_SET %b READY %b)",
+                               TX_ON, RX_ON, TX_PARK, RX_PARK, PUMP_PH, RAIL_GND, COMP_CLK, COMP_SET, READY));
+            check_park();
             if (READY === 1'b1) begin
                 if (TX_ON === RX_ON)
                     fail("READY high with no arm on");
@@ -198,6 +241,13 @@ module ctrl_tb;
             end
         end
         grounded_cycles = (RAIL_GND === 1'b1) ? grounded_cycles + 1 : 0;
+
+        // Keep this edge's outputs for the next
+        was_on       = (TX_ON === 1'b1 || RX_ON === 1'b1);
+        was_transmit = TX_ON;
+        was_ready    = READY;
+        was_tx_park  = TX_PARK;
+        was_rx_park  = RX_PARK;
     endtask
 
     // Wait whole cycles, returning 30 ns after a rising edge
@@ -213,6 +263,11 @@ module ctrl_tb;
         int   bound = 0;
         real  previous = vneg;
         while (READY !== 1'b1) begin
+            if (count >= RELEASE_CYCLES && (TX_PARK !== 1'b0 || RX_PARK !== 1'b0)) begin
+                fail($sformatf("%s: arm still parked %0d cycles after the change (TX_PARK %b RX_PARK %b)",
+                               label, count, TX_PARK, RX_PARK));
+                return;
+            end
             if (BOOST) begin
                 if (entry < 0 && in_window(vneg)) begin
                     entry = count;
@@ -243,6 +298,7 @@ module ctrl_tb;
             wait_cycles(1);
             if (READY !== 1'b1) fail($sformatf("%s: READY fell with steady pins", label));
             if (TX_ON !== TXEN || RX_ON !== !TXEN) fail($sformatf("%s: arm left with steady pins", label));
+            if (TX_PARK !== 1'b0 || RX_PARK !== 1'b0) fail($sformatf("%s: arm parked with steady pins", label));
         end
     endtask
 
