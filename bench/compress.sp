@@ -13,8 +13,8 @@ rtxon tx_on_src tx_on 200
 vrxon rx_on_src 0 0
 rrxon rx_on_src rx_on 200
 
-xtxdrv tx_on tx_gs tx_gh tx_bs tx_bh vdd vneg 0 arm_drv
-xrxdrv rx_on rx_gs rx_gh rx_bs rx_bh vdd vneg 0 arm_drv
+xtxdrv tx_on 0 tx_gs tx_gh tx_bs tx_bh vdd vneg 0 arm_drv
+xrxdrv rx_on 0 rx_gs rx_gh rx_bs rx_bh vdd vneg 0 arm_drv
 
 * available power steps in dBm, the first being the small-signal reference
 .param p0=-4 p1=2 p2=5 p3=8 p4=9 p5=10 p6=11 p7=12 p8=13 p9=14

@@ -15,8 +15,8 @@ rtxon tx_on_src tx_on 200
 vrxon rx_on_src 0 {vdd}
 rrxon rx_on_src rx_on 200
 
-xtxdrv tx_on tx_gs tx_gh tx_bs tx_bh vdd vneg 0 arm_drv
-xrxdrv rx_on rx_gs rx_gh rx_bs rx_bh vdd vneg 0 arm_drv
+xtxdrv tx_on 0 tx_gs tx_gh tx_bs tx_bh vdd vneg 0 arm_drv
+xrxdrv rx_on 0 rx_gs rx_gh rx_bs rx_bh vdd vneg 0 arm_drv
 
 * 50 ohm ports
 vant ant 0 dc 0 ac 1 portnum 1 z0 50

@@ -20,8 +20,8 @@ rtxon tx_on_src tx_on 200
 vrxon rx_on_src 0 pwl(0 {vdd*mode} 2n {vdd*mode} 2.2n {vdd*(1-mode)})
 rrxon rx_on_src rx_on 200
 
-xtxdrv tx_on tx_gs tx_gh tx_bs tx_bh vdd vneg 0 arm_drv
-xrxdrv rx_on rx_gs rx_gh rx_bs rx_bh vdd vneg 0 arm_drv
+xtxdrv tx_on 0 tx_gs tx_gh tx_bs tx_bh vdd vneg 0 arm_drv
+xrxdrv rx_on 0 rx_gs rx_gh rx_bs rx_bh vdd vneg 0 arm_drv
 
 * available power steps in dBm after 10 ns of settled zero input, 6 ns a step
 .param p1=4 p2=7 p3=10 p4=12 p5=13 p6=14 p7=15 p8=16 p9=17 p10=18

@@ -11,7 +11,9 @@ C {opin.sym} -300 -110 0 0 {name=p4 lab=BH}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=VNEG}
 C {iopin.sym} -300 -20 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -300 10 0 0 {name=p8 lab=VLOW}
 T {series body, all NMOS in p-well at VNEG} 0 -260 0 0 0.2 0.2 {}
+T {pull-downs to VLOW, which the arm driver releases from VNEG while parked} 0 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -26,7 +28,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -90 2 1 {name=l12 sig_type=std_logic lab=BS}
-C {lab_pin.sym} 20 -30 2 1 {name=l13 sig_type=std_logic lab=VNEG}
+C {lab_pin.sym} 20 -30 2 1 {name=l13 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} -20 -60 0 0 {name=l14 sig_type=std_logic lab=GH}
 C {lab_pin.sym} 20 -60 2 1 {name=l15 sig_type=std_logic lab=VNEG}
 T {W 2 u: Vgs is VDD - VNEG, 1.3 kohm at ss, 0 C} 60 -70 0 0 0.2 0.2 {}
@@ -45,7 +47,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 -90 2 1 {name=l20 sig_type=std_logic lab=BH}
-C {lab_pin.sym} 520 -30 2 1 {name=l21 sig_type=std_logic lab=VNEG}
+C {lab_pin.sym} 520 -30 2 1 {name=l21 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} 480 -60 0 0 {name=l22 sig_type=std_logic lab=GS}
 C {lab_pin.sym} 520 -60 2 1 {name=l23 sig_type=std_logic lab=VNEG}
 T {W 2 u: as M2} 560 -70 0 0 0.2 0.2 {}

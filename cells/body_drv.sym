@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 160 {}
+B 4 -60 -20 60 180 {}
 T {@symname} -50 -40 0 0 0.3 0.3 {}
 T {@name} -50 -60 0 0 0.2 0.2 {}
 L 4 -80 0 -60 0 {}
@@ -31,3 +31,6 @@ T {VNEG} -55 94 0 0 0.2 0.2 {}
 L 4 -80 120 -60 120 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=VSS dir=inout}
 T {VSS} -55 114 0 0 0.2 0.2 {}
+L 4 -80 140 -60 140 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=VLOW dir=inout}
+T {VLOW} -55 134 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {opin.sym} -300 -140 0 0 {name=p3 lab=GH}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=VNEG}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -300 -20 0 0 {name=p7 lab=VLOW}
 T {input inverter on VDD and VSS} 0 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,7 +67,7 @@ C {lab_pin.sym} 820 -70 2 1 {name=l28 sig_type=std_logic lab=VNEG}
 C {lab_pin.sym} 780 -100 0 0 {name=l29 sig_type=std_logic lab=LEFT}
 C {lab_pin.sym} 820 -100 2 1 {name=l30 sig_type=std_logic lab=VNEG}
 T {L 2 u: matches M5} 860 -110 0 0 0.2 0.2 {}
-T {output buffers, VDD to VNEG} 0 40 0 0 0.2 0.2 {}
+T {output buffers, VDD to VLOW (VNEG, or VSS where an arm driver parks)} 0 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 0 {name=M7 L=0.5 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,7 +82,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 170 2 1 {name=l35 sig_type=std_logic lab=GS}
-C {lab_pin.sym} 20 230 2 1 {name=l36 sig_type=std_logic lab=VNEG}
+C {lab_pin.sym} 20 230 2 1 {name=l36 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} -20 200 0 0 {name=l37 sig_type=std_logic lab=LEFT}
 C {lab_pin.sym} 20 200 2 1 {name=l38 sig_type=std_logic lab=VNEG}
 T {W 3 u: half of M7} 60 190 0 0 0.2 0.2 {}
@@ -99,7 +100,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 170 2 1 {name=l43 sig_type=std_logic lab=GH}
-C {lab_pin.sym} 420 230 2 1 {name=l44 sig_type=std_logic lab=VNEG}
+C {lab_pin.sym} 420 230 2 1 {name=l44 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} 380 200 0 0 {name=l45 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 420 200 2 1 {name=l46 sig_type=std_logic lab=VNEG}
 T {W 3 u: as M8} 460 190 0 0 0.2 0.2 {}

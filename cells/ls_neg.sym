@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 140 {}
+B 4 -60 -20 60 160 {}
 T {@symname} -50 -40 0 0 0.3 0.3 {}
 T {@name} -50 -60 0 0 0.2 0.2 {}
 L 4 -80 0 -60 0 {}
@@ -28,3 +28,6 @@ T {VNEG} -55 74 0 0 0.2 0.2 {}
 L 4 -80 100 -60 100 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=VSS dir=inout}
 T {VSS} -55 94 0 0 0.2 0.2 {}
+L 4 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=VLOW dir=inout}
+T {VLOW} -55 114 0 0 0.2 0.2 {}

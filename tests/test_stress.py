@@ -366,3 +366,150 @@ def test_bad_settled_time_fails(tmp_path, settled):
     (tmp_path / "run.sp").write_text(text)
     code, _, output = run(tmp_path)
     assert code != 0, output
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.4), (0.4, 0.2)])
+def test_body_forward_safe_input(tmp_path, order):
+    # two bodies forward-biased by 0.1 V at 4 dBm, then by the pair in either order at 13 dBm and
+    # 0.5 V at 16 dBm, so the model range of 0.3 V is left at 13 dBm whichever device does it
+    first, second = order
+    devices = [("xm1", "nfet_01v8", ["0", "0", "0", "b1"]), ("xm2", "nfet_01v8", ["0", "0", "0", "b2"])]
+    tables = [np.array([0.0, 0.1, first, 0.5]), np.array([0.0, 0.1, second, 0.2])]
+    write_run(tmp_path, devices, {"b1": lambda time, step: tables[0][step] + 0.0 * time,
+                                  "b2": lambda time, step: tables[1][step] + 0.0 * time})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["body_forward_safe_dbm"] == pytest.approx(4.0)
+    assert figures["body_forward_safe_lower_bound"] == 0
+    # the per-class figure is read up to the rated 13 dBm, like body_forward_v
+    assert figures["body_forward_nfet_01v8_v"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["rf_excess_v"] == 0
+
+
+def test_body_forward_within_range_is_a_bound(tmp_path):
+    devices = [("xm1", "nfet_01v8", ["0", "0", "0", "b"])]
+    table = np.array([0.0, 0.1, 0.2, 0.25])
+    write_run(tmp_path, devices, {"b": lambda time, step: table[step] + 0.0 * time})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["body_forward_safe_dbm"] == pytest.approx(16.0)
+    assert figures["body_forward_safe_lower_bound"] == 1
+
+
+def test_body_forward_past_range_at_first_step(tmp_path):
+    devices = [("xm1", "nfet_01v8", ["0", "0", "0", "b"])]
+    table = np.array([0.0, 0.35, 0.4, 0.45])
+    write_run(tmp_path, devices, {"b": lambda time, step: table[step] + 0.0 * time})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert "body_forward_safe_dbm" not in figures
+    assert "already forward-biases a body junction" in text
+
+
+def test_refined_peak_of_a_coarse_sine():
+    # 10 ps samples of a 2.42 GHz sine, offset so the nearest samples are 5 ps from the crest
+    sys.path.insert(0, os.path.dirname(SCRIPT))
+    import stress
+    time = np.arange(0, 0.4e-9, 10e-12) + 8.3e-12  # one period, crests at 103 and 310 ps
+    values = 2.0 * np.sin(2 * math.pi * FREQUENCY * time)
+    mask = np.ones(len(time), dtype=bool)
+    assert float(np.max(values)) < 2.0 - 1e-3
+    assert stress.refined_peak(time, values, mask) == pytest.approx(2.0, abs=2e-4)
+    assert stress.refined_peak(time, -values, mask) == pytest.approx(2.0, abs=2e-4)
+    with pytest.raises(stress.MeasureError):
+        stress.refined_peak(time, values, np.zeros(len(time), dtype=bool))
+
+
+# hot-switching deck: 1 steady, 2 change, 3 other state, 4 disabled, as bench/stress_hot.sp marks them
+HOT_SPANS = [(0, 20e-9, 0), (20e-9, 60e-9, 1), (60e-9, 100e-9, 2), (100e-9, 140e-9, 3),
+             (140e-9, 180e-9, 2), (180e-9, 220e-9, 4)]
+HOME_ON = [(0, 60e-9, 1.8), (60e-9, 150e-9, 0.0), (150e-9, 180e-9, 1.8), (180e-9, 220e-9, 0.0)]
+
+
+def piecewise(spans, time):
+    values = np.zeros(len(time))
+    for start, stop, value in spans:
+        values[(time >= start) & (time < stop)] = value
+    return values
+
+
+def write_hot(folder, devices, nodes, level=amplitude(16.0), judge=True):
+    """A hot-switching run whose nodes follow `nodes[name](time)`."""
+    ports = sorted({n for _, _, ns in devices for n in ns} - {"0"})
+    with open(folder / "cells.spice", "w") as handle:
+        handle.write("* cells\n.subckt cell " + " ".join(ports) + "\n")
+        for name, model, terminals in devices:
+            handle.write(f"{name} {' '.join(terminals)} sky130_fd_pr__{model} l=0.15 w=1\n")
+        handle.write(".ends cell\n")
+    with open(folder / "run.sp", "w") as handle:
+        handle.write("* test deck\n.include cells.spice\nxtop " + " ".join(ports) + " cell\n.end\n")
+    time = np.arange(0, 220e-9, 10e-12) + 3.3e-12
+    vectors = {"time": time, "level": np.full(len(time), level), "vdd": np.full(len(time), 1.8),
+               "home_on": piecewise(HOME_ON, time)}
+    if judge:
+        vectors["judge"] = piecewise(HOT_SPANS, time)
+    for name in ports:
+        vectors[name] = nodes[name](time) if name in nodes else np.zeros(len(time))
+    write_binary(folder / "stress.raw", vectors)
+
+
+def burst(spans):
+    """A 2.42 GHz drain wave with the peak of each span."""
+    return lambda time: piecewise(spans, time) * np.sin(2 * math.pi * FREQUENCY * time)
+
+
+def test_hot_excess_of_each_window(tmp_path):
+    # drain peaks 1.9 V steady, 2.2 V in the first change, 2.0 V in the other state and 2.05 V
+    # disabled, against a 1.95 V drain-to-source rating; back at 1.9 V 5 ns after the home command
+    devices = [("xm1", "nfet_01v8", ["d", "0", "0", "0"])]
+    drain = burst([(0, 60e-9, 1.9), (60e-9, 70e-9, 2.2), (70e-9, 100e-9, 1.9), (100e-9, 140e-9, 2.0),
+                   (140e-9, 155e-9, 2.1), (155e-9, 180e-9, 1.9), (180e-9, 220e-9, 2.05)])
+    write_hot(tmp_path, devices, {"d": drain})
+    code, figures, text = run(tmp_path, "--hot")
+    assert code == 0, text
+    assert figures["hot_excess_change_v"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["hot_excess_other_v"] == pytest.approx(0.05, abs=1e-3)
+    assert figures["hot_excess_disabled_v"] == pytest.approx(0.10, abs=1e-3)
+    assert figures["hot_excess_v"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["steady_excess_v"] == 0
+    assert figures["hot_recover_ns"] == pytest.approx(5.0, abs=0.3)
+    assert figures["hot_input_dbm"] == pytest.approx(16.0, abs=1e-6)
+
+
+def test_hot_floor_is_the_steady_peak(tmp_path):
+    # a gate 2.0 V from the source in the steady window is 0.05 V over 1.95 V; the change
+    # adds only what goes past 2.0 V
+    devices = [("xm1", "nfet_01v8", ["0", "g", "0", "0"])]
+    gate = burst([(0, 60e-9, 2.0), (60e-9, 100e-9, 2.1), (100e-9, 220e-9, 2.0)])
+    write_hot(tmp_path, devices, {"g": gate})
+    code, figures, text = run(tmp_path, "--hot")
+    assert code == 0, text
+    assert figures["steady_excess_v"] == pytest.approx(0.05, abs=1e-3)
+    assert figures["hot_excess_change_v"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["hot_excess_other_v"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["hot_recover_ns"] == 0
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.3), (0.3, 0.1)])
+def test_hot_worst_of_two_devices_in_either_order(tmp_path, order):
+    devices = [("xm1", "nfet_01v8", ["d1", "0", "0", "0"]), ("xm2", "nfet_01v8", ["d2", "0", "0", "0"])]
+    first, second = order
+    write_hot(tmp_path, devices, {"d1": burst([(0, 60e-9, 1.0), (60e-9, 100e-9, 1.95 + first)]),
+                                  "d2": burst([(0, 60e-9, 1.0), (60e-9, 100e-9, 1.95 + second)])})
+    code, figures, text = run(tmp_path, "--hot")
+    assert code == 0, text
+    assert figures["hot_excess_change_v"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_hot_run_without_judge_vector_fails(tmp_path):
+    write_hot(tmp_path, [("xm1", "nfet_01v8", ["d", "0", "0", "0"])], {}, judge=False)
+    code, _, text = run(tmp_path, "--hot")
+    assert code != 0
+    assert "no judge vector" in text
+
+
+def test_hot_run_without_drive_fails(tmp_path):
+    write_hot(tmp_path, [("xm1", "nfet_01v8", ["d", "0", "0", "0"])], {}, level=0.0)
+    code, _, text = run(tmp_path, "--hot")
+    assert code != 0
+    assert "no drive" in text

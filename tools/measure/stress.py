@@ -31,6 +31,10 @@ MOS_RATINGS = {
 DIODE_REVERSE = 5.0
 MIM_RATING = 5.0
 
+# Forward bias past which the kit's models leave their range (0.3 V for the n-type 1.8 V devices).
+# It bounds what a simulation can show, not a damage level, and is printed, never judged.
+MODEL_FORWARD = 0.3
+
 # a stack with less than this share of the largest stack swing is taken as on
 ON_STACK = 0.25
 
@@ -287,6 +291,8 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
     worst_switch = (0.0, "none")
     forward = (-math.inf, "none")
     forward_zero = -math.inf
+    forward_by_step = [-math.inf] * len(drive)
+    forward_by_kind = {}
     skipped = 0
     for path, model, nodes in devices:
         kind = device_class(model)
@@ -304,7 +310,9 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
                     worst_switch = (during, f"{kind} {path} {pair}")
             if is_forward:
                 forward_zero = max(forward_zero, at_zero)
+                forward_by_step = [max(value, peak) for value, peak in zip(forward_by_step, peaks)]
                 for index in judged:
+                    forward_by_kind[kind] = max(forward_by_kind.get(kind, -math.inf), peaks[index])
                     if peaks[index] > forward[0]:
                         forward = (peaks[index], f"{path} {pair} at {drive[index][0]:.1f} dBm")
                 continue
@@ -345,6 +353,17 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
         results[f"rf_excess_{power:.0f}dbm_v"] = max(value, 0.0)
     if forward_zero > -math.inf:
         results["body_forward_v"] = forward[0]
+        for kind in sorted(forward_by_kind):
+            results[f"body_forward_{kind}_v"] = forward_by_kind[kind]
+        within = 0
+        while within < len(drive) and forward_by_step[within] <= MODEL_FORWARD:
+            within += 1
+        if within:
+            results["body_forward_safe_dbm"] = drive[within - 1][0]
+            results["body_forward_safe_lower_bound"] = 1.0 if within == len(drive) else 0.0
+        else:
+            notes.append(f"the first step, {drive[0][0]:.1f} dBm, already forward-biases a body junction "
+                         f"past {MODEL_FORWARD} V")
     clean = 0
     while clean < len(drive) and by_step[clean] <= 0:
         clean += 1
@@ -423,6 +442,131 @@ def split(pair, middle, total, volts, mask, power):
     return float(min(shares)), lines
 
 
+def refined_peak(time, values, mask):
+    """Largest value within the mask, refined by a parabola through the top sample and its neighbours.
+
+    A 10 ps step samples a 2.42 GHz swing 41 times a period, which reads a peak up to 0.3% low;
+    the parabola brings that under a millivolt, so peaks of two windows compare fairly."""
+    indices = np.flatnonzero(mask)
+    if indices.size == 0:
+        raise MeasureError("an empty window has no peak")
+    top = int(indices[np.argmax(values[indices])])
+    peak = float(values[top])
+    if top == 0 or top == len(values) - 1 or not (mask[top - 1] and mask[top + 1]):
+        return peak
+    (t0, t1, t2), (v0, v1, v2) = time[top - 1:top + 2], values[top - 1:top + 2]
+    denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+    if denominator == 0:
+        return peak
+    a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
+    b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
+    if a >= 0:
+        return peak
+    vertex = -b / (2 * a)
+    if not t0 <= vertex <= t2:
+        return peak
+    c = v1 - a * t1 * t1 - b * t1
+    return max(peak, float(a * vertex * vertex + b * vertex + c))
+
+
+# judge windows of the hot-switching deck, by the level of its judge vector
+HOT_WINDOWS = {1: "steady", 2: "change", 3: "other", 4: "disabled"}
+
+
+def hot_windows(vectors):
+    """Masks of the steady, change, other-state and disabled windows from the judge vector."""
+    if "judge" not in vectors:
+        raise MeasureError("no judge vector")
+    judge = vectors["judge"]
+    masks = {}
+    for level, name in HOT_WINDOWS.items():
+        mask = np.abs(judge - level) < 0.05
+        if np.count_nonzero(mask) < 10:
+            raise MeasureError(f"the {name} window holds fewer than 10 samples")
+        masks[name] = mask
+    return masks
+
+
+def rising_edges(time, signal, threshold):
+    high = signal > threshold
+    return time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+
+
+def measure_hot(devices, vectors):
+    """Excess over the steady drive that the arm changes and a disable add, and the recovery time.
+
+    Each terminal pair is held to the larger of its rating and its own peak in the steady home
+    window, with the same drive on. The recovery time runs from the home arm's last command to
+    the last sample over that floor before the disable."""
+    time = vectors["time"]
+    masks = hot_windows(vectors)
+    for name in ("level", "home_on", "vdd"):
+        if name not in vectors:
+            raise MeasureError(f"no {name} vector")
+    level = float(np.median(vectors["level"][masks["steady"]]))
+    if level <= 1e-9:
+        raise MeasureError("no drive in the steady window")
+    if np.ptp(vectors["level"][masks["steady"] | masks["change"] | masks["other"] | masks["disabled"]]) > 1e-6 * level:
+        raise MeasureError("the drive is not constant through the judged windows")
+    disable_start = float(time[masks["disabled"]][0])
+    commands = rising_edges(time, vectors["home_on"], 0.5 * float(np.median(vectors["vdd"])))
+    commands = commands[commands < disable_start]
+    if commands.size == 0:
+        raise MeasureError("the home arm is never commanded on before the disable")
+    command = float(commands[-1])
+
+    def volts(name):
+        if name == "0":
+            return np.zeros(len(time))
+        if name not in vectors:
+            raise MeasureError(f"no voltage of node {name}")
+        return vectors[name]
+
+    worst = {name: (0.0, "none") for name in ("change", "other", "disabled")}
+    steady_worst = (0.0, "none")
+    forward = {name: -math.inf for name in HOT_WINDOWS.values()}
+    last_excess = -math.inf
+    after_command = (time >= command) & (time < disable_start)
+    rated = 0
+    for path, model, nodes in devices:
+        kind = device_class(model)
+        if kind in UNRATED:
+            continue
+        rated += 1
+        for pair, quantity, rating, is_forward in pairs(kind, nodes, volts):
+            if is_forward:
+                for name, mask in masks.items():
+                    forward[name] = max(forward[name], refined_peak(time, quantity, mask))
+                continue
+            steady = refined_peak(time, quantity, masks["steady"])
+            if steady - rating > steady_worst[0]:
+                steady_worst = (steady - rating, f"{kind} {path} {pair}")
+            floor = max(rating, steady)
+            for name in worst:
+                added = refined_peak(time, quantity, masks[name]) - floor
+                if added > worst[name][0]:
+                    where = float(time[masks[name]][np.argmax(quantity[masks[name]])])
+                    worst[name] = (added, f"{kind} {path} {pair} at {where * 1e9:.1f} ns")
+            over = after_command & (quantity > floor)
+            if np.any(over):
+                last_excess = max(last_excess, float(time[over][-1]))
+    if not rated:
+        raise MeasureError("no rated kit device in the netlist")
+
+    results = {"hot_input_dbm": 10 * math.log10(level ** 2 / 0.4)}
+    for name, (value, _) in worst.items():
+        results[f"hot_excess_{name}_v"] = max(value, 0.0)
+    results["hot_excess_v"] = max(results[f"hot_excess_{name}_v"] for name in worst)
+    results["steady_excess_v"] = max(steady_worst[0], 0.0)
+    results["hot_recover_ns"] = max(0.0, (last_excess - command) * 1e9)
+    results["body_forward_steady_v"] = forward["steady"]
+    results["hot_body_forward_v"] = max(forward[name] for name in ("change", "other", "disabled"))
+    notes = [f"home arm commanded on at {command * 1e9:.1f} ns, disabled at {disable_start * 1e9:.1f} ns",
+             f"steady excess over a rating: {steady_worst[1]}"]
+    notes += [f"worst excess added in the {name} window: {where}" for name, (_, where) in worst.items()]
+    return results, notes
+
+
 def rated_input(lines):
     for line in lines:
         match = re.match(r"\.param\s+rated_dbm\s*=\s*([-+0-9.e]+)", line)
@@ -446,12 +590,15 @@ def settled_time(lines):
     return 0.0
 
 
-def run(folder, driven=True):
+def run(folder, driven=True, hot=False):
     lines = read_lines(os.path.join(folder, "run.sp"))
     cells, top = parse(lines)
     devices = flatten(cells, top)
     vectors = read_raw(os.path.join(folder, "stress.raw"))
-    results, notes = measure(devices, vectors, rated_input(lines) if driven else None, settled_time(lines))
+    if hot:
+        results, notes = measure_hot(devices, vectors)
+    else:
+        results, notes = measure(devices, vectors, rated_input(lines) if driven else None, settled_time(lines))
     for note in notes:
         print(note, flush=True)
     for name, value in results.items():
@@ -459,6 +606,7 @@ def run(folder, driven=True):
 
 
 if __name__ == "__main__":
-    # --no-drive judges a run with no RF steps as zero input throughout
+    # --no-drive judges a run with no RF steps as zero input throughout, --hot the hot-switching deck
     driven = "--no-drive" not in sys.argv[1:]
-    waveform.main(lambda folder: run(folder, driven))
+    hot = "--hot" in sys.argv[1:]
+    waveform.main(lambda folder: run(folder, driven, hot))
