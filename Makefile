@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots touchstone datasheet model-sweeps sparam-rc test clean logic flow
+.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots touchstone datasheet model-sweeps sparam-rc test clean logic flow hot-rating
 all: deps netlist layout ctrl main
 
 deps:
@@ -171,6 +171,13 @@ model-sweeps: deps netlist layout
 	rm -rf build/model
 	signoff sim signoff/domas.toml model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out build/model
 	$(PYTHON) -m model.sweeps build/model --corners $(MODEL_CORNERS)
+
+# hot-switching rating: stress_hot stepped down from each state's steady rating at every corner,
+# recorded in doc/hot_rating.csv, outside CI (HOT_JOBS searches at once)
+HOT_JOBS ?= 4
+hot-rating: deps netlist layout ctrl
+	rm -rf build/hot_rating
+	$(PYTHON) tools/hot_rating.py --jobs $(HOT_JOBS) --out build/hot_rating --csv doc/hot_rating.csv
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -75,6 +75,7 @@ module ctrl_tb;
     real        comp_clk_rise = 0.0;
     int         worst_normal_ready = 0;
     int         worst_boosted_ready = 0;
+    int         earliest_ready = 1000000;
     int         starts_out_of_reset = 0;
     int         stale_holds [6] = '{0, 1, 2, 3, 8, 40};
 
@@ -202,6 +203,8 @@ module ctrl_tb;
         end
 
         if (READY === 1'b1) begin
+            if (was_ready !== 1'b1 && (TX_ON === 1'b1 || RX_ON === 1'b1) && on_cycles < earliest_ready)
+                earliest_ready = on_cycles;
             if (TX_PARK !== 1'b0 || RX_PARK !== 1'b0)
                 fail($sformatf("READY high with an arm parked (TX_PARK %b RX_PARK %b)", TX_PARK, RX_PARK));
             else if (was_ready !== 1'b1 && (was_tx_park === 1'b1 || was_rx_park === 1'b1))
@@ -489,6 +492,7 @@ module ctrl_tb;
         $display("logic bench: %0d cycles, %0d pump transfers", cycle, toggles);
         $display("logic bench: slowest READY %0d cycles after a normal-range change, %0d after the rail reached its window",
                  worst_normal_ready, worst_boosted_ready);
+        $display("logic bench: earliest READY %0d cycles after the new arm turned on", earliest_ready);
         $display("logic bench: rail between %.3f and %.3f V while READY was high in the boosted range",
                  vneg_low, vneg_high);
         $display("failures = %0d", failures);

@@ -424,6 +424,7 @@ def test_refined_peak_of_a_coarse_sine():
 HOT_SPANS = [(0, 20e-9, 0), (20e-9, 60e-9, 1), (60e-9, 100e-9, 2), (100e-9, 140e-9, 3),
              (140e-9, 180e-9, 2), (180e-9, 220e-9, 4)]
 HOME_ON = [(0, 60e-9, 1.8), (60e-9, 150e-9, 0.0), (150e-9, 180e-9, 1.8), (180e-9, 220e-9, 0.0)]
+OTHER_ON = [(80e-9, 140e-9, 1.8)]
 
 
 def piecewise(spans, time):
@@ -445,7 +446,7 @@ def write_hot(folder, devices, nodes, level=amplitude(16.0), judge=True):
         handle.write("* test deck\n.include cells.spice\nxtop " + " ".join(ports) + " cell\n.end\n")
     time = np.arange(0, 220e-9, 10e-12) + 3.3e-12
     vectors = {"time": time, "level": np.full(len(time), level), "vdd": np.full(len(time), 1.8),
-               "home_on": piecewise(HOME_ON, time)}
+               "home_on": piecewise(HOME_ON, time), "other_on": piecewise(OTHER_ON, time)}
     if judge:
         vectors["judge"] = piecewise(HOT_SPANS, time)
     for name in ports:
@@ -487,7 +488,8 @@ def test_hot_floor_is_the_steady_peak(tmp_path):
     assert figures["steady_excess_v"] == pytest.approx(0.05, abs=1e-3)
     assert figures["hot_excess_change_v"] == pytest.approx(0.1, abs=1e-3)
     assert figures["hot_excess_other_v"] == pytest.approx(0.0, abs=1e-3)
-    assert figures["hot_recover_ns"] == 0
+    # the other arm's command at 80 ns leaves the excess on to the end of the change at 100 ns
+    assert figures["hot_recover_ns"] == pytest.approx(20.0, abs=0.3)
 
 
 @pytest.mark.parametrize("order", [(0.1, 0.3), (0.3, 0.1)])
@@ -499,6 +501,21 @@ def test_hot_worst_of_two_devices_in_either_order(tmp_path, order):
     code, figures, text = run(tmp_path, "--hot")
     assert code == 0, text
     assert figures["hot_excess_change_v"] == pytest.approx(0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(3e-9, 8e-9), (8e-9, 3e-9)])
+def test_hot_recovery_is_the_longer_of_two_commands(tmp_path, order):
+    # over the rating for 3 and 8 ns after the other arm's command at 80 ns and the home arm's
+    # at 150 ns, in either order
+    first, second = order
+    devices = [("xm1", "nfet_01v8", ["d", "0", "0", "0"])]
+    drain = burst([(0, 80e-9, 1.9), (80e-9, 80e-9 + first, 2.1), (80e-9 + first, 150e-9, 1.9),
+                   (150e-9, 150e-9 + second, 2.1), (150e-9 + second, 220e-9, 1.9)])
+    write_hot(tmp_path, devices, {"d": drain})
+    code, figures, text = run(tmp_path, "--hot")
+    assert code == 0, text
+    assert figures["hot_recover_ns"] == pytest.approx(8.0, abs=0.3)
+    assert figures["hot_excess_change_v"] == pytest.approx(0.15, abs=1e-3)
 
 
 def test_hot_run_without_judge_vector_fails(tmp_path):

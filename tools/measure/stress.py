@@ -496,11 +496,11 @@ def measure_hot(devices, vectors):
     """Excess over the steady drive that the arm changes and a disable add, and the recovery time.
 
     Each terminal pair is held to the larger of its rating and its own peak in the steady home
-    window, with the same drive on. The recovery time runs from the home arm's last command to
-    the last sample over that floor before the disable."""
+    window, with the same drive on. The recovery time runs from each arm's command to the last
+    sample over that floor in that command's change window, and the longer one is printed."""
     time = vectors["time"]
     masks = hot_windows(vectors)
-    for name in ("level", "home_on", "vdd"):
+    for name in ("level", "home_on", "other_on", "vdd"):
         if name not in vectors:
             raise MeasureError(f"no {name} vector")
     level = float(np.median(vectors["level"][masks["steady"]]))
@@ -509,11 +509,15 @@ def measure_hot(devices, vectors):
     if np.ptp(vectors["level"][masks["steady"] | masks["change"] | masks["other"] | masks["disabled"]]) > 1e-6 * level:
         raise MeasureError("the drive is not constant through the judged windows")
     disable_start = float(time[masks["disabled"]][0])
-    commands = rising_edges(time, vectors["home_on"], 0.5 * float(np.median(vectors["vdd"])))
-    commands = commands[commands < disable_start]
-    if commands.size == 0:
-        raise MeasureError("the home arm is never commanded on before the disable")
-    command = float(commands[-1])
+    threshold = 0.5 * float(np.median(vectors["vdd"]))
+    home_commands = rising_edges(time, vectors["home_on"], threshold)
+    other_commands = rising_edges(time, vectors["other_on"], threshold)
+    home_commands = home_commands[home_commands < disable_start]
+    other_commands = other_commands[other_commands < disable_start]
+    if home_commands.size == 0 or other_commands.size == 0:
+        raise MeasureError("an arm is never commanded on before the disable")
+    commands = np.sort(np.concatenate([home_commands, other_commands]))
+    segment_ends = np.append(commands[1:], disable_start)
 
     def volts(name):
         if name == "0":
@@ -525,8 +529,15 @@ def measure_hot(devices, vectors):
     worst = {name: (0.0, "none") for name in ("change", "other", "disabled")}
     steady_worst = (0.0, "none")
     forward = {name: -math.inf for name in HOT_WINDOWS.values()}
-    last_excess = -math.inf
-    after_command = (time >= command) & (time < disable_start)
+    last_excess = [-math.inf] * len(commands)
+    # each command's own change window, from the command on
+    change_runs = np.cumsum(np.diff(np.concatenate([[0], masks["change"].astype(int)])) == 1)
+    segments = []
+    for start, end in zip(commands, segment_ends):
+        at = int(np.searchsorted(time, start))
+        if at >= len(time) or not masks["change"][at]:
+            raise MeasureError(f"the arm command at {start * 1e9:.1f} ns lies outside a change window")
+        segments.append((time >= start) & (time < end) & masks["change"] & (change_runs == change_runs[at]))
     rated = 0
     for path, model, nodes in devices:
         kind = device_class(model)
@@ -547,9 +558,10 @@ def measure_hot(devices, vectors):
                 if added > worst[name][0]:
                     where = float(time[masks[name]][np.argmax(quantity[masks[name]])])
                     worst[name] = (added, f"{kind} {path} {pair} at {where * 1e9:.1f} ns")
-            over = after_command & (quantity > floor)
-            if np.any(over):
-                last_excess = max(last_excess, float(time[over][-1]))
+            for index, segment in enumerate(segments):
+                over = segment & (quantity > floor)
+                if np.any(over):
+                    last_excess[index] = max(last_excess[index], float(time[over][-1]))
     if not rated:
         raise MeasureError("no rated kit device in the netlist")
 
@@ -558,10 +570,14 @@ def measure_hot(devices, vectors):
         results[f"hot_excess_{name}_v"] = max(value, 0.0)
     results["hot_excess_v"] = max(results[f"hot_excess_{name}_v"] for name in worst)
     results["steady_excess_v"] = max(steady_worst[0], 0.0)
-    results["hot_recover_ns"] = max(0.0, (last_excess - command) * 1e9)
+    recover = [max(0.0, last - start) for last, start in zip(last_excess, commands)]
+    results["hot_recover_ns"] = max(recover) * 1e9
     results["body_forward_steady_v"] = forward["steady"]
     results["hot_body_forward_v"] = max(forward[name] for name in ("change", "other", "disabled"))
-    notes = [f"home arm commanded on at {command * 1e9:.1f} ns, disabled at {disable_start * 1e9:.1f} ns",
+    notes = [f"arms commanded on at {', '.join(f'{start * 1e9:.1f}' for start in commands)} ns, "
+             f"disabled at {disable_start * 1e9:.1f} ns",
+             "back within every floor " + ", ".join(f"{value * 1e9:.1f} ns" for value in recover)
+             + " after those commands",
              f"steady excess over a rating: {steady_worst[1]}"]
     notes += [f"worst excess added in the {name} window: {where}" for name, (_, where) in worst.items()]
     return results, notes

@@ -1,0 +1,57 @@
+"""Hot-switching rating search"""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import hot_rating  # noqa: E402
+
+LOG = """notes line that is not a figure
+hot_input_dbm = 15
+hot_excess_change_v = 0.012
+hot_excess_other_v = 0.0
+hot_excess_disabled_v = 0.004
+hot_excess_v = 0.012
+steady_excess_v = 0
+hot_recover_ns = 3.5
+body_forward_steady_v = 0.37
+hot_body_forward_v = 0.49
+"""
+
+
+def test_figures_of_a_log():
+    figures = hot_rating.figures_from_log(LOG)
+    assert figures["hot_excess_v"] == pytest.approx(0.012)
+    assert figures["hot_recover_ns"] == pytest.approx(3.5)
+    assert figures["hot_excess_disabled_v"] == pytest.approx(0.004)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(hot_rating.SearchError):
+        hot_rating.figures_from_log(LOG.replace("= 0.012\nhot_excess_other", "= 0.0x2\nhot_excess_other"))
+
+
+def test_missing_figure_fails():
+    with pytest.raises(hot_rating.SearchError, match="hot_recover_ns"):
+        hot_rating.figures_from_log(LOG.replace("hot_recover_ns = 3.5\n", ""))
+
+
+def test_nan_figure_fails():
+    with pytest.raises(hot_rating.SearchError):
+        hot_rating.figures_from_log(LOG.replace("hot_excess_v = 0.012", "hot_excess_v = nan"))
+
+
+@pytest.mark.parametrize("levels", [[17, 16, 15, 14], [14, 15, 16, 17]])
+def test_rating_is_the_first_level_that_holds(levels):
+    excess = {17: 0.05, 16: 0.02, 15: 0.0, 14: 0.0}
+    assert hot_rating.rating({level: excess[level] for level in levels}) == 15
+
+
+def test_rating_ignores_a_hold_above_a_failure():
+    assert hot_rating.rating({18: 0.0, 17: 0.01, 16: 0.0}) == 16
+
+
+def test_no_rating_when_every_level_fails():
+    assert hot_rating.rating({12: 0.01, 11: 0.002}) is None
