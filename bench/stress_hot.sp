@@ -3,8 +3,10 @@ DOMAS stress_hot: device voltages of the RF front end through the control's arm 
 .include spice/rf_front.spice
 .include spice/arm_drv.spice
 
-* drive level in dBm; mode 1 drives TX from transmit, mode 0 drives ANT from receive
-.param hot_dbm=16
+* drive level in dBm, by default the hot-switching rating of the driven port; mode 1 drives
+* TX from transmit, mode 0 drives ANT from receive
+.param hot_tx_dbm=14 hot_ant_dbm=17
+.param hot_dbm={mode*hot_tx_dbm+(1-mode)*hot_ant_dbm}
 .param amplitude={sqrt(0.4*pwr(10,hot_dbm/10))}
 
 * supply and negative rail
@@ -14,7 +16,9 @@ vrail vneg 0 {vneg}
 * Clock edges of the control at 10 MHz: the home arm off with both parked at 200 ns,
 * the other arm on at 300 ns, the home arm released at 400 ns, the same back from
 * 600 ns, and a disable (EN falling, or the clock detector's reset after a clock
-* stop) at 900 ns, which turns the arm off and parks both at once.
+* stop) at 900 ns, which turns the arm off and parks both at once. VNEG stays at its level
+* after the disable, which is the worst case for the drivers' wells: the rail switch only
+* brings it up towards VSS.
 vhomeon home_on 0 pwl(0 {vdd} 200n {vdd} 200.2n 0 700n 0 700.2n {vdd} 900n {vdd} 900.2n 0)
 vhomepark home_park 0 pwl(0 0 200n 0 200.2n {vdd} 400n {vdd} 400.2n 0 600n 0 600.2n {vdd}
 + 700n {vdd} 700.2n 0 900n 0 900.2n {vdd})

@@ -55,3 +55,13 @@ def test_rating_ignores_a_hold_above_a_failure():
 
 def test_no_rating_when_every_level_fails():
     assert hot_rating.rating({12: 0.01, 11: 0.002}) is None
+
+
+def test_a_missed_row_is_not_a_failed_run():
+    assert not hot_rating.run_failed(1, "stress_hot tt hot_dbm=16.0: hot_excess_v=0.03\\nNot a sign-off.")
+    assert not hot_rating.run_failed(0, "stress_hot tt hot_dbm=14.0: hot_excess_v=0\\n")
+
+
+def test_a_crashed_run_fails():
+    assert hot_rating.run_failed(1, "stress_hot tt: ngspice: ERROR: fatal error in ngspice, exit(1)")
+    assert hot_rating.run_failed(2, "")

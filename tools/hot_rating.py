@@ -62,15 +62,26 @@ def rating(results):
     return max(holding) if holding else None
 
 
-def run_case(corner, case, level, folder):
+def run_failed(returncode, output):
+    """Whether signoff sim reports a failed run, as opposed to a figure past the row's limit."""
+    return returncode not in (0, 1) or re.search(r"error", output, re.IGNORECASE) is not None
+
+
+def run_case(config, corner, vdd, case, level, folder):
     """One stress_hot run; returns its figures."""
     range_name, vneg, port, mode, _ = case
     out = os.path.join(folder, f"{corner}_{range_name}_{port}_{level:.0f}dbm")
-    command = ["signoff", "sim", "-j", "1", "signoff/domas.toml", "stress_hot", "--corner", corner,
+    command = ["signoff", "sim", "-j", "1", config, "stress_hot", "--corner", corner,
                "--at", f"mode={mode}", "--at", f"vneg={vneg}", "--at", f"hot_dbm={level}", "--out", out]
+    if vdd is not None:
+        command += ["--at", f"vdd={vdd}"]
     done = subprocess.run(command, capture_output=True, text=True)
+    os.makedirs(out, exist_ok=True)
+    with open(os.path.join(out, "sim.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    # signoff sim exits 1 when a figure misses the hot_switch row, which a search expects
     logs = glob.glob(os.path.join(out, "spec", "stress_hot", "*", "post.log"))
-    if done.returncode != 0 or len(logs) != 1:
+    if run_failed(done.returncode, done.stdout + done.stderr) or len(logs) != 1:
         raise SearchError(f"{corner} {range_name} {port} at {level:.0f} dBm: run failed "
                           f"(exit {done.returncode}, {len(logs)} post logs) in {out}")
     with open(logs[0]) as handle:
@@ -80,13 +91,13 @@ def run_case(corner, case, level, folder):
             raise SearchError(f"{corner} {range_name} {port} at {level:.0f} dBm: {error}") from error
 
 
-def search(corner, case, floor, folder):
+def search(config, corner, vdd, case, floor, folder):
     """Step down 1 dB from the steady rating until the change adds nothing."""
     range_name, _, port, _, first = case
     rows = []
     level = first
     while level >= floor:
-        figures = run_case(corner, case, level, folder)
+        figures = run_case(config, corner, vdd, case, level, folder)
         rows.append((level, figures))
         print(f"hot rating: {corner} {range_name} {port} {level:.0f} dBm, "
               f"hot_excess_v {figures['hot_excess_v']:.4f}", flush=True)
@@ -98,7 +109,9 @@ def search(corner, case, floor, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/domas.toml")
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--vdd", type=float, help="supply in place of each corner's")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--floor", type=float, default=10.0, help="lowest level tried, dBm")
     parser.add_argument("--out", default="build/hot_rating")
@@ -111,7 +124,8 @@ def main():
     found = []
     try:
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-            futures = [pool.submit(search, corner, case, arguments.floor, arguments.out) for corner, case in jobs]
+            futures = [pool.submit(search, arguments.config, corner, arguments.vdd, case, arguments.floor, arguments.out)
+                       for corner, case in jobs]
             for future in futures:
                 found.append(future.result())
     except SearchError as error:
@@ -121,10 +135,12 @@ def main():
     with open(arguments.csv, "w", newline="") as handle:
         handle.write(HEADER + "\n")
         writer = csv.writer(handle)
-        writer.writerow(["corner", "range", "port", "level_dbm"] + FIGURES)
+        writer.writerow(["config", "corner", "vdd", "range", "port", "level_dbm"] + FIGURES)
+        supply = "corner" if arguments.vdd is None else f"{arguments.vdd:.3f}"
         for corner, (range_name, _, port, _, _), rows in found:
             for level, figures in rows:
-                writer.writerow([corner, range_name, port, f"{level:.0f}"] + [f"{figures[name]:.4g}" for name in FIGURES])
+                writer.writerow([arguments.config, corner, supply, range_name, port, f"{level:.0f}"]
+                                + [f"{figures[name]:.4g}" for name in FIGURES])
 
     print("hot rating: highest input at which a change adds nothing, dBm")
     for range_name, _, port, _, first in CASES:

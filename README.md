@@ -118,7 +118,10 @@ The RF ports must be AC-coupled or held at 0 V outside. COM, TX and RX each have
 |---|---|---|---|---|---|
 | Normal range | VDD | VSS | VSS | VSS | Held at VSS by the rail switch |
 | Boosted range | VDD | VSS | VNEG | VNEG | -0.8 to -1.2 V, regulated to -VREF |
-| Disabled (EN low, no clock, power-up) | Both series devices off, both shunt devices on | | | | Held at VSS |
+| Arm change, boosted range | VDD | VSS | Off series stacks parked at VSS, the new arm's shunt stack at VNEG | As the gates | Regulated |
+| Disabled (EN low, no clock, power-up) | Both series stacks off and parked at VSS, both shunt stacks on | | | | Held at VSS |
+
+An arm change passes through one cycle with both arms off. Each arm driver has a PARK input from `ctrl` that ties the low rail of its gate and body buffers to VSS in place of VNEG. `ctrl` parks both arms for the cycle with both off and while disabled, and releases the off arm to VNEG one cycle after the new arm is on. With both series stacks off, COM is open and its swing nearly doubles for a drive at ANT, so series gates at VNEG would leave the off series devices over their ratings. Parked at VSS they hold the normal-range bias, which holds every rating at the drive levels of the hot-switching rating. READY rises at the earliest one whole cycle after the release.
 
 ## Blocks
 
@@ -131,15 +134,16 @@ Leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `bu
 | `rail_clamp` | xschem, drawn | RC trigger (250 kohm and 2 pF), three inverters and a 2000 um nfet_01v8 clamp |
 | `coil` | SPICE | 1.6 nH with the series resistance of a Q of 15 at 2.42 GHz |
 | `rf_front` | SPICE | `ant_esd`, `coil`, `rf_switch` and a 100 fF estimate of the ANT pad |
-| `ls_neg` | xschem | Cross-coupled g5v0d10v5 level shifter with buffered outputs GS and GH swinging from VDD to VNEG |
-| `body_drv` | xschem | Two g5v0d10v5 NMOS for each body net in the VNEG p-well, gated from GS and GH |
-| `arm_drv` | SPICE | `ls_neg` and `body_drv` for one arm |
+| `ls_neg` | xschem | Cross-coupled g5v0d10v5 level shifter with buffered outputs GS and GH swinging from VDD to VLOW (VNEG, or VSS while the arm is parked) |
+| `body_drv` | xschem | Two g5v0d10v5 NMOS for each body net in the VNEG p-well, gated from GS and GH, pulling down to VLOW |
+| `park_sw` | xschem | Two g5v0d10v5 NMOS in the VNEG p-well that switch an arm driver's VLOW to VSS (20 um, parked) or to VNEG (10 um, released), each gated from its own `ls_neg` copy of PARK |
+| `arm_drv` | SPICE | `ls_neg`, `body_drv` and `park_sw` for one arm, and a second `ls_neg` for PARK |
 | `cp_neg` | xschem | Cross-coupled inverting charge pump with 3 pF flying capacitors (MIMs on metal3 and metal4 stacked), NMOS resets and switched transfer p-wells, the 100 pF reservoir (ten 5 pF MIMs on metal4 over ten on metal3) and the rail switch |
 | `pump` | SPICE | `cp_neg` with one `ls_neg` for the pump phase and one for the rail switch |
 | `vdiv` | xschem | Two interleaved 250 kohm res_high_po strings from VREF to TAP to VNEG, and a MIM on TAP |
 | `comp` | xschem | StrongARM latch with a PMOS input pair, then an SR latch with a set input. DEC = 1 asks for charge |
 | `clk_det` | xschem | Missing-clock detector. CLK_OK is low at power-up and after about 1 to 2 us without CLK |
-| `ctrl` | SystemVerilog | Sequencing, synthesised by Yosys to 67 sky130_fd_sc_hd cells and written as a transistor netlist |
+| `ctrl` | SystemVerilog | Sequencing, synthesised by Yosys to 68 sky130_fd_sc_hd cells and written as a transistor netlist |
 | `domas` | SPICE | The whole IP |
 
 The blocks that are still schematics carry estimated wire loads (capacitors named `Cw`). The p-well-to-deep-n-well junctions of the level shifters and body drivers are left out, and those of the pump are read from node voltages, because the PDK diode gives a false operating point on such nodes in ngspice (see `doc/failures.rst`).
