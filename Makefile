@@ -11,7 +11,8 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots touchstone datasheet model-sweeps sparam-rc test clean logic flow
+.PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots touchstone datasheet model-sweeps sparam-rc test clean logic flow \
+  stress-rf-attempts stress-rf-attempt1 stress-rf-attempt2 stress-rf-attempt3
 all: deps netlist layout ctrl main
 
 deps:
@@ -171,6 +172,76 @@ model-sweeps: deps netlist layout
 	rm -rf build/model
 	signoff sim signoff/domas.toml model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out build/model
 	$(PYTHON) -m model.sweeps build/model --corners $(MODEL_CORNERS)
+
+# the three attempts of stress_rf at ff_hot, each in a scratch copy of the committed tree, outside CI;
+# the records in records/stress_rf name the commit, so the tree must be committed first
+STRESS_RF_SCRATCH ?= /tmp/ratings/stress_rf
+STRESS_RF_SIM := stress --corner ff_hot --at vneg=-1.2,0 --at mode=1,0 -j $(SIM_JOBS)
+STRESS_RF_COMMIT = $(shell git rev-parse HEAD)
+STRESS_RF_RECORD = $(PYTHON) tools/stress_rf_records.py records/stress_rf/attempt$(1).txt --attempt $(1) \
+  --commit $(STRESS_RF_COMMIT)
+
+# copy the committed tree into folder $(1) and apply patch $(2), if any
+define stress_rf_copy
+	@git diff --quiet HEAD -- . ':!records/stress_rf/*.txt' || { echo "commit the tree first"; exit 1; }
+	rm -rf $(1) && mkdir -p $(1)/tree
+	git archive $(STRESS_RF_COMMIT) | tar -x -C $(1)/tree
+	$(if $(2),cd $(1)/tree && git apply records/stress_rf/$(2).patch)
+endef
+
+# run the four cases of config $(2) in tree $(1) into $(1)/$(3), keep the command, drop the waveforms
+define stress_rf_sim
+	cd $(1)/tree || exit 2; signoff sim $(2) $(STRESS_RF_SIM) --out $(1)/$(3); test $$? -le 1
+	echo "signoff sim $(2) $(STRESS_RF_SIM) --out $(1)/$(3), in $(1)/tree" > $(1)/$(3)/command.txt
+	find $(1)/$(3) -name stress.raw -delete
+endef
+
+# Simulate rf_switch from its schematic with ant_esd and rail_clamp extracted, as in the sign-off.
+# --schematic would also take the schematic of ant_esd, whose string sidewall stops the transient,
+# and the rf_switch extraction is skipped because a patched schematic no longer matches the layout.
+define stress_rf_schematic
+	$(MAKE) --no-print-directory -C $(1)/tree netlist ctrl build/merged/rail_clamp.spice build/esd/ant_esd_tran.spice
+	sed '/^layout = "build\/layout\/rf_switch.mag"$$/d; /^extracted = "build\/merged\/rf_switch.spice"$$/d' \
+	  $(1)/tree/signoff/domas.toml > $(1)/tree/signoff/stress_rf_schematic.toml
+	test $$(diff $(1)/tree/signoff/domas.toml $(1)/tree/signoff/stress_rf_schematic.toml | grep -c '^<') -eq 2
+	$(call stress_rf_sim,$(1),signoff/stress_rf_schematic.toml,schematic)
+endef
+
+# run the attempts one after another; each already runs SIM_JOBS simulations at once
+stress-rf-attempts:
+	$(MAKE) --no-print-directory stress-rf-attempt1
+	$(MAKE) --no-print-directory stress-rf-attempt2
+	$(MAKE) --no-print-directory stress-rf-attempt3
+
+stress-rf-attempt1:
+	$(call stress_rf_copy,$(STRESS_RF_SCRATCH)/attempt1,attempt1_equal_stacks)
+	$(call stress_rf_schematic,$(STRESS_RF_SCRATCH)/attempt1)
+	$(call STRESS_RF_RECORD,1) \
+	  --title "equal stacks, 560 and 560 um in series and 200 and 200 um in shunt, 10 kohm series and 20 kohm shunt gate feeds" \
+	  --run "Equal stacks, rf_switch from its schematic" records/stress_rf/attempt1_equal_stacks.patch \
+	    $(STRESS_RF_SCRATCH)/attempt1/schematic
+
+stress-rf-attempt2:
+	$(call stress_rf_copy,$(STRESS_RF_SCRATCH)/attempt2)
+	$(MAKE) --no-print-directory -C $(STRESS_RF_SCRATCH)/attempt2/tree netlist layout ctrl
+	$(call stress_rf_sim,$(STRESS_RF_SCRATCH)/attempt2,signoff/domas.toml,extracted)
+	$(call stress_rf_schematic,$(STRESS_RF_SCRATCH)/attempt2)
+	$(call STRESS_RF_RECORD,2) \
+	  --title "unequal stacks, 680 and 480 um in series and 240 and 170 um in shunt, the design as it stands" \
+	  --run "Unequal stacks, rf_switch from its schematic" none $(STRESS_RF_SCRATCH)/attempt2/schematic \
+	  --run "Unequal stacks, rf_switch extracted as in the sign-off" none $(STRESS_RF_SCRATCH)/attempt2/extracted
+
+stress-rf-attempt3:
+	$(call stress_rf_copy,$(STRESS_RF_SCRATCH)/attempt3_20k,attempt3_gate_feeds_20k)
+	$(call stress_rf_schematic,$(STRESS_RF_SCRATCH)/attempt3_20k)
+	$(call stress_rf_copy,$(STRESS_RF_SCRATCH)/attempt3_40k,attempt3_gate_feeds_40k)
+	$(call stress_rf_schematic,$(STRESS_RF_SCRATCH)/attempt3_40k)
+	$(call STRESS_RF_RECORD,3) \
+	  --title "gate feeds of 20 kohm and of 40 kohm on every switch device, stacks as they stand" \
+	  --run "Gate feeds of 20 kohm, rf_switch from its schematic" records/stress_rf/attempt3_gate_feeds_20k.patch \
+	    $(STRESS_RF_SCRATCH)/attempt3_20k/schematic \
+	  --run "Gate feeds of 40 kohm, rf_switch from its schematic" records/stress_rf/attempt3_gate_feeds_40k.patch \
+	    $(STRESS_RF_SCRATCH)/attempt3_40k/schematic
 
 test: deps
 	$(PYTHON) -m pytest -q tests
