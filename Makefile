@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 .PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots touchstone datasheet model-sweeps sparam-rc test clean logic flow \
-  stress-rf-attempts stress-rf-attempt1 stress-rf-attempt2 stress-rf-attempt3
+  stress-rf-attempts stress-rf-attempt1 stress-rf-attempt2 stress-rf-attempt3 rated-supply
 all: deps netlist layout ctrl main
 
 deps:
@@ -242,6 +242,21 @@ stress-rf-attempt3:
 	    $(STRESS_RF_SCRATCH)/attempt3_20k/schematic \
 	  --run "Gate feeds of 40 kohm, rf_switch from its schematic" records/stress_rf/attempt3_gate_feeds_40k.patch \
 	    $(STRESS_RF_SCRATCH)/attempt3_40k/schematic
+
+# RF inputs rated against the supply: stress at ff and ss at 70 C with VDD stepped, outside CI
+RATED_OUT ?= /tmp/ratings/rated
+RATED_CORNERS := ff_70 ss_70
+RATED_SUPPLIES := 1.80 1.82 1.84 1.86 1.88 1.90 1.92 1.94 1.96 1.98
+
+rated-supply: netlist layout ctrl
+	rm -rf $(RATED_OUT)
+	@for corner in $(RATED_CORNERS); do for vdd in $(RATED_SUPPLIES); do \
+	  out=$(RATED_OUT)/$${corner}_vdd_$$vdd; echo "stress at $$corner, VDD $$vdd V"; \
+	  signoff sim bench/rated.toml stress --corner $$corner --at vdd=$$vdd --at vneg=0,-1.2 --at mode=0,1 \
+	    -j $(SIM_JOBS) --out $$out; test $$? -le 1 || exit 1; \
+	  find $$out -name stress.raw -delete; \
+	done; done
+	$(PYTHON) tools/rated_supply.py $(RATED_OUT) doc/rated_supply.csv
 
 test: deps
 	$(PYTHON) -m pytest -q tests

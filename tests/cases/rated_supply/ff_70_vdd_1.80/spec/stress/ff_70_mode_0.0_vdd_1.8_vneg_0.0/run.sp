@@ -1,0 +1,4 @@
+* run at ff, 1.8 V, 70 C, res low, cap low
+.param vdd=1.8
+.param mode=0.0
+.param vneg=0.0

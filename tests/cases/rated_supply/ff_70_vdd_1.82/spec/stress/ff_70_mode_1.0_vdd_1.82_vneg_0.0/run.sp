@@ -1,0 +1,4 @@
+* run at ff, 1.82 V, 70 C, res low, cap low
+.param vdd=1.82
+.param mode=1.0
+.param vneg=0.0
