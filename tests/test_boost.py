@@ -55,13 +55,16 @@ def synthetic(folder, excursion):
 
 
 def arm_changes(folder, first, second):
-    """Write a rail that rises in two dumps one cycle apart after each TXEN edge, then recovers."""
+    """Write a rail that rises in three dumps one cycle apart after each TXEN edge, then recovers.
+
+    The dumps follow the parked sequence: both arms off and parked, the new arm on with its shunt
+    stack off, and the old arm released to VNEG."""
     def rail(time):
         vneg = np.clip(-0.8 * (time - 0.2e-6) / 4.8e-6, -1.0, 0.0)
         for edge, total in ((10.2e-6, first), (11.0e-6, second)):
-            vneg += np.where(time >= edge + 0.25e-6, 0.7 * total, 0.0)
-            vneg += np.where(time >= edge + 0.35e-6, 0.3 * total, 0.0)
-            vneg -= total * np.clip((time - edge - 0.35e-6) / 0.3e-6, 0.0, 1.0)
+            for delay, share in ((0.25e-6, 0.2), (0.35e-6, 0.45), (0.45e-6, 0.35)):
+                vneg += np.where(time >= edge + delay, share * total, 0.0)
+            vneg -= total * np.clip((time - edge - 0.5e-6) / 0.15e-6, 0.0, 1.0)
         return vneg
     write_table(folder / "boost.txt", columns(rail))
 
@@ -96,6 +99,17 @@ def test_arm_change_steps_keep_their_edges(tmp_path, first, second):
     assert abs(figures["rail_step_rx_tx_mv"] - 1e3 * first) < 0.5
     assert abs(figures["rail_step_tx_rx_mv"] - 1e3 * second) < 0.5
     assert abs(figures["vneg_high_v"] + 1.0 - max(first, second)) < 1e-3
+
+
+def test_recovery_stays_out_of_the_supply_current(tmp_path):
+    # one pump transfer of the recovery at 11.85 us, outside the window, and one at 12.5 us in it
+    table = columns(lambda time: np.clip(-0.8 * (time - 0.2e-6) / 4.8e-6, -1.0, 0.0))
+    for start in (11.85e-6, 12.5e-6):
+        table["isup"] = np.where((table["time"] >= start) & (table["time"] < start + 100e-9), -330e-6, table["isup"])
+    write_table(tmp_path / "boost.txt", table)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["idd_ua"] - (30.0 + 300.0 * 0.1 / 1.8)) < 0.1
 
 
 def test_truncated_run_fails(tmp_path):

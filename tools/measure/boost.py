@@ -10,7 +10,9 @@ READ_DELAY = 10e-6
 ARM_EDGES = {"rx_tx": 10.2e-6, "tx_rx": 11.0e-6}
 STEP_WINDOW = 0.7e-6
 CLOCK_PERIOD = 100e-9
-IDLE = (11.8e-6, 13.8e-6)
+# Open the supply window 1 us after the last TXEN edge. The off arm is released one cycle after
+# the new arm is on, and the pump recovers the rail until about 0.85 us after an edge at tt.
+IDLE = (12.0e-6, 13.8e-6)
 TONE = (13.87e-6, 13.91e-6)
 TONE_HZ = 2.42e9
 WINDOW = (-1.2, -0.8)
