@@ -11,9 +11,9 @@ rsup vdd_src vdd 0.5
 vref vref_src 0 {vref}
 rref vref_src vref 1k
 
-* pump clock, stopped from 33 us to 63 us
+* pump clock, stopped from 33 us to 37 us
 vunit clk_unit 0 pulse(0 1 50n 200p 200p 49.8n 100n)
-vgate clk_gate 0 pwl(0 1 33u 1 33.0002u 0 63u 0 63.0002u 1)
+vgate clk_gate 0 pwl(0 1 33u 1 33.0002u 0 37u 0 37.0002u 1)
 bclk clk_src 0 v = {vdd} * v(clk_unit) * v(clk_gate)
 rclk clk_src clk 200
 
@@ -27,7 +27,7 @@ rboost boost_src boost 200
 
 * tone envelopes, open-circuit amplitude: 0.2 V is -10 dBm and 2 V is 10 dBm into 50 ohm
 vantenv antenv 0 pwl(0 0 4.0u 0 4.001u 0.2 4.06u 0.2 4.061u 0
-+ 19.5u 0 19.501u 0.2 19.56u 0.2 19.561u 0 75.0u 0 75.001u 0.2 75.06u 0.2 75.061u 0)
++ 19.5u 0 19.501u 0.2 19.56u 0.2 19.561u 0 49.0u 0 49.001u 0.2 49.06u 0.2 49.061u 0)
 vtxenv txenv 0 pwl(0 0 7.0u 0 7.001u 0.2 7.06u 0.2 7.061u 0
 + 17.1u 0 17.101u 0.2 17.16u 0.2 17.161u 0 17.2u 0 17.201u 2 17.26u 2 17.261u 0)
 bant ant_src 0 v = v(antenv) * sin(2 * pi * 2.42e9 * time)
@@ -46,7 +46,7 @@ cready ready 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(en) v(txen) v(boost) v(xdut.vneg) v(xdut.tx_gs) v(xdut.rx_gs) v(ready) v(antenv) v(txenv) v(ant_src) v(tx_src) v(ant) v(rx) v(vdd)
-tran 10n 75.1u uic
+tran 10n 49.1u uic
 let supply = v(vdd)
 let en = v(en)
 let txen = v(txen)

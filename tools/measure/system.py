@@ -30,8 +30,10 @@ BOOST_OFF_GROUNDED = (21.5e-6, 22.4e-6)
 BOOST_OFF_READY = 22.4e-6
 BOOST_AGAIN_READY_LOW = 22.8e-6
 BOOST_AGAIN = 32.5e-6
-CLOCK_STOPPED = (35e-6, 63e-6)
-RESTARTED = 74.9e-6
+# Judge the clock stop from 2 us in. CLK_OK drops 1.25 us into it at tt, and the rail is
+# grounded 0.12 us later.
+CLOCK_STOPPED = (35e-6, 37e-6)
+RESTARTED = 48.9e-6
 
 
 def tone_windows(time, envelope, expected):
@@ -45,7 +47,10 @@ def tone_windows(time, envelope, expected):
 
 
 def at(data, name, when):
-    return float(np.interp(when, data["time"], data[name]))
+    time = data["time"]
+    if not time[0] <= when <= time[-1]:
+        raise waveform.MeasureError(f"{when * 1e6:g} us lies outside the run, {time[0] * 1e6:g} to {time[-1] * 1e6:g} us")
+    return float(np.interp(when, time, data[name]))
 
 
 def logic_high(data, name, when):
