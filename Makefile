@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 .PHONY: all deps netlist layout layout-png ctrl main blocks crossings esd-bipolar plots touchstone datasheet model-sweeps sparam-rc test clean logic flow \
-  hot-rating stress-rf-attempts stress-rf-attempt1 stress-rf-attempt2 stress-rf-attempt3 rated-supply
+  hot-rating hot-rating-rated stress-rf-attempts stress-rf-attempt1 stress-rf-attempt2 stress-rf-attempt3 rated-supply
 all: deps netlist layout ctrl main
 
 deps:
@@ -176,9 +176,17 @@ model-sweeps: deps netlist layout
 # hot-switching rating: stress_hot stepped down from each state's steady rating at every corner,
 # recorded in doc/hot_rating.csv, outside CI (HOT_JOBS searches at once)
 HOT_JOBS ?= 4
+HOT_FLOOR ?= 10
 hot-rating: deps netlist layout ctrl
 	rm -rf build/hot_rating
-	$(PYTHON) tools/hot_rating.py --jobs $(HOT_JOBS) --out build/hot_rating --csv doc/hot_rating.csv
+	$(PYTHON) tools/hot_rating.py --jobs $(HOT_JOBS) --floor $(HOT_FLOOR) --out build/hot_rating --csv doc/hot_rating.csv
+
+# the same search at ff and ss at 70 C on the rated supply (doc/rated_supply.csv), outside CI
+RATED_VDD ?= 1.90
+hot-rating-rated: deps netlist layout ctrl
+	rm -rf build/hot_rating_rated
+	$(PYTHON) tools/hot_rating.py --config bench/rated.toml --corners ff_70,ss_70 --vdd $(RATED_VDD) \
+	  --jobs $(HOT_JOBS) --floor $(HOT_FLOOR) --out build/hot_rating_rated --csv doc/hot_rating_rated.csv
 
 # the three attempts of stress_rf at ff_hot, each in a scratch copy of the committed tree, outside CI;
 # the records in records/stress_rf name the commit, so the tree must be committed first

@@ -119,6 +119,7 @@ def main():
     arguments = parser.parse_args()
 
     corners = arguments.corners.split(",")
+    tree = tree_name()
     jobs = [(corner, case) for corner in corners for case in CASES]
     print(f"hot rating: {len(jobs)} searches on {arguments.jobs} cores", flush=True)
     found = []
@@ -133,7 +134,7 @@ def main():
         return 1
 
     with open(arguments.csv, "w", newline="") as handle:
-        handle.write(HEADER + "\n")
+        handle.write(HEADER.format(config=arguments.config, tree=tree) + "\n")
         writer = csv.writer(handle)
         writer.writerow(["config", "corner", "vdd", "range", "port", "level_dbm"] + FIGURES)
         supply = "corner" if arguments.vdd is None else f"{arguments.vdd:.3f}"
