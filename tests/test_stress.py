@@ -158,6 +158,18 @@ def test_body_junction_orientation(tmp_path, body, excess, forward):
     assert figures["body_forward_v"] == pytest.approx(forward, abs=1e-6)
 
 
+@pytest.mark.parametrize("order", [(0.2, 0.6), (0.6, 0.2)])
+def test_zero_input_forward_bias_names_its_device(tmp_path, order):
+    # two bodies held above their grounded sources with no drive; the higher one is named
+    devices = [("xm1", "nfet_01v8", ["0", "0", "0", "b1"]), ("xm2", "nfet_01v8", ["0", "0", "0", "b2"])]
+    write_run(tmp_path, devices, {"b1": constant(order[0]), "b2": constant(order[1])})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    assert figures["body_forward_zero_v"] == pytest.approx(0.6, abs=1e-6)
+    worst = "xm1" if order[0] > order[1] else "xm2"
+    assert f"largest zero-input junction forward bias: xtop.{worst} sb forward" in text
+
+
 def test_pfet_junction_is_mirrored(tmp_path):
     # pfet body 2.2 V above its source is reverse bias
     devices = [("xm1", "pfet_01v8", ["0", "0", "0", "b"])]

@@ -291,6 +291,7 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
     worst_switch = (0.0, "none")
     forward = (-math.inf, "none")
     forward_zero = -math.inf
+    forward_zero_at = "none"
     forward_by_step = [-math.inf] * len(drive)
     forward_by_kind = {}
     skipped = 0
@@ -309,7 +310,8 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
                 if during > worst_switch[0]:
                     worst_switch = (during, f"{kind} {path} {pair}")
             if is_forward:
-                forward_zero = max(forward_zero, at_zero)
+                if at_zero > forward_zero:
+                    forward_zero, forward_zero_at = at_zero, f"{path} {pair}"
                 forward_by_step = [max(value, peak) for value, peak in zip(forward_by_step, peaks)]
                 for index in judged:
                     forward_by_kind[kind] = max(forward_by_kind.get(kind, -math.inf), peaks[index])
@@ -338,6 +340,8 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
         results["switch_excess_v"] = worst_switch[0]
     notes = [f"worst zero-input excess: {worst_zero[1]}",
              f"devices rated: {len(devices) - skipped}, resistors and bipolars not rated: {skipped}"]
+    if forward_zero > -math.inf:
+        notes.append(f"largest zero-input junction forward bias: {forward_zero_at}")
 
     # supply current, mean over the zero-input window and the rated step
     if "i(vsup)" not in vectors:
