@@ -338,6 +338,15 @@ C {lab_pin.sym} 1950 130 0 0 {name=l_Cw3_b lab=VSS}
 C {capa.sym} 2050 100 0 0 {name=Cw4 value=1f m=1}
 C {lab_pin.sym} 2050 70 0 0 {name=l_Cw4_t lab=x2}
 C {lab_pin.sym} 2050 130 0 0 {name=l_Cw4_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 100 0 0 {name=CX1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2150 70 0 0 {name=l_CX1_t lab=x1}
+C {lab_pin.sym} 2150 130 0 0 {name=l_CX1_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 100 0 0 {name=CX2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2250 70 0 0 {name=l_CX2_t lab=x2}
+C {lab_pin.sym} 2250 130 0 0 {name=l_CX2_b lab=VSS}
+T {CX1, CX2: about 55 fF each. M1 and M2 take their added channel charge from x1 and x2 as the tail rises,
+and with only the wire on them x1 and x2 fell to -0.72 V below VSS each cycle, forward-biasing the
+drains of MR1 and MR2; 55 fF holds the dip to -0.14 V at ff_hot} 2130 150 0 0 0.15 0.15 {}
 C {capa.sym} 1750 250 0 0 {name=Cw5 value=5f m=1}
 C {lab_pin.sym} 1750 220 0 0 {name=l_Cw5_t lab=DEC}
 C {lab_pin.sym} 1750 280 0 0 {name=l_Cw5_b lab=VSS}

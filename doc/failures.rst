@@ -42,6 +42,15 @@ Body-driver leakage read from a transient
 Rail counter wrapped from a random start
    ``rail_count`` in ``rtl/ctrl.sv`` stopped only on 16, so a random register state of 17 to 31 counted on through 31 and wrapped before READY rose in the normal range. Three of the logic bench's random starts missed the READY bound with it. The counter now saturates at 16.
 
+Arm change under drive in the boosted range
+   With the series gates and bodies at VNEG through the cycle in which both arms are off, COM was open and its swing nearly doubled under a drive at ANT: in copies of ``stress`` with 16 dBm throughout and the sequence emulated, a TX series device went 0.49 V over its drain-to-source rating at tt (0.51 V at ss_cold), and in transmit the TX shunt's bottom device went 0.17 V over as it turned off. The same open COM followed EN falling or a clock loss. Each arm driver now has a PARK input (``park_sw``) that ties its buffers' low rail to VSS, and ``ctrl`` parks both series stacks for the all-off cycle and while disabled, and releases the off arm one cycle after the new arm is on. The ``stress_hot`` deck judges the real sequence.
+
+PA drive into the on TX shunt across a change
+   In receive and in the all-off cycle the TX shunt is on, so a drive at TX held across a change meets a short for a cycle, and parking does not change that. The on shunt's bottom device goes 0.010 V over its gate-to-drain rating at 15 dBm at tt. The hot-switching rating at TX is therefore set below the steady rating, and the datasheet asks the user to wait for READY before driving TX above it.
+
+Comparator input-pair drains below VSS
+   In every cycle, as the tail of ``comp`` rose, the input pair (8 um, L 1.5 um) drew its added channel charge from its drains x1 and x2, which carried only 1 fF of wire once their resets let go. They fell to -0.72 V, forward-biasing the drains of the reset NMOS MR1 and MR2 (``stress_rail`` at tt, ff_hot and ss_cold). A 5 x 5 um MIM (about 55 fF) on each drain holds the dip to -0.10 V at tt, -0.14 V at ff_hot and -0.07 V at ss_cold in ``stress_rail``, and delays the decision by about 2.5 ns of the 50 ns half-cycle.
+
 RF path
 -------
 
