@@ -260,6 +260,7 @@ stress-rf-attempt3:
 
 # RF inputs rated against the supply: stress at ff and ss at 70 C with VDD stepped, outside CI
 RATED_OUT ?= /tmp/ratings/rated
+TREE_NAME = commit $(shell git rev-parse HEAD)$(shell git diff --quiet HEAD -- . ':!doc/rated_supply.csv' || echo ' with uncommitted changes')
 RATED_CORNERS := ff_70 ss_70
 RATED_SUPPLIES := 1.80 1.82 1.84 1.86 1.88 1.90 1.92 1.94 1.96 1.98
 
@@ -271,7 +272,7 @@ rated-supply: netlist layout ctrl
 	    -j $(SIM_JOBS) --out $$out; test $$? -le 1 || exit 1; \
 	  find $$out -name stress.raw -delete; \
 	done; done
-	$(PYTHON) tools/rated_supply.py $(RATED_OUT) doc/rated_supply.csv
+	$(PYTHON) tools/rated_supply.py $(RATED_OUT) doc/rated_supply.csv --tree "$(TREE_NAME)"
 
 test: deps
 	$(PYTHON) -m pytest -q tests
