@@ -37,6 +37,9 @@ cready ready 0 20f
 .control
 * keep every node from 4.6 us, where the rail regulates, to the end, for stress.py
 set filetype=binary
+* reltol 1e-4: at the default 1e-3 a long step flipped comp's SR latch at ff_hot and left its
+* stack node 1 V above VDD, which the tighter run does not show
+option reltol=1e-4
 tran 10n 6.4u 4.6u uic
 write stress.raw
 .endc
