@@ -181,12 +181,13 @@ hot-rating: deps netlist layout ctrl
 	rm -rf build/hot_rating
 	$(PYTHON) tools/hot_rating.py --jobs $(HOT_JOBS) --floor $(HOT_FLOOR) --out build/hot_rating --csv doc/hot_rating.csv
 
-# the same search at ff and ss at 70 C on the rated supply (doc/rated_supply.csv), outside CI
+# the same search at ff and ss at 70 C on the rated supply (doc/rated_supply.csv), outside CI,
+# in 2 dB steps, TX from 12 dBm: above 1.8 V the PA's swing across the on TX shunt meets a gate at VDD
 RATED_VDD ?= 1.90
 hot-rating-rated: deps netlist layout ctrl
 	rm -rf build/hot_rating_rated
 	$(PYTHON) tools/hot_rating.py --config bench/rated.toml --corners ff_70,ss_70 --vdd $(RATED_VDD) \
-	  --jobs $(HOT_JOBS) --floor $(HOT_FLOOR) --out build/hot_rating_rated --csv doc/hot_rating_rated.csv
+	  --jobs $(HOT_JOBS) --tx-from 12 --step 2 --floor 2 --out build/hot_rating_rated --csv doc/hot_rating_rated.csv
 
 # the three attempts of stress_rf at ff_hot, each in a scratch copy of the committed tree, outside CI;
 # the records in records/stress_rf name the commit, so the tree must be committed first

@@ -65,3 +65,15 @@ def test_a_missed_row_is_not_a_failed_run():
 def test_a_crashed_run_fails():
     assert hot_rating.run_failed(1, "stress_hot tt: ngspice: ERROR: fatal error in ngspice, exit(1)")
     assert hot_rating.run_failed(2, "")
+
+
+def test_levels_from_the_first_down_to_the_floor():
+    assert hot_rating.levels(18.0, 14.0, 1.0) == [18.0, 17.0, 16.0, 15.0, 14.0]
+    assert hot_rating.levels(12.0, 4.0, 2.0) == [12.0, 10.0, 8.0, 6.0, 4.0]
+    assert hot_rating.levels(12.0, 5.0, 2.0) == [12.0, 10.0, 8.0, 6.0]
+    assert hot_rating.levels(12.0, 14.0, 1.0) == []
+
+
+def test_a_step_that_is_not_positive_fails():
+    with pytest.raises(hot_rating.SearchError):
+        hot_rating.levels(18.0, 14.0, 0.0)

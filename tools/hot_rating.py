@@ -100,19 +100,25 @@ def run_case(config, corner, vdd, case, level, folder):
             raise SearchError(f"{corner} {range_name} {port} at {level:.0f} dBm: {error}") from error
 
 
-def search(config, corner, vdd, case, floor, folder):
-    """Step down 1 dB from the steady rating until the change adds nothing."""
+def levels(first, floor, step):
+    """The levels a search tries, from the first down to the floor."""
+    if step <= 0:
+        raise SearchError(f"step {step} dB is not positive")
+    count = int(math.floor((first - floor) / step + 1e-9)) + 1
+    return [first - index * step for index in range(max(count, 0))]
+
+
+def search(config, corner, vdd, case, floor, folder, step=1.0):
+    """Step down from the first level until the change adds nothing."""
     range_name, _, port, _, first = case
     rows = []
-    level = first
-    while level >= floor:
+    for level in levels(first, floor, step):
         figures = run_case(config, corner, vdd, case, level, folder)
         rows.append((level, figures))
         print(f"hot rating: {corner} {range_name} {port} {level:.0f} dBm, "
               f"hot_excess_v {figures['hot_excess_v']:.4f}", flush=True)
         if figures["hot_excess_v"] <= 0:
             break
-        level -= 1.0
     return corner, case, rows
 
 
@@ -123,18 +129,26 @@ def main():
     parser.add_argument("--vdd", type=float, help="supply in place of each corner's")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--floor", type=float, default=10.0, help="lowest level tried, dBm")
+    parser.add_argument("--step", type=float, default=1.0, help="step between levels, dB")
+    parser.add_argument("--tx-from", type=float, help="first level at TX in place of the steady rating, dBm")
+    parser.add_argument("--ant-from", type=float, help="first level at ANT in place of the steady rating, dBm")
     parser.add_argument("--out", default="build/hot_rating")
     parser.add_argument("--csv", default="doc/hot_rating.csv")
     arguments = parser.parse_args()
 
     corners = arguments.corners.split(",")
     tree = tree_name()
-    jobs = [(corner, case) for corner in corners for case in CASES]
+    cases = []
+    for range_name, vneg, port, mode, first in CASES:
+        override = arguments.tx_from if port == "TX" else arguments.ant_from
+        cases.append((range_name, vneg, port, mode, first if override is None else override))
+    jobs = [(corner, case) for corner in corners for case in cases]
     print(f"hot rating: {len(jobs)} searches on {arguments.jobs} cores", flush=True)
     found = []
     try:
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-            futures = [pool.submit(search, arguments.config, corner, arguments.vdd, case, arguments.floor, arguments.out)
+            futures = [pool.submit(search, arguments.config, corner, arguments.vdd, case, arguments.floor,
+                                   arguments.out, arguments.step)
                        for corner, case in jobs]
             for future in futures:
                 found.append(future.result())
@@ -153,7 +167,7 @@ def main():
                                 + [f"{figures[name]:.4g}" for name in FIGURES])
 
     print("hot rating: highest input at which a change adds nothing, dBm")
-    for range_name, _, port, _, first in CASES:
+    for range_name, _, port, _, first in cases:
         ratings = []
         for corner, case, rows in found:
             if case[0] == range_name and case[2] == port:
