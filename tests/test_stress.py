@@ -542,3 +542,22 @@ def test_hot_run_without_drive_fails(tmp_path):
     code, _, text = run(tmp_path, "--hot")
     assert code != 0
     assert "no drive" in text
+
+
+def test_block_of_a_device():
+    sys.path.insert(0, os.path.dirname(SCRIPT))
+    import stress
+    assert stress.block_of("xdut.xcomp.xmq9") == "xdut.xcomp"
+    assert stress.block_of("xdut.xtxdrv.xls.xm3") == "xdut.xtxdrv"
+    assert stress.block_of("xtop.xm1") == "xtop"
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.3), (0.3, 0.1)])
+def test_block_note_takes_the_worst_device(tmp_path, order):
+    # two drains held over the 1.95 V rating with no drive; the block note names the larger excess
+    devices = [("xm1", "nfet_01v8", ["d1", "0", "0", "0"]), ("xm2", "nfet_01v8", ["d2", "0", "0", "0"])]
+    write_run(tmp_path, devices, {"d1": constant(1.95 + order[0]), "d2": constant(1.95 + order[1])})
+    code, figures, text = run(tmp_path)
+    assert code == 0, text
+    worst = "xm1" if order[0] > order[1] else "xm2"
+    assert f"block xtop: zero-input excess 0.3000 V (nfet_01v8 xtop.{worst} gd)" in text

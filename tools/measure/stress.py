@@ -202,6 +202,12 @@ def read_raw(path):
     return vectors
 
 
+def block_of(path):
+    """The block of a device: the instance under the bench's top instance, or the top one."""
+    parts = path.split(".")
+    return ".".join(parts[:2]) if len(parts) > 2 else parts[0]
+
+
 def pairs(kind, nodes, volts):
     """(pair, quantity, rating, forward) for each terminal pair of one device, as waveforms."""
     if kind in MOS_RATINGS:
@@ -292,6 +298,8 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
     forward = (-math.inf, "none")
     forward_zero = -math.inf
     forward_zero_at = "none"
+    # zero-input excess and forward bias of each block, the instance under the bench's top one
+    by_block = {}
     forward_by_step = [-math.inf] * len(drive)
     forward_by_kind = {}
     skipped = 0
@@ -309,7 +317,10 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
                 during = float(np.max(quantity[early])) - max(rating, at_zero)
                 if during > worst_switch[0]:
                     worst_switch = (during, f"{kind} {path} {pair}")
+            block = by_block.setdefault(block_of(path), {"excess": (0.0, "none"), "forward": (-math.inf, "none")})
             if is_forward:
+                if at_zero > block["forward"][0]:
+                    block["forward"] = (at_zero, f"{path} {pair}")
                 if at_zero > forward_zero:
                     forward_zero, forward_zero_at = at_zero, f"{path} {pair}"
                 forward_by_step = [max(value, peak) for value, peak in zip(forward_by_step, peaks)]
@@ -318,6 +329,8 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
                     if peaks[index] > forward[0]:
                         forward = (peaks[index], f"{path} {pair} at {drive[index][0]:.1f} dBm")
                 continue
+            if at_zero - rating > block["excess"][0]:
+                block["excess"] = (at_zero - rating, f"{kind} {path} {pair}")
             if at_zero - rating > worst_zero[0]:
                 worst_zero = (at_zero - rating, f"{kind} {path} {pair}")
             zero[kind] = max(zero[kind], at_zero - rating)
@@ -342,6 +355,12 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
              f"devices rated: {len(devices) - skipped}, resistors and bipolars not rated: {skipped}"]
     if forward_zero > -math.inf:
         notes.append(f"largest zero-input junction forward bias: {forward_zero_at}")
+    for name in sorted(by_block):
+        excess, forward_at = by_block[name]["excess"], by_block[name]["forward"]
+        text = f"block {name}: zero-input excess {excess[0]:.4f} V ({excess[1]})"
+        if forward_at[0] > -math.inf:
+            text += f", junction forward bias {forward_at[0]:.4f} V ({forward_at[1]})"
+        notes.append(text)
 
     # supply current, mean over the zero-input window and the rated step
     if "i(vsup)" not in vectors:
