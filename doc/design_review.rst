@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the locked limits, working concrete cases in numbers from the PDK model files. No simulation was run for the review itself. The table keeps each failing case with its fix and the run that now covers it. A second review of the plan added case S1, the reviews of the first landing and of the next work added F1 to F4 and G1 to G9, and the review of the drawn core and of the changed plan added H1, H5, H6, H10 and J1 to J3 and J6 below (H2 to H4 and H7 to H9, J4 and J5 are still open).
+The plan was reviewed before design work by reading the specification, the plan and the locked limits, working concrete cases in numbers from the PDK model files. No simulation was run for the review itself. The table keeps each failing case with its fix and the run that now covers it. A second review of the plan added case S1, the reviews of the first landing and of the next work added F1 to F4 and G1 to G9, the review of the drawn core and of the changed plan added H1, H5, H6, H10 and J1 to J3 and J6, and the reviews of the stacked core and of the changed plan added K1 to K3, K5, L1, L3 and L4 below (H2 to H4, H7 to H9, J4, J5, K4, K6, K7, L2 and L5 are still open).
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,38 @@ The plan was reviewed before design work by reading the specification, the plan 
      - Minor
      - 8 kohm on the 680 um devices and 10 kohm on the 480 um devices. The gate reaches 1.0 V about 9 ns after its driver at tt.
      - An arm-change run on the stacked schematic outside the project, and the arm changes of ``system``
+   * - K1
+     - An arm change under drive overstressed the stacks in the boosted range: with 16 dBm at ANT and the sequence emulated at tt, VNEG -1.2 V, a TX series device went 0.49 V over its drain-to-source rating in the all-off cycle, with COM open, and the TX shunt's bottom device went 0.17 V over as it turned off in a receive-to-transmit change.
+     - Serious
+     - The off-going series stacks are parked at VSS for the all-off cycle and while disabled (L1). ``stress_hot`` holds a constant drive through the control's sequence, both directions, both ranges and a disable, and judges what the change adds over steady state. ``make hot-rating`` records the highest level at which nothing is added (``doc/hot_rating.csv``): 14 dBm at TX and 18 dBm at ANT at tt, 17 to 18 dBm at the 1.62 V corners, none at ff_hot. The datasheet gives 14 dBm at TX and 17 dBm at ANT as the hot-switching rating and asks for READY before TX is driven above it. At those levels nothing is added at tt, ss_cold, ss_hot and fs_cold, and READY rises at the earliest 200 ns after the command; above them (18 dBm at ANT, boosted) every device is back within its floor 116 to 118 ns after the command.
+     - Row ``hot_switch`` (``stress_hot`` at every corner, boosted range, missed at ff_hot and pending) and ``make hot-rating``
+   * - K2
+     - Body forward bias was printed but judged nowhere, while the documents said that the stress bench judged it.
+     - Serious
+     - The documents now say that the forward bias is printed and not judged, and that 0.3 V is the range where the kit's models are valid, not a damage limit. ``stress`` prints ``body_forward_safe_dbm``, the highest step with every body junction within 0.3 V, and the datasheet gives it beside the voltage ratings as the limit of the models' validity.
+     - ``stress`` at every corner, in the sign-off run
+   * - K3
+     - The rating row at ff_hot was called out of reach on attempts recorded only as a README table, and the datasheet gave ff_hot no rated input.
+     - Serious
+     - The gates stay at VDD as specified. ``make stress-rf-attempts`` runs each of the three attempts in a scratch copy of a committed tree, and ``records/stress_rf/attempt1.txt`` to ``attempt3.txt`` keep their runs. The row names them in ``out_of_reach``, and its pending reason gives the analysis. ``make rated-supply`` rates the RF inputs against VDD (L3).
+     - ``stress`` at every corner, and the three records
+   * - K5
+     - The whole-circuit runs waited behind each other, and ``system`` set the critical path.
+     - Minor
+     - ``signoff`` starts the runs in the order of the rows and has no key to change it (pending, as a tool limit). The clock stop of ``system`` is 4 us instead of 30 us, judged from 2 us into it, so its deck runs 49 us instead of 75 us.
+     - CI's own time
+   * - L1
+     - A READY rule cannot guard a drive at ANT, and the boosted all-off state with the series gates at VNEG held only about 14 dBm there. The same open COM follows EN falling or a clock loss.
+     - Serious
+     - Each ``arm_drv`` has a PARK input (``park_sw``: two g5v0d10v5 NMOS in the VNEG p-well that switch the buffers' low rail to VSS or VNEG). ``ctrl`` parks both series stacks for the all-off cycle and while disabled, and releases the off arm one cycle after the new arm is on; ``tb/ctrl_tb.sv`` checks PARK in the all-off cycle and in reset, never with an arm on. ``stress_hot`` now adds nothing at 18 dBm at ANT in the normal range at every corner but ff_hot, and at 17 dBm in the boosted range. The receive-to-transmit rail step of ``boost`` fell from 75 to 43 mV at tt. ``stress_rail`` and ``cp_neg_junction`` keep every g5v0d10v5 device within its rating and every junction outside the logic within 0.3 V forward.
+     - ``stress_hot``, ``boost``, the logic bench and ``make blocks``
+   * - L3
+     - "Rated for supplies up to 1.95 V" was untrue at 1.95 V, where an on gate already sits at its rating with no drive.
+     - Serious
+     - ``make rated-supply`` steps VDD from 1.80 to 1.98 V in ``stress`` at ff and ss at 70 C (``bench/rated.toml``), and ``doc/rated_supply.csv`` records it: 16 dBm holds to 1.90 V in every range, state and corner. The datasheet rates the RF inputs up to 1.90 V and says that the ff_hot rows are measured at a supply where the RF inputs are not rated. ``make hot-rating-rated`` gives the hot-switching levels at 1.90 V.
+     - ``make rated-supply`` and ``make hot-rating-rated``, recorded
+   * - L4
+     - CI under 20 minutes could not hold with everything added.
+     - Serious
+     - CI runs one hot-switching case per corner at the stated rating (row ``hot_switch``); the level searches, the rated supply and the stress_rf attempts are recorded make targets. The ``system`` deck is shorter (K5).
+     - CI's own time

@@ -189,7 +189,7 @@ On the switch with single devices the same run gave 0.60 and 0.70 dB of receive 
 
 ## Device ratings
 
-The `stress` bench starts with the arms in the other state, changes them at 2 ns, and judges from 120 ns on, once the stacks' middle nodes have settled through their 60 kohm. It then drives `rf_front` with both arm drivers in steps of 6 ns from 4 to 18 dBm at 2.42 GHz, after 10 ns with no drive. In transmit (mode 1) the drive comes into TX, and in receive (mode 0) into ANT, each through 50 ohm, in the normal range (VNEG 0) and in the boosted range with VNEG at -1.2 V, the far end of the rail window. `tools/measure/stress.py` reads the deck's netlist, finds every kit device under it, and judges each terminal pair against the kit's rating, from the SKY130 PDK documentation, Device Details, "Operating Voltages where SPICE models are valid" of each device:
+The `stress` bench starts with the arms in the other state, changes them at 2 ns, and judges from 120 ns on, once the stacks' middle nodes have settled through their 60 kohm. It then drives `rf_front` with both arm drivers in steps of 6 ns from 4 to 18 dBm at 2.42 GHz, after 10 ns with no drive. In transmit (mode 1) the drive comes into TX, and in receive (mode 0) into ANT, each through 50 ohm, in the normal range (VNEG 0) and in the boosted range with VNEG at -1.2 V, the far end of the rail window. `tools/measure/stress.py` reads the deck's netlist, finds every kit device under it, and judges each terminal pair against the kit's rating, from the SKY130 PDK documentation, Device Details, "Operating Voltages where SPICE models are valid" of each device. The forward bias of a body junction is printed, not judged by a row: its column is the range where the kit's models hold, not a damage limit, and a forward-biased n+ to p-well junction under the deep n-well is also the emitter of a vertical npn that the models leave out.
 
 | Class | Gate to source and drain | Drain to source | Body junctions, reversed | Body forward (model range) |
 |---|---|---|---|---|
@@ -198,7 +198,7 @@ The `stress` bench starts with the arms in the other state, changes them at 2 ns
 | cap_mim_m3_1 (MiM Capacitor) | | | | 5.0 V across the plates |
 | pw2nd_05v5, pd2nw_05v5 | | | 5.0 V | |
 
-The kit gives no gate-to-body rating, so gate to body is held to the gate-to-source rating in accumulation, where the oxide takes all of it. Resistors are not judged. The bench prints the excess at zero input (`zero_excess_CLASS_v`), the excess during the arm change (`switch_excess_v`), the excess that the drive adds beyond the larger of the rating and the zero-input level (`rf_excess_CLASS_v` up to the rated input of 16 dBm, and `rf_excess_NNdbm_v` at each step), the largest forward bias of any body junction (`body_forward_v`), the highest step at which nothing is added (`safe_input_dbm`), the supply current, and for each off stack its split (`split_MIDDLE`, the smaller share of the stack's swing that one device holds at 16 dBm) with each device's gate-to-source, gate-to-drain, drain-to-source and junction peaks. The row `stress_rf` holds `rf_excess_v` at 0 V at every corner.
+The kit gives no gate-to-body rating, so gate to body is held to the gate-to-source rating in accumulation, where the oxide takes all of it. Resistors are not judged. The bench prints the excess at zero input (`zero_excess_CLASS_v`), the excess during the arm change (`switch_excess_v`), the excess that the drive adds beyond the larger of the rating and the zero-input level (`rf_excess_CLASS_v` up to the rated input of 16 dBm, and `rf_excess_NNdbm_v` at each step), the largest forward bias of any body junction (`body_forward_v`) and the highest step with every body junction within the model range (`body_forward_safe_dbm`), the highest step at which nothing is added (`safe_input_dbm`), the supply current, and for each off stack its split (`split_MIDDLE`, the smaller share of the stack's swing that one device holds at 16 dBm) with each device's gate-to-source, gate-to-drain, drain-to-source and junction peaks. The row `stress_rf` holds `rf_excess_v` at 0 V at every corner.
 
 Every switch position is a stack of two devices, the one at the swinging end 1.2 times and the other 0.85 times twice the width of a single device, so each holds about half of the swing that a single device held. The same `signoff run` gives, on the extracted core:
 
@@ -212,17 +212,49 @@ Every switch position is a stack of two devices, the one at the swinging end 1.2
 
 Figures are rf_excess_v in volts up to 16 dBm. In the normal range and in boosted receive every device stays within its rating up to the 18 dBm top step at every corner but ff_hot. The splits of the off stacks lie between 0.448 and 0.480, and the device at the quiet end holds the larger share, so the 1.2 to 0.85 sizing slightly overshoots an even split.
 
-At ff_hot the specification's supply of 1.98 V already puts 0.03 V over the 1.95 V rating on the gate oxide of every on switch device and every 1.8 V device across the supply, with no RF at all. The gate of an on device follows the mean of its drain and source, so the RF current's drop across the channel adds to its gate-to-source voltage on one half-cycle: 0.017 V at 4 dBm and 0.050 V at 16 dBm. The row stays open there after three recorded attempts:
+At ff_hot the specification's supply of 1.98 V already puts 0.03 V over the 1.95 V rating on the gate oxide of every on switch device and every 1.8 V device across the supply, with no RF at all. The gate of an on device follows the mean of its drain and source, so the RF current's drop across the channel adds to its gate-to-source voltage on one half-cycle: 0.017 V at 4 dBm and 0.050 V at 16 dBm. The specification keeps the on gates at VDD, and only a gate level below VDD near the top of the supply would meet the row, so it stays open there, printed as unmet and out of reach. `make stress-rf-attempts` runs each of three attempts at ff_hot in a scratch copy of a committed tree and writes its record:
 
-| Attempt | Excess at ff_hot, 16 dBm | Run |
+| Attempt | Largest rf_excess_v at ff_hot, both ranges and modes | Record |
 |---|---|---|
-| Equal stacks (560 and 200 um) with 10 and 20 kohm gate feeds | 0.042 V | stacked schematic, outside the project |
-| Unequal stacks (680 and 480 um, 240 and 170 um), 10 kohm series gate feeds on the schematic and 8 and 10 kohm as drawn | 0.048 V on the schematic, 0.050 V extracted | stacked schematic, and the sign-off run above |
-| Gate feeds of 20 and 40 kohm on every device | 0.052 and 0.072 V | stacked schematic, outside the project |
+| Equal stacks (560 and 200 um) with 10 and 20 kohm gate feeds, schematic | 0.034 V | `records/stress_rf/attempt1.txt` |
+| Unequal stacks as drawn (680 and 480 um, 240 and 170 um) | 0.039 V on the schematic, 0.050 V extracted | `records/stress_rf/attempt2.txt` |
+| Gate feeds of 20 and 40 kohm on every device, schematic | 0.044 and 0.063 V | `records/stress_rf/attempt3.txt` |
 
 A larger feed resistance makes it worse, because the cause is the channel drop and not the feed. The highest TX input at which every device stays within its rating is 18 dBm in the normal range and 17 dBm in the boosted range at tt, ss_cold, ss_hot and fs_cold, with VNEG at its -1.2 V limit, and 18 dBm at ANT in receive in both ranges. These are the absolute maximum inputs of the datasheet. Before the stacks, the boosted range held only 12 dBm, and the single off device in receive went 0.39 V over its rating at 16 dBm at tt.
 
-A second deck, `bench/stress_rail.sp` (`make blocks`), judges the whole circuit from 4.6 to 6.4 us of a boosted run with the rail regulating and a TXEN change, with no RF. Its figures below were taken before the stacks. The pump, level-shifter and body-driver devices (g5v0d10v5) keep at least 2.2 V of margin at tt and ff_hot. The clamp and switch devices stay within their ratings at tt and go 0.03 V over at ff_hot, from the supply, and the clock detector 0.08 V at ff_hot. Internal stack nodes of `comp` (the SR latch's lower NMOS node up to 2.45 V and the input pair's drains down to -0.72 V) and of the synthesised logic (down to -1.41 V) go past the 1.8 V ratings in that run, by up to 0.77 V in `comp` and 2.9 V in the logic at ff_hot. The logic's nodes float from the run's start with `uic`, and the comparator's are not yet explained, so the case stands in `signoff/pending`.
+The RF inputs are rated against the supply by `make rated-supply`, outside CI: `stress` at ff and ss at 70 C (`bench/rated.toml`, the core extracted as in the sign-off) with VDD stepped from 1.80 to 1.98 V in 0.02 V steps, in both ranges and both modes. `doc/rated_supply.csv` (generated, from commit 4e7389b) gives each case's zero-input excess and the excess at 16 dBm. 16 dBm holds every rating up to 1.90 V in every case, and in the normal range at ff to 1.92 V; at 1.92 V the boosted range at ff is 0.020 V over, and at 1.98 V every case 0.030 to 0.050 V over. The datasheet therefore rates the RF inputs for VDD up to 1.90 V, and the ff_hot rows at 1.98 V are measured at a supply where the RF inputs are not rated.
+
+A second deck, `bench/stress_rail.sp` (`make blocks`), judges the whole circuit from 4.6 to 6.4 us of a boosted run with the rail regulating and an arm change each way, with no RF, at reltol 1e-4: at the default 1e-3 a long step flipped the SR latch of `comp` at ff_hot and left its stack node 1 V above VDD, which the tighter run does not show. One run of it at tt, ff_hot and ss_cold on commit 49df66c (the core extracted, the rest from schematics) gave:
+
+| Figure | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| Excess of any g5v0d10v5 device (pump, level shifters, body drivers, park switches) (V) | 0 | 0 | 0 |
+| Largest junction forward bias outside the logic (V) | 0.253 | 0.290 | 0.207 |
+| Excess of any 1.8 V device outside the logic and `comp` (V) | 0 | 0.072 (clock detector, from the supply) | 0 |
+| Excess in `comp`, the SR latch's lower NMOS, drain to source (V) | 0.096 | 0.301 | 0 |
+| Excess in the synthesised logic (V) | 0.319 | 0.444 | 0.121 |
+| Junction forward bias in the synthesised logic (V) | 0.487 | 0.410 | 0.464 |
+
+The largest forward bias outside the logic is a drain of the pump-phase level shifter. Before the 55 fF MIMs on the drains of its input pair, `comp` took those drains to -0.72 V every cycle (`doc/failures.rst`). The logic's figures come from internal nodes of the standard cells, which float from the run's `uic` start, and the SR latch's lower stack node dips to -0.25 V at ff_hot, so the case stands in `signoff/pending`.
+
+## Hot switching
+
+`bench/stress_hot.sp` keeps a constant 2.42 GHz drive on through the control's sequence: at TX from transmit (mode 1) or at ANT from receive (mode 0), through 50 ohm from 5 ns, on `rf_front` with both arm drivers. The arm drivers' ON and PARK inputs step at the control's clock edges, 100 ns apart, as `ctrl` makes them (`tb/ctrl_tb.sv` checks that sequence on the RTL; the deck does not run the synthesised netlist): the home arm off and both parked at 200 ns, the other arm on at 300 ns, the home arm released at 400 ns, the same back from 600 ns, and at 900 ns a disable, which turns the arm off and parks both at once. EN falling and the clock detector's reset after a clock stop both reset `ctrl` in that way. VNEG stays at its level after the disable, the worst case for the drivers' wells. `tools/measure/stress.py --hot` judges every terminal pair of every kit device in four windows: the steady home state with the drive on (120 to 195 ns), each change from its first edge to 100 ns after the release, the other state, and the disabled state. It prints the largest excess that the change adds over the larger of the pair's rating and its own peak in the steady state (`hot_excess_v`, with its parts for the changes, the other state and the disabled state), the steady state's own excess (`steady_excess_v`), the time after each arm's command at which every device is back within that floor (`hot_recover_ns`, 0 when nothing is added), and the largest forward bias of a body junction (`hot_body_forward_v`). Each level is its own run.
+
+`make hot-rating`, outside CI, steps each case down 1 dB from its steady rating until the change adds nothing, at the five corners. `doc/hot_rating.csv` (generated, from commit ec8b150, the core extracted) records every run; the highest level at which the change adds nothing, in dBm:
+
+| Case | tt | ss_cold | ss_hot | ff_hot | fs_cold |
+|---|---|---|---|---|---|
+| Normal range, TX driven | 14 | 18 | 18 | under 14 (0.178 V at 14) | 18 |
+| Boosted range, TX driven | 14 | 17 | 17 | under 14 (0.181 V at 14) | 17 |
+| Normal range, ANT driven | 18 | 18 | 18 | under 14 (0.053 V at 14) | 18 |
+| Boosted range, ANT driven | 18 | 17 | 18 | under 14 (0.067 V at 14) | 17 |
+
+With the series stacks parked at VSS while both arms are off, a drive at ANT adds nothing up to 18 dBm in the normal range and 17 dBm in the boosted range at every corner but ff_hot. Above that, at 18 dBm in the boosted range, ss_cold and fs_cold add 0.008 and 0.013 V for a moment after the new arm's command, and every device is back within its floor 116.4 and 117.6 ns after it. In transmit the cause is a state, not an edge: the TX shunt is on in receive, in the all-off cycle and while disabled, so a PA held on across a change drives into it, and its bottom device's gate at VDD meets the swing of its drain. At tt that is within the rating to 14 dBm (0.008 V over at 15 dBm), at the 1.62 V corners to 18 dBm. At ff_hot the supply alone puts the on gates 0.03 V over, and the PA's swing adds 0.15 V at 14 dBm at TX; at ANT the on devices' channel drop adds 0.02 to 0.05 V.
+
+The datasheet gives 14 dBm at TX and 17 dBm at ANT as the hot-switching rating, and asks the user to hold TX at or below 14 dBm from a change of TXEN, EN or BOOST until READY. READY rises at the earliest one whole cycle after the release, 200 ns after the new arm's command at 10 MHz; at the rating no device leaves its floor at all at tt, ss_cold, ss_hot and fs_cold, and above it at ANT the last device is back 82 ns before READY can rise. The row `hot_switch`, of the project's own, runs `stress_hot` at the rating in the boosted range, where the parking acts, at every corner in CI, and holds `hot_excess_v` at 0 V. It is missed at ff_hot and stands in `signoff/pending`.
+
+The rating falls as VDD rises, because the on TX shunt's gate sits at VDD. `make hot-rating-rated` runs the same search at ff and ss at 70 C on the rated supply of 1.90 V (`bench/rated.toml`), TX from 12 dBm in 2 dB steps. `doc/hot_rating_rated.csv` (generated, from commit 7da19f7) gives 4 dBm at TX in both ranges at ff and in the normal range at ss, and 2 dBm in the boosted range at ss (0.0002 V over at 4 dBm); at ANT, 18 dBm in the normal range and 16 dBm in the boosted range at both. So the 14 dBm at TX holds for VDD up to 1.8 V; up to the rated 1.90 V the PA must be at or below 2 dBm, in practice off, across a change.
 
 ## Rail budget of an arm change
 
@@ -240,7 +272,7 @@ The reservoir is therefore 100 pF, and the flying capacitors grew from 2 to 3 pF
 
 ## RF model
 
-`model/` is a lumped network of the front end on numpy and scikit-rf (`model/README.md` gives its equations). At ANT it holds `ant_esd` (C1, the diodes and their wiring) and the 100 fF pad estimate, then the 1.6 nH coil with the series resistance of a Q of 15 at 2.42 GHz, then the switch as the branches of its three-port admittance at 2.42 GHz: each series device is 1/Ron when on and Coff when off, and each shunt device, C2 and the wells the same way. It gives the 3-port S-parameters in both states, and from them both losses, both isolations, both S11 and the receive noise figure, NF = 10 log10(1 + (L - 1) T / 290 K) at the corner's physical temperature. The compression figure is the conduction onset of the weaker off device, Vpk = (Vth(Vbs) - VNEG) / (1 - k_gate) with Vbs = VNEG + (1 - k_body) Vpk, so it is a lower bound of the 1-dB point. The same follow ratios give the TX input at which an off device reaches the 1.95 V rating from gate or body to drain (the model does not judge the body forward bias, which the `stress` bench does).
+`model/` is a lumped network of the front end on numpy and scikit-rf (`model/README.md` gives its equations). At ANT it holds `ant_esd` (C1, the diodes and their wiring) and the 100 fF pad estimate, then the 1.6 nH coil with the series resistance of a Q of 15 at 2.42 GHz, then the switch as the branches of its three-port admittance at 2.42 GHz: each series device is 1/Ron when on and Coff when off, and each shunt device, C2 and the wells the same way. It gives the 3-port S-parameters in both states, and from them both losses, both isolations, both S11 and the receive noise figure, NF = 10 log10(1 + (L - 1) T / 290 K) at the corner's physical temperature. The compression figure is the conduction onset of the weaker off device, Vpk = (Vth(Vbs) - VNEG) / (1 - k_gate) with Vbs = VNEG + (1 - k_body) Vpk, so it is a lower bound of the 1-dB point. The same follow ratios give the TX input at which an off device reaches the 1.95 V rating from gate or body to drain (the model leaves out the body forward bias, which the `stress` bench prints).
 
 The `model` bench simulates the block decks `bench/model_switch.sp`, `model_follow.sp`, `model_esd.sp` and `model_turnon.sp` at the corner on the extracted `rf_switch` and `ant_esd` with the schematic arm drivers, writes their parameters to `params.json` in its run folder, runs the model on them, and simulates `rf_front` with both arm drivers (`bench/model_front.sp`) for the transistor receive loss. Figures from the same `signoff run`, on parameters from the extracted core:
 
