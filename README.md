@@ -224,13 +224,13 @@ A larger feed resistance makes it worse, because the cause is the channel drop a
 
 The RF inputs are rated against the supply by `make rated-supply`, outside CI: `stress` at ff and ss at 70 C (`bench/rated.toml`, the core extracted as in the sign-off) with VDD stepped from 1.80 to 1.98 V in 0.02 V steps, in both ranges and both modes. `doc/rated_supply.csv` (generated, from commit 4e7389b) gives each case's zero-input excess and the excess at 16 dBm. 16 dBm holds every rating up to 1.90 V in every case, and in the normal range at ff to 1.92 V; at 1.92 V the boosted range at ff is 0.020 V over, and at 1.98 V every case 0.030 to 0.050 V over. The datasheet therefore rates the RF inputs for VDD up to 1.90 V, and the ff_hot rows at 1.98 V are measured at a supply where the RF inputs are not rated.
 
-A second deck, `bench/stress_rail.sp` (`make blocks`), judges the whole circuit from 4.6 to 6.4 us of a boosted run with the rail regulating and an arm change each way, with no RF, at reltol 1e-4: at the default 1e-3 a long step flipped the SR latch of `comp` at ff_hot and left its stack node 1 V above VDD, which the tighter run does not show. One run of it at tt, ff_hot and ss_cold on commit 49df66c (the core extracted, the rest from schematics) gave:
+A second deck, `bench/stress_rail.sp` (`make blocks`), judges the whole circuit from 4.6 to 6.4 us of a boosted run with the rail regulating and an arm change each way, with no RF, at reltol 1e-4: at the default 1e-3 a long step flipped the SR latch of `comp` at ff_hot and left its stack node 1 V above VDD, which the tighter run does not show. One run of it at tt, ff_hot and ss_cold on commit 8edd50e (the core extracted, the rest from schematics) gave, from the `block` lines of its logs:
 
 | Figure | tt | ff_hot | ss_cold |
 |---|---|---|---|
 | Excess of any g5v0d10v5 device (pump, level shifters, body drivers, park switches) (V) | 0 | 0 | 0 |
 | Largest junction forward bias outside the logic (V) | 0.253 | 0.290 | 0.207 |
-| Excess of any 1.8 V device outside the logic and `comp` (V) | 0 | 0.072 (clock detector, from the supply) | 0 |
+| Excess of any 1.8 V device outside the logic and `comp` (V) | 0 | 0.072 (clock detector); 0.033 and 0.030 in the switch and the clamp, from the supply | 0 |
 | Excess in `comp`, the SR latch's lower NMOS, drain to source (V) | 0.096 | 0.301 | 0 |
 | Excess in the synthesised logic (V) | 0.319 | 0.444 | 0.121 |
 | Junction forward bias in the synthesised logic (V) | 0.487 | 0.410 | 0.464 |
@@ -258,7 +258,7 @@ The rating falls as VDD rises, because the on TX shunt's gate sits at VDD. `make
 
 ## Rail budget of an arm change
 
-An arm change passes through "both arms off" for one cycle. Receive to transmit turns off the RX series stack in the first cycle and the TX shunt stack in the next, and transmit to receive does the mirror, so both directions dump the same charge into VNEG before the pump's first transfer. The charge below was measured with current monitors on the stacked schematic, outside the project, and the rise is that charge with two cycles of divider current over the rail's whole capacitance.
+An arm change passes through "both arms off" for one cycle. Before the parking, receive to transmit turned off the RX series stack in the first cycle and the TX shunt stack in the next, and transmit to receive did the mirror, so both directions dumped the same charge into VNEG before the pump's first transfer. The table below is that budget, from before the parking. The charge below was measured with current monitors on the stacked schematic, outside the project, and the rise is that charge with two cycles of divider current over the rail's whole capacitance.
 
 | Corner | Series stack off (pC) | Shunt stack off (pC) | Rise on 50 pF | Rise on 100 pF |
 |---|---|---|---|---|
@@ -268,7 +268,9 @@ An arm change passes through "both arms off" for one cycle. Receive to transmit 
 | ff_hot | 4.37 | 1.71 | 142 mV | 75 mV |
 | fs_cold | 3.75 | 1.48 | 121 mV | 64 mV |
 
-The reservoir is therefore 100 pF, and the flying capacitors grew from 2 to 3 pF to keep the settling time. `boost` prints the measured rise of each change (`rail_step_rx_tx_mv`, `rail_step_tx_rx_mv`). On the stacked schematic the receive-to-transmit rise fell from 130 to 75 mV at tt and from 163 to 93 mV at ff_hot. The transmit-to-receive figure reads lower, because the rail has not recovered from the first change by then. Over 16 mismatch samples at ff_hot, run once outside CI on the stacked schematic, vneg_high lay between -0.957 and -0.910 V and vneg_low between -1.065 and -1.013 V.
+The reservoir is therefore 100 pF, and the flying capacitors grew from 2 to 3 pF to keep the settling time. `boost` prints the measured rise of each change (`rail_step_rx_tx_mv`, `rail_step_tx_rx_mv`). On the stacked schematic the receive-to-transmit rise fell from 130 to 75 mV at tt and from 163 to 93 mV at ff_hot.
+
+With the parking, the off-going series stack's gates and bodies go to VSS, not to VNEG, so only the new arm's shunt stack dumps its charge into the rail, and the off arm's stack draws its own from the rail one cycle after the new arm is on, when it is released. The sign-off run of commit 49df66c (extracted core) gives a receive-to-transmit rise of 42.6 mV at tt, 35.5 at ss_cold, 46.6 at ss_hot, 65.0 at ff_hot and 51.0 at fs_cold, and 22 to 65 mV over the 16 tt samples; the transmit-to-receive rise is 26 to 42 mV. The transmit-to-receive figure reads lower, because the rail has not recovered from the first change by then. Over 16 mismatch samples at ff_hot, run once outside CI on the stacked schematic, vneg_high lay between -0.957 and -0.910 V and vneg_low between -1.065 and -1.013 V.
 
 ## RF model
 
