@@ -46,6 +46,11 @@ cready ready 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(en) v(txen) v(boost) v(xdut.vneg) v(xdut.tx_gs) v(xdut.rx_gs) v(ready) v(antenv) v(txenv) v(ant_src) v(tx_src) v(ant) v(rx) v(vdd)
+* Gear integration. With the trapezoidal rule a 2 to 3 ns step in a quiet half-cycle rang, and
+* two of ctrl's flops (charge_seen, pump_phase) flipped with no clock edge, which cleared READY at
+* tt. Gear damps that ringing, and the 2.42 GHz tones too: the loss checks here read about
+* 0.17 dB high, so they are pessimistic. boost keeps the trapezoidal rule for the function row.
+option method=gear
 tran 10n 49.1u uic
 let supply = v(vdd)
 let en = v(en)

@@ -144,5 +144,8 @@ Whole circuit
 Operating point of the whole circuit
    The operating point of the whole circuit failed through gmin and source stepping, and the transient operating point that ngspice falls back to ran for over ten minutes. The whole-circuit benches start from initial conditions (``uic``) with the supply present and the clamp trigger charged, so no operating point is needed. The control logic is reset by EN low and the clock detector at the start of each run.
 
+Flops flipped by a long trapezoidal step
+   In one sign-off run the ``system`` deck failed "boosted receive" at tt: READY fell 1.25 us after the change to receive and stayed low for 0.75 us with no pin change. Saving ctrl's registers in the same run showed ``charge_seen`` and ``pump_phase`` falling in single 2 to 3 ns steps in the middle of a clock half-cycle, with no clock edge, while DEC and the registers rang by 0.03 V from step to step, the trapezoidal rule's ringing. ngspice with the same deck gave another trajectory in a plain shell, so the flip depends on rounding. The ``system`` deck now runs with Gear integration, which passes every check at tt; it damps the tones by about 0.17 dB, so its loss checks are pessimistic. ``stress_rail`` runs at reltol 1e-4 for the same kind of flip in comp's SR latch.
+
 Planted fault out of the model range
    The first planted fault gave the RX series device its per-finger width as the total width. Its fingers then fell under the smallest width that the PDK models bin, so ngspice stopped with no model instead of showing a loss, and the fault was not caught. The planted slip is now a channel length of 1.5 um for 0.15 um, which simulates and misses rx_loss (1.78 dB at ss_cold).

@@ -317,7 +317,7 @@ Every bench is a plain ngspice deck in `bench/` that prints the figure names of 
 | `stress` | Same circuit, an arm change at 2 ns, then TX (mode 1) or ANT (mode 0) driven in steps from 4 to 18 dBm after 130 ns with no drive | the rating figures of Device ratings |
 | `boost` | Whole `domas`, EN rising at 0.2 us in boosted receive, TXEN to transmit at 10.2 us and back at 11.0 us, current averaged from 12.0 to 13.8 us (from 1 us after the last TXEN edge, once the pump has recovered the rail), a -10 dBm tone from ANT to RX from 13.85 us to the end at 13.91 us, measured over its last 40 ns (97 periods) | settle_us, vneg_high_v, vneg_low_v (from 10 us after EN), idd_ua, rx_loss_db, rail_step_rx_tx_mv and rail_step_tx_rx_mv (the rail's rise within 0.7 us of each TXEN edge over its mean in the cycle before) |
 | `startup` | Whole `domas`, VDD ramped from 0 in 20 us with EN and BOOST high, and .ic setting both arms' level-shifter latches toward "on" at the start of the ramp | errors: arms joined, rail out of its window 10 us after VDD reaches 1.62 V, READY high in a wrong state, READY low at the end |
-| `system` | Whole `domas` through normal and boosted receive and transmit, a 10 dBm transmit burst, BOOST 1 to 0 to 1 and a 4 us stop of CLK (judged from 2 us into it, after the clock detector has dropped CLK_OK and the rail switch has grounded the rail), with tones | errors, one for each failed step |
+| `system` | Whole `domas` through normal and boosted receive and transmit, a 10 dBm transmit burst, BOOST 1 to 0 to 1 and a 4 us stop of CLK (judged from 2 us into it, after the clock detector has dropped CLK_OK and the rail switch has grounded the rail), with tones, under Gear integration (`doc/failures.rst`), whose damping puts its loss checks about 0.17 dB high | errors, one for each failed step |
 | `stress_hot` | `rf_front` with both arm drivers, a constant drive at TX from transmit (mode 1) or at ANT from receive (mode 0) at `hot_dbm` from 5 ns, through an arm change and back and a disable, with the arm drivers' ON and PARK inputs stepped at the control's clock edges | hot_excess_v and its parts, steady_excess_v, hot_recover_ns, hot_body_forward_v (see Hot switching) |
 | `rf_switch_ron` | `rf_switch` alone, 1 mA from COM into each grounded arm with its series gate at VDD | ron_tx_ohm, ron_rx_ohm, ron_ohm |
 | `ant_esd_leak` | `ant_esd` alone, ANT at -1.6 and +1.6 V DC | leak_neg_ua, leak_pos_ua, leak_ua |
