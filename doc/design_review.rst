@@ -195,12 +195,12 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - K5
      - The whole-circuit runs waited behind each other, and ``system`` set the critical path.
      - Minor
-     - ``signoff`` starts the runs in the order of the rows and has no key to change it (pending, as a tool limit). The clock stop of ``system`` is 4 us instead of 30 us, judged from 2 us into it, so its deck runs 49 us instead of 75 us.
-     - CI's own time
+     - ``signoff`` starts the runs in the order of the rows and has no key to change it (pending, as a tool limit). The clock stop of ``system`` is 4 us instead of 30 us, judged from 2 us into it, so its deck runs 49 us instead of 75 us. Gear integration, which the deck now needs, made the run 772 s against 677 s before.
+     - CI's own time: 1334 s (22.2 minutes) on a clean clone of commit 389701a, ``system`` ending last at 1208 s of the rows
    * - L1
      - A READY rule cannot guard a drive at ANT, and the boosted all-off state with the series gates at VNEG held only about 14 dBm there. The same open COM follows EN falling or a clock loss.
      - Serious
-     - Each ``arm_drv`` has a PARK input (``park_sw``: two g5v0d10v5 NMOS in the VNEG p-well that switch the buffers' low rail to VSS or VNEG). ``ctrl`` parks both series stacks for the all-off cycle and while disabled, and releases the off arm one cycle after the new arm is on; ``tb/ctrl_tb.sv`` checks PARK in the all-off cycle and in reset, never with an arm on. ``stress_hot`` now adds nothing at 18 dBm at ANT in the normal range at every corner but ff_hot, and at 17 dBm in the boosted range. The receive-to-transmit rail step of ``boost`` fell from 75 to 43 mV at tt. ``stress_rail`` and ``cp_neg_junction`` keep every g5v0d10v5 device within its rating and every junction outside the logic within 0.3 V forward.
+     - Each ``arm_drv`` has a PARK input (``park_sw``: two g5v0d10v5 NMOS in the VNEG p-well that switch the buffers' low rail to VSS or VNEG). ``ctrl`` parks both series stacks for the all-off cycle and while disabled, and releases the off arm one cycle after the new arm is on; ``tb/ctrl_tb.sv`` checks PARK in the all-off cycle and in reset, never with an arm on. ``stress_hot`` now adds nothing at 18 dBm at ANT in the normal range at every corner but ff_hot, and at 17 dBm in the boosted range. The receive-to-transmit rail step of ``boost`` fell from 75 to 43 mV at tt and from 93 to 65 mV at ff_hot. ``stress_rail`` and ``cp_neg_junction`` keep every g5v0d10v5 device within its rating and every junction outside the logic within 0.3 V forward.
      - ``stress_hot``, ``boost``, the logic bench and ``make blocks``
    * - L3
      - "Rated for supplies up to 1.95 V" was untrue at 1.95 V, where an on gate already sits at its rating with no drive.
@@ -210,5 +210,5 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - L4
      - CI under 20 minutes could not hold with everything added.
      - Serious
-     - CI runs one hot-switching case per corner at the stated rating (row ``hot_switch``); the level searches, the rated supply and the stress_rf attempts are recorded make targets. The ``system`` deck is shorter (K5).
-     - CI's own time
+     - CI runs one hot-switching case per corner at the stated rating (row ``hot_switch``); the level searches, the rated supply and the stress_rf attempts are recorded make targets. The ``system`` deck is shorter (K5). The README gives each bench's measured time.
+     - CI's own time: 1334 s on a clean clone of commit 389701a, under 30 minutes and 2.2 minutes over the 20-minute aim

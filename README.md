@@ -19,36 +19,37 @@ The core (`rf_switch`, `ant_esd` and `rail_clamp`) is drawn in Magic, every posi
 
 ## Results
 
-The figures below come from one `signoff run signoff/domas.toml` of this version (`spec/values.csv` keeps its figures, and `spec/run.txt` names the run), on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high), ff_hot (1.98 V, 70 C, low) and fs_cold (fs, 1.62 V, 0 C, high resistors and low capacitors). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
+The figures below come from the `signoff run signoff/domas.toml` of one clean-clone `.ci/run` of commit 389701a, which differs from this version only in the README and the generated datasheet (`spec/values.csv` keeps its figures, and `spec/run.txt` names the run), on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high), ff_hot (1.98 V, 70 C, low) and fs_cold (fs, 1.62 V, 0 C, high resistors and low capacitors). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| rx_loss, receive insertion loss (dB) | at most 1.5 | 0.535 | 0.575 | 0.633 | 0.542 | 0.531 | sparam |
+| rx_loss, receive insertion loss (dB) | at most 1.5 | 0.534 | 0.575 | 0.633 | 0.541 | 0.530 | sparam |
 | s11_rx, antenna S11 in receive (dB) | at most -10 | -21.2 | -19.3 | -18.9 | -23.3 | -21.9 | sparam |
 | s11_tx, antenna S11 in transmit (dB) | at most -10 | -21.2 | -19.3 | -18.9 | -23.3 | -21.9 | sparam |
-| iso_ant_tx, ANT to TX isolation in receive (dB) | at least 20 | 35.7 | 34.5 | 32.9 | 35.6 | 34.7 | sparam |
+| iso_ant_tx, ANT to TX isolation in receive (dB) | at least 20 | 35.7 | 34.5 | 32.9 | 35.7 | 34.7 | sparam |
 | ip1db_boost, VNEG -0.8 V (dBm) | at least 10 | 22.3 | 22.2 | 21.6 | 22.3 | 22.1 | compress |
 | ip1db_boost_stretch (dBm) | at least 13, stretch | 22.3 | 22.2 | 21.6 | 22.3 | 22.1 | compress |
 | ip1db_normal, VNEG 0 (dBm) | at least 5, tt only | 20.4 | | | | | compress |
-| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.942 | -0.946 | -0.947 | -0.939 | -0.933 | boost |
-| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.021 | -1.017 | -1.014 | -1.036 | -1.013 | boost |
-| vneg_settle, EN to rail in window (us) | at most 10 | 3.67 | 4.37 | 4.26 | 3.46 | 4.77 | boost |
-| idd_boost, boosted supply current (uA) | at most 80, tt only | 10.5 | | | | | boost |
-| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.541 | 0.579 | 0.632 | 0.550 | 0.535 | boost |
+| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.961 | -0.956 | -0.962 | -0.946 | -0.953 | boost |
+| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.030 | -1.016 | -1.021 | -1.037 | -1.015 | boost |
+| vneg_settle, EN to rail in window (us) | at most 10 | 3.67 | 4.38 | 4.27 | 3.46 | 4.77 | boost |
+| idd_boost, boosted supply current (uA) | at most 80, tt only | 15.5 | | | | | boost |
+| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.540 | 0.578 | 0.632 | 0.549 | 0.534 | boost |
 | function_tt, failed steps of the mode sequence | 0, tt only | 0 | | | | | system |
 | startup, failed power-up checks | 0 | 0 | 0 | 0 | 0 | 0 | startup |
 | stress_rf, excess over a device rating added by the RF drive up to 16 dBm (V), own row | at most 0 | 0 | 0 | 0 | 0.050 | 0 | stress |
-| model_agreement, model against transistors, receive loss (dB) | at most 0.3 | 0.0006 | 0.0007 | 0.0006 | 0.0006 | 0.0005 | model |
-| model_rx_loss, model receive loss (dB), own row | at most 1.5 | 0.534 | 0.575 | 0.632 | 0.541 | 0.530 | model |
+| hot_switch, excess over a device rating added by an arm change or a disable under 14 dBm at TX or 17 dBm at ANT, boosted (V), own row | at most 0 | 0 | 0 | 0 | 0.181 | 0 | stress_hot |
+| model_agreement, model against transistors, receive loss (dB) | at most 0.3 | 0.0009 | 0.0008 | 0.0019 | 0.0012 | 0.0006 | model |
+| model_rx_loss, model receive loss (dB), own row | at most 1.5 | 0.533 | 0.574 | 0.631 | 0.540 | 0.530 | model |
 | logic_bench, failed checks of the RTL bench | 0 | 0 | | | | | logic |
 | logic_reset, unknown outputs of the gate netlist after reset | 0 | 0 | | | | | logic |
-| flow_setup, worst setup slack, slow Liberty, 5% derate (ns) | at least 0 | 27.344 | | | | | flow |
-| flow_hold, worst hold slack, fast Liberty, 5% derate (ns) | at least 0 | 0.469 | | | | | flow |
+| flow_setup, worst setup slack, slow Liberty, 5% derate (ns) | at least 0 | 27.361 | | | | | flow |
+| flow_hold, worst hold slack, fast Liberty, 5% derate (ns) | at least 0 | 0.477 | | | | | flow |
 | flow_route, routing violations | 0 | 0 | | | | | flow |
 
-The stress_rf row is missed at ff_hot only and stays in `signoff/pending` (see Device ratings). Every other row is met.
+The stress_rf and hot_switch rows are missed at ff_hot only and stay in `signoff/pending` (see Device ratings and Hot switching); stress_rf is printed as out of reach with its three records. Every other row is met.
 
-The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.984 and -0.927 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.068 and -1.009 V (vneg_low_mismatch).
+The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.975 and -0.941 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.076 and -1.005 V (vneg_low_mismatch).
 
 Every compression point is found within the 24 dBm of the bench. Figures outside a row's corners are printed for information. The logic and flow rows have no process corner, so they stand under tt. The model rows come from the model on parameters simulated on the extracted core, the logic rows from the RTL and its gate netlist, and the flow rows from the routed database.
 
@@ -212,6 +213,8 @@ Every switch position is a stack of two devices, the one at the swinging end 1.2
 
 Figures are rf_excess_v in volts up to 16 dBm. In the normal range and in boosted receive every device stays within its rating up to the 18 dBm top step at every corner but ff_hot. The splits of the off stacks lie between 0.448 and 0.480, and the device at the quiet end holds the larger share, so the 1.2 to 0.85 sizing slightly overshoots an even split.
 
+The body junctions stay within the 0.3 V of the models' range up to 10 dBm in the normal range at every corner, and up to 13 dBm in the boosted range (14 dBm at tt and ss_cold, 15 dBm at fs_cold), from `body_forward_safe_dbm` in the same run. Above that the switch devices' bodies forward-bias on the RF peaks, 0.47 to 0.50 V by 16 dBm in the normal range and 0.33 to 0.41 V in the boosted range (`body_forward_v`). No row judges this: 0.3 V is where the kit's models stop being valid, not a damage limit, and the forward-biased n+ to p-well junction under the deep n-well is the emitter of a vertical npn that the models leave out. The datasheet gives these levels beside the voltage ratings as the limit of the models' validity, so the voltage ratings above 10 and 13 dBm rest on the models outside that range.
+
 At ff_hot the specification's supply of 1.98 V already puts 0.03 V over the 1.95 V rating on the gate oxide of every on switch device and every 1.8 V device across the supply, with no RF at all. The gate of an on device follows the mean of its drain and source, so the RF current's drop across the channel adds to its gate-to-source voltage on one half-cycle: 0.017 V at 4 dBm and 0.050 V at 16 dBm. The specification keeps the on gates at VDD, and only a gate level below VDD near the top of the supply would meet the row, so it stays open there, printed as unmet and out of reach. `make stress-rf-attempts` runs each of three attempts at ff_hot in a scratch copy of a committed tree and writes its record:
 
 | Attempt | Largest rf_excess_v at ff_hot, both ranges and modes | Record |
@@ -270,7 +273,7 @@ An arm change passes through "both arms off" for one cycle. Before the parking, 
 
 The reservoir is therefore 100 pF, and the flying capacitors grew from 2 to 3 pF to keep the settling time. `boost` prints the measured rise of each change (`rail_step_rx_tx_mv`, `rail_step_tx_rx_mv`). On the stacked schematic the receive-to-transmit rise fell from 130 to 75 mV at tt and from 163 to 93 mV at ff_hot.
 
-With the parking, the off-going series stack's gates and bodies go to VSS, not to VNEG, so only the new arm's shunt stack dumps its charge into the rail, and the off arm's stack draws its own from the rail one cycle after the new arm is on, when it is released. The sign-off run of commit 49df66c (extracted core) gives a receive-to-transmit rise of 42.6 mV at tt, 35.5 at ss_cold, 46.6 at ss_hot, 65.0 at ff_hot and 51.0 at fs_cold, and 22 to 65 mV over the 16 tt samples; the transmit-to-receive rise is 26 to 42 mV. The transmit-to-receive figure reads lower, because the rail has not recovered from the first change by then. Over 16 mismatch samples at ff_hot, run once outside CI on the stacked schematic, vneg_high lay between -0.957 and -0.910 V and vneg_low between -1.065 and -1.013 V.
+With the parking, the off-going series stack's gates and bodies go to VSS, not to VNEG, so only the new arm's shunt stack dumps its charge into the rail, and the off arm's stack draws its own from the rail one cycle after the new arm is on, when it is released. The sign-off run of Results (commit 389701a, extracted core) gives a receive-to-transmit rise of 42.6 mV at tt, 35.5 at ss_cold, 46.6 at ss_hot, 65.0 at ff_hot and 51.0 at fs_cold, against 75 and 93 mV at tt and ff_hot before the parking, and 22 to 65 mV over the 16 tt samples; the transmit-to-receive rise is 26 to 42 mV at the five corners and 10 to 59 mV over the samples. The transmit-to-receive figure reads lower, because the rail has not recovered from the first change by then. Over 16 mismatch samples at ff_hot, run once outside CI on the stacked schematic, vneg_high lay between -0.957 and -0.910 V and vneg_low between -1.065 and -1.013 V.
 
 ## RF model
 
@@ -280,17 +283,17 @@ The `model` bench simulates the block decks `bench/model_switch.sp`, `model_foll
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | fs_cold |
 |---|---|---|---|---|---|
-| rx_loss_error_db, model against transistors (dB) | 0.0006 | 0.0007 | 0.0006 | 0.0006 | 0.0005 |
-| Model receive loss (dB) | 0.534 | 0.574 | 0.632 | 0.541 | 0.530 |
-| Model receive noise figure (dB) | 0.508 | 0.490 | 0.671 | 0.597 | 0.463 |
-| Series Ron (ohm) and Coff (fF) | 2.69, 156 | 2.99, 163 | 3.63, 168 | 2.86, 148 | 2.79, 169 |
-| TX shunt stack split | 0.458 | 0.459 | 0.459 | 0.459 | 0.455 |
-| TX shunt top device k_gate, k_body | 0.424, 0.388 | 0.438, 0.407 | 0.463, 0.425 | 0.442, 0.395 | 0.437, 0.407 |
-| Conduction onset, VNEG 0 (dBm) | 14.9 | 15.8 | 15.0 | 14.1 | 15.7 |
+| rx_loss_error_db, model against transistors (dB) | 0.0009 | 0.0008 | 0.0019 | 0.0012 | 0.0006 |
+| Model receive loss (dB) | 0.533 | 0.574 | 0.631 | 0.540 | 0.530 |
+| Model receive noise figure (dB) | 0.507 | 0.489 | 0.670 | 0.596 | 0.462 |
+| Series Ron (ohm) and Coff (fF) | 2.69, 156 | 2.99, 163 | 3.63, 167 | 2.86, 148 | 2.79, 169 |
+| TX shunt stack split | 0.459 | 0.459 | 0.459 | 0.460 | 0.455 |
+| TX shunt top device k_gate, k_body | 0.423, 0.388 | 0.427, 0.398 | 0.405, 0.383 | 0.416, 0.372 | 0.434, 0.404 |
+| Conduction onset, VNEG 0 (dBm) | 15.0 | 15.8 | 14.9 | 14.1 | 15.7 |
 | Conduction onset, VNEG -0.8 V (dBm) | 23.0 | 23.4 | 23.1 | 22.5 | 23.5 |
-| TX input at the rating, VNEG -1.2 V (dBm) | 17.9 | 18.0 | 18.0 | 17.6 | 18.1 |
+| TX input at the rating, VNEG -1.2 V (dBm) | 17.8 | 18.0 | 18.0 | 17.6 | 18.1 |
 
-The agreement is close because the decks and `rf_front` share their netlists, and the model's only approximation is to hold the branch elements constant over the band. Each device of an off stack holds its share of the stack's swing, and the onset and rating limit are the lowest over the four devices (`model/README.md`). In the normal range the onset lies 5.5 dB under the transistor 1-dB point at tt (14.9 against 20.4 dBm). In the boosted range the transistor point (21.6 to 22.3 dBm) does not move with VNEG, so something that the model leaves out (the ESD diodes at ANT or the on devices) compresses first, and the onset lies above it. The rating limit at VNEG -1.2 V, 17.6 to 18.1 dBm, agrees with the `stress` bench, whose highest step within every rating in boosted transmit is 17 dBm. `make model-sweeps` writes the loss, isolation and noise figure from 2.0 to 2.9 GHz at every corner, the onset against VNEG from -0.8 to -1.2 V and the rating-limited TX input into `doc/model/`, with `doc/model_band.png` and `doc/model_compression.png`. Those files were written before the stacks and are not yet regenerated.
+The agreement is close because the decks and `rf_front` share their netlists, and the model's only approximation is to hold the branch elements constant over the band. Each device of an off stack holds its share of the stack's swing, and the onset and rating limit are the lowest over the four devices (`model/README.md`). In the normal range the onset lies 5.4 dB under the transistor 1-dB point at tt (15.0 against 20.4 dBm). In the boosted range the transistor point (21.6 to 22.3 dBm) does not move with VNEG, so something that the model leaves out (the ESD diodes at ANT or the on devices) compresses first, and the onset lies above it. The rating limit at VNEG -1.2 V, 17.6 to 18.1 dBm, agrees with the `stress` bench, whose highest step within every rating in boosted transmit is 17 dBm. `make model-sweeps` writes the loss, isolation and noise figure from 2.0 to 2.9 GHz at every corner, the onset against VNEG from -0.8 to -1.2 V and the rating-limited TX input into `doc/model/`, with `doc/model_band.png` and `doc/model_compression.png`. Those files were written before the stacks and are not yet regenerated.
 
 ## Control logic checks
 
@@ -393,11 +396,21 @@ Negative supply currents flow back into VDD. The leakage stays under 1 uA at eve
 
 ## Run time
 
-The whole-circuit benches dominate the CI time. `signoff` starts the runs in the order of the rows, so the tt `system` run, the longest, waits for the 20 `boost` runs ahead of it. `[spice] options = "klu"` ran the tt `boost` deck in 206 s against 320 s with ngspice's default solver, with the same figures to four digits. Two changes of this version shortened the runs: the merged fingers of the drawn switch and clamp (170 fewer transistor instances, 28.2 s against 32.4 s for the first 3 us of the tt `boost` deck, side by side on two cores) and the 60 ns tone at the end of `boost` (10,650 time points against 12,271). A `signoff run signoff/domas.toml` on this machine took 1893 s for its rows before them and 1106 s after them, though the machine's speed also varied by up to a third between runs within the hour.
+One run of `.ci/run` on a clean clone of commit 389701a, with an empty HOME, took 1334 s (22.2 minutes) of wall time on 8 cores and exited 0. `signoff run signoff/domas.toml` took 1254 s of it (1214 s for its rows and 39 s for the three faults), and the three analog configurations 6 to 17 s each. The time of each bench below comes from the file times of its run folders in that run (from the start of each ngspice run to its measurement log, counted from the first run's start); the commands `model`, `logic` and `flow` are not timed this way.
+
+| Bench | Runs | Longest run (s) | Sum of runs (s) | Started (s) | Ended (s) |
+|---|---|---|---|---|---|
+| `sparam` | 15 | 1 | 7 | 0 | 1 |
+| `compress` | 6 | 7 | 37 | 1 | 8 |
+| `boost` (5 corners and 16 tt samples) | 21 | 226 | 4384 | 4 | 637 |
+| `system` (tt) | 1 | 772 | 772 | 435 | 1208 |
+| `startup` | 5 | 325 | 1549 | 437 | 940 |
+| `stress_hot` | 10 | 62 | 484 | 669 | 874 |
+| `stress` | 20 | 12 | 225 | 836 | 910 |
+
+`signoff` starts the runs in the order of the rows that need them, locked rows first, and has no key to start the longest first (pending, as a tool limit), so the tt `system` run, the longest, waits 435 s for the `boost` runs ahead of it and sets the critical path. Its deck is shorter than before: the clock stop lasts 4 us, judged from 2 us into it, instead of 30 us, so the deck runs 49 us instead of 75 us. Gear integration, which `system` now needs (`doc/failures.rst`), takes more steps, so the run took 772 s against 677 s for the 75 us deck in the clean-clone run before. `[spice] options = "klu"` ran the tt `boost` deck in 206 s against 320 s with ngspice's default solver, with the same figures to four digits, and the merged fingers of the drawn switch and clamp and the 60 ns tone at the end of `boost` shortened the runs before.
 
 Two other speed-ups were tried on the tt runs and dropped. A clock stop made of two counted pulse trains, which leaves the solver free to take long steps in the 30 us stop of `system`, made that run slower: it had not finished after 1500 s, against 858 s for the deck as it is, though with more runs beside it. ngspice's device bypass (`.options bypass=1`) ran the first 3 us of `boost` 7 to 30% faster, which is within this machine's spread from run to run, and it moved idd_boost by 1.2 uA, so it is not used. The supply current of `boost` moves by about 1 uA between runs that differ only in the solver's steps anyway, because one pump transfer more or less in its 2 us window is about 0.8 uA.
-
-One run of `.ci/run` on a clean clone of commit 3fffe6f, which differs from this version only in the README, the design documents and one test made parametric, with an empty HOME, took 1633 s (27.2 minutes) of wall time on 8 cores, over the 20-minute aim. `signoff run signoff/domas.toml` took 1559 s of it (1524 s for its rows and 34 s for the three faults), and the three analog configurations 8 to 19 s each. The fifth corner, the stacked switch (16 merged devices in place of 8) and the longer `stress` and `compress` decks added about 8 minutes against the run before them.
 
 ## Documents
 
