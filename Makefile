@@ -173,13 +173,17 @@ model-sweeps: deps netlist layout
 	signoff sim signoff/domas.toml model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out build/model
 	$(PYTHON) -m model.sweeps build/model --corners $(MODEL_CORNERS)
 
+# the commit a recorded run is made from, and whether the tree held changes beside its output $(1)
+tree_name = commit $(shell git rev-parse HEAD)$(shell git diff --quiet HEAD -- . ':!$(1)' || echo ' with uncommitted changes')
+
 # hot-switching rating: stress_hot stepped down from each state's steady rating at every corner,
 # recorded in doc/hot_rating.csv, outside CI (HOT_JOBS searches at once)
 HOT_JOBS ?= 4
 HOT_FLOOR ?= 10
 hot-rating: deps netlist layout ctrl
 	rm -rf build/hot_rating
-	$(PYTHON) tools/hot_rating.py --jobs $(HOT_JOBS) --floor $(HOT_FLOOR) --out build/hot_rating --csv doc/hot_rating.csv
+	$(PYTHON) tools/hot_rating.py --jobs $(HOT_JOBS) --floor $(HOT_FLOOR) --out build/hot_rating --csv doc/hot_rating.csv \
+	  --tree "$(call tree_name,doc/hot_rating.csv)"
 
 # the same search at ff and ss at 70 C on the rated supply (doc/rated_supply.csv), outside CI,
 # in 2 dB steps, TX from 12 dBm: above 1.8 V the PA's swing across the on TX shunt meets a gate at VDD
@@ -187,7 +191,8 @@ RATED_VDD ?= 1.90
 hot-rating-rated: deps netlist layout ctrl
 	rm -rf build/hot_rating_rated
 	$(PYTHON) tools/hot_rating.py --config bench/rated.toml --corners ff_70,ss_70 --vdd $(RATED_VDD) \
-	  --jobs $(HOT_JOBS) --tx-from 12 --step 2 --floor 2 --out build/hot_rating_rated --csv doc/hot_rating_rated.csv
+	  --jobs $(HOT_JOBS) --tx-from 12 --step 2 --floor 2 --out build/hot_rating_rated --csv doc/hot_rating_rated.csv \
+	  --tree "$(call tree_name,doc/hot_rating_rated.csv)"
 
 # the three attempts of stress_rf at ff_hot, each in a scratch copy of the committed tree, outside CI;
 # the records in records/stress_rf name the commit, so the tree must be committed first
@@ -261,7 +266,6 @@ stress-rf-attempt3:
 
 # RF inputs rated against the supply: stress at ff and ss at 70 C with VDD stepped, outside CI
 RATED_OUT ?= /tmp/ratings/rated
-TREE_NAME = commit $(shell git rev-parse HEAD)$(shell git diff --quiet HEAD -- . ':!doc/rated_supply.csv' || echo ' with uncommitted changes')
 RATED_CORNERS := ff_70 ss_70
 RATED_SUPPLIES := 1.80 1.82 1.84 1.86 1.88 1.90 1.92 1.94 1.96 1.98
 
@@ -273,7 +277,7 @@ rated-supply: netlist layout ctrl
 	    -j $(SIM_JOBS) --out $$out; test $$? -le 1 || exit 1; \
 	  find $$out -name stress.raw -delete; \
 	done; done
-	$(PYTHON) tools/rated_supply.py $(RATED_OUT) doc/rated_supply.csv --tree "$(TREE_NAME)"
+	$(PYTHON) tools/rated_supply.py $(RATED_OUT) doc/rated_supply.csv --tree "$(call tree_name,doc/rated_supply.csv)"
 
 test: deps
 	$(PYTHON) -m pytest -q tests

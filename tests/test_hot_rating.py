@@ -21,26 +21,47 @@ hot_body_forward_v = 0.49
 """
 
 
-def test_figures_of_a_log():
-    figures = hot_rating.figures_from_log(LOG)
+DECK = """* run at tt, 1.8 V, 27 C
+.param vdd=1.8
+.param mode=1
+.param vneg=-1.2
+"""
+
+
+def run_folder(tmp_path, log):
+    """A signoff sim folder holding one stress_hot run with the given log."""
+    case = tmp_path / "spec" / "stress_hot" / "tt_mode_1_vneg_-1.2"
+    case.mkdir(parents=True)
+    (case / "run.sp").write_text(DECK)
+    (case / "post.log").write_text(log)
+    return str(tmp_path)
+
+
+def test_figures_of_a_run(tmp_path):
+    figures = hot_rating.read_run(run_folder(tmp_path, LOG))
     assert figures["hot_excess_v"] == pytest.approx(0.012)
     assert figures["hot_recover_ns"] == pytest.approx(3.5)
     assert figures["hot_excess_disabled_v"] == pytest.approx(0.004)
 
 
-def test_garbled_figure_fails():
+def test_garbled_figure_fails(tmp_path):
     with pytest.raises(hot_rating.SearchError):
-        hot_rating.figures_from_log(LOG.replace("= 0.012\nhot_excess_other", "= 0.0x2\nhot_excess_other"))
+        hot_rating.read_run(run_folder(tmp_path, LOG.replace("= 0.012\nhot_excess_other", "= 0.0x2\nhot_excess_other")))
 
 
-def test_missing_figure_fails():
+def test_missing_figure_fails(tmp_path):
     with pytest.raises(hot_rating.SearchError, match="hot_recover_ns"):
-        hot_rating.figures_from_log(LOG.replace("hot_recover_ns = 3.5\n", ""))
+        hot_rating.read_run(run_folder(tmp_path, LOG.replace("hot_recover_ns = 3.5\n", "")))
 
 
-def test_nan_figure_fails():
+def test_nan_figure_fails(tmp_path):
     with pytest.raises(hot_rating.SearchError):
-        hot_rating.figures_from_log(LOG.replace("hot_excess_v = 0.012", "hot_excess_v = nan"))
+        hot_rating.read_run(run_folder(tmp_path, LOG.replace("hot_excess_v = 0.012", "hot_excess_v = nan")))
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(hot_rating.SearchError):
+        hot_rating.read_run(str(tmp_path))
 
 
 @pytest.mark.parametrize("levels", [[17, 16, 15, 14], [14, 15, 16, 17]])

@@ -310,6 +310,7 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
             continue
         zero.setdefault(kind, 0.0)
         added.setdefault(kind, [0.0] * len(drive))
+        block = by_block.setdefault(block_of(path), {"excess": (0.0, "none"), "forward": (-math.inf, "none")})
         for pair, quantity, rating, is_forward in pairs(kind, nodes, volts):
             at_zero = float(np.max(quantity[zero_mask]))
             peaks = [float(np.max(quantity[mask])) for _, mask in drive]
@@ -317,7 +318,6 @@ def measure(devices, vectors, rated_dbm, settled=0.0):
                 during = float(np.max(quantity[early])) - max(rating, at_zero)
                 if during > worst_switch[0]:
                     worst_switch = (during, f"{kind} {path} {pair}")
-            block = by_block.setdefault(block_of(path), {"excess": (0.0, "none"), "forward": (-math.inf, "none")})
             if is_forward:
                 if at_zero > block["forward"][0]:
                     block["forward"] = (at_zero, f"{path} {pair}")
