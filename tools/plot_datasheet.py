@@ -22,17 +22,23 @@ TOUCHSTONE = "doc/touchstone"
 MODEL = "doc/model"
 
 
-def run_note(bench):
-    """Name the netlists and the commit of a signoff sim run of signoff/domas.toml."""
-    source = datasheet.bench_source(datasheet.load_config("signoff/domas.toml"), bench)
-    core = source.split(", schematic")[0]
+def tree_commit():
+    """The commit of the tree, read once before any plot is written, so that the plots already
+    written do not make the later ones read a changed tree."""
     commit = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True)
     if commit.returncode != 0:
         raise waveform.MeasureError("git describe failed, so the run cannot be named")
-    return f"{core}, signoff sim at tt, {commit.stdout.strip()}"
+    return commit.stdout.strip()
 
 
-def rail(out):
+def run_note(bench, commit):
+    """Name the netlists and the commit of a signoff sim run of signoff/domas.toml."""
+    source = datasheet.bench_source(datasheet.load_config("signoff/domas.toml"), bench)
+    core = source.split(", schematic")[0]
+    return f"{core}, signoff sim at tt, {commit}"
+
+
+def rail(out, commit):
     path = f"{RUNS}/domas.sim.boost/spec/boost/tt/boost.txt"
     print(f"plot rail from {path}", flush=True)
     data = waveform.load(path, ["en", "vneg", "readyout"])
@@ -45,14 +51,14 @@ def rail(out):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="center right")
-    axes[0].set_title(f"Boosted receive from EN, TXEN toggled at 10.2 and 11.0 us\n({run_note('boost')})", fontsize=8)
+    axes[0].set_title(f"Boosted receive from EN, TXEN toggled at 10.2 and 11.0 us\n({run_note('boost', commit)})", fontsize=8)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
 
-def compress(out):
+def compress(out, commit):
     figure, axis = plt.subplots(figsize=(7.5, 5))
     for vneg, label in (("0.0", "normal range, VNEG 0 V"), ("-0.8", "boosted range, VNEG -0.8 V")):
         path = f"{RUNS}/domas.sim.compress/spec/compress/tt_vneg_{vneg}/compress.txt"
@@ -65,7 +71,7 @@ def compress(out):
     axis.axhline(1.0, color="grey", linestyle="--")
     axis.set_xlabel("available input power at TX (dBm)")
     axis.set_ylabel("gain drop from small signal (dB)")
-    axis.set_title(f"TX to ANT compression at 2.42 GHz\n({run_note('compress')})", fontsize=8)
+    axis.set_title(f"TX to ANT compression at 2.42 GHz\n({run_note('compress', commit)})", fontsize=8)
     axis.grid(alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -160,10 +166,11 @@ def model_sweeps(out):
 
 if __name__ == "__main__":
     try:
+        tree = tree_commit()
         sparams("tt", "doc/sparam_tt.png")
         sparams("ss_hot", "doc/sparam_ss_hot.png")
-        rail("doc/rail_boost_tt.png")
-        compress("doc/compress_tt.png")
+        rail("doc/rail_boost_tt.png", tree)
+        compress("doc/compress_tt.png", tree)
         model_sweeps("doc/model_sweeps.png")
     except (waveform.MeasureError, datasheet.DatasheetError, OSError, ValueError, KeyError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
