@@ -396,7 +396,7 @@ Negative supply currents flow back into VDD. The leakage stays under 1 uA at eve
 
 ## Run time
 
-One run of `.ci/run` on a clean clone of commit 389701a, with an empty HOME, took 1334 s (22.2 minutes) of wall time on 8 cores and exited 0. `signoff run signoff/domas.toml` took 1254 s of it (1214 s for its rows and 39 s for the three faults), and the three analog configurations 6 to 17 s each. The time of each bench below comes from the file times of its run folders in that run (from the start of each ngspice run to its measurement log, counted from the first run's start); the commands `model`, `logic` and `flow` are not timed this way.
+One run of `.ci/run` on a clean clone of commit 389701a, with an empty HOME, took 1334 s (22.2 minutes) of wall time on 8 cores and exited 0. `signoff run signoff/domas.toml` took 1254 s of it (1214 s for its rows and 39 s for the three faults), and the three analog configurations 6 to 17 s each. A second clean-clone run, of commit 1c68c4d, which changes only how the recorded searches and plots name their tree, the plots themselves and the documents, took 1531 s (25.5 minutes), 1445 s of it for `signoff/domas.toml`, with the same verdicts; the 197 s between the two runs is this machine's spread from run to run. The time of each bench below comes from the file times of its run folders in that run (from the start of each ngspice run to its measurement log, counted from the first run's start); the commands `model`, `logic` and `flow` are not timed this way.
 
 | Bench | Runs | Longest run (s) | Sum of runs (s) | Started (s) | Ended (s) |
 |---|---|---|---|---|---|
