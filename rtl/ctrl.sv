@@ -25,20 +25,33 @@ module ctrl (
     localparam logic [1:0] IGNORE_CYCLES = 2'd3;
     localparam logic [4:0] RAIL_CYCLES = 5'd16;
 
+    // A boosted arm change waits this long after the last one unless the rail is back at target
+    localparam logic [2:0] HOLD_CYCLES = 3'd4;
+
+    // Longest runs of one decision that READY survives: a pump running flat out from the lowest
+    // regulated level stays above -1.2 V for REQUEST_RUNS transfers, and the rail decays for
+    // TARGET_RUNS cycles without a request
+    localparam logic [4:0] REQUEST_RUNS = 5'd4;
+    localparam logic [4:0] TARGET_RUNS = 5'd16;
+
     logic       reset_n_raw;
     logic       reset_n;
     logic [1:0] reset_sync;
-    logic [2:0] txen_sync;
-    logic [2:0] boost_sync;
+    logic [1:0] txen_sync;
+    logic [1:0] boost_sync;
     logic       txen_synced;
     logic       boost_synced;
-    logic       mode_change;
 
     logic [1:0] arm;
     logic [1:0] arm_wanted;
     logic [1:0] arm_next;
     logic       arm_reached;
+    logic       arm_settled;
+    logic       arm_moving;
+    logic       change_allowed;
+    logic [2:0] settle_count;
     logic       parked;
+    logic       parked_next;
 
     logic       pump_enable;
     logic       rail_ground;
@@ -47,11 +60,15 @@ module ctrl (
     logic [1:0] ignore_count;
     logic       dec_valid;
     logic       charge_seen;
-    logic [4:0] rail_count;
+    logic [4:0] count;
     logic       ready_state;
     logic       pump_phase;
     logic       ready_hold;
     logic       ready_rise;
+    logic       last_dec;
+    logic       run_on;
+    logic       stalled;
+    logic       stall_seen;
 
     // Release reset on a clock edge; EN or CLK_OK low asserts it at once
     assign reset_n_raw = EN & CLK_OK;
@@ -65,13 +82,12 @@ module ctrl (
     // Synchronise the mode inputs; the chains run through reset so that they
     // already hold the pin levels when reset is released
     always_ff @(posedge CLK) begin
-        txen_sync  <= {txen_sync[1:0], TXEN};
-        boost_sync <= {boost_sync[1:0], BOOST};
+        txen_sync  <= {txen_sync[0], TXEN};
+        boost_sync <= {boost_sync[0], BOOST};
     end
 
     assign txen_synced  = txen_sync[1];
     assign boost_synced = boost_sync[1];
-    assign mode_change  = (txen_sync[2] ^ txen_synced) | (boost_sync[2] ^ boost_synced);
 
     // Arm state, through off for one cycle on every change
     assign arm_wanted  = txen_synced ? ARM_TRANSMIT : ARM_RECEIVE;
@@ -80,7 +96,8 @@ module ctrl (
     always_comb
         if (arm == arm_wanted)   arm_next = arm;
         else if (arm == ARM_OFF) arm_next = arm_wanted;
-        else                     arm_next = ARM_OFF;
+        else if (change_allowed) arm_next = ARM_OFF;
+        else                     arm_next = arm;
 
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) arm <= ARM_OFF;
@@ -92,12 +109,27 @@ module ctrl (
     // Park both arms while off, and the off arm until one cycle after the new arm is on.
     // Each PARK is the one register gated by the inverse of its own arm's enable. At any
     // edge only one input of the gate changes, or both rise together, so neither can glitch.
+    assign parked_next = (arm_next == ARM_OFF) | (arm == ARM_OFF);
+
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) parked <= 1'b1;
-        else          parked <= (arm_next == ARM_OFF) | (arm == ARM_OFF);
+        else          parked <= parked_next;
 
     assign TX_PARK = parked & ~TX_ON;
     assign RX_PARK = parked & ~RX_ON;
+
+    // Count cycles since the arms or the parking last moved. Each move dumps charge into the rail,
+    // so while the pump runs the next change waits for an at-target decision taken after the last
+    // move, or for HOLD_CYCLES.
+    assign arm_moving = (arm_next != arm) | (parked_next != parked);
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n)                        settle_count <= 3'd0;
+        else if (arm_moving)                 settle_count <= 3'd0;
+        else if (settle_count < HOLD_CYCLES) settle_count <= settle_count + 3'd1;
+
+    assign change_allowed = ~pump_enable | (settle_count >= HOLD_CYCLES) |
+                            ((settle_count != 3'd0) & dec_valid & ~dec_sample);
 
     // Rail switch and pump enable: released before pumping, pumping stopped first
     always_ff @(posedge CLK or negedge reset_n)
@@ -139,29 +171,53 @@ module ctrl (
 
     assign PUMP_PH = pump_phase;
 
-    // Count cycles with the rail switch on, saturating so that any start state ends at 16
-    always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n)                      rail_count <= 5'd0;
-        else if (!rail_ground)             rail_count <= 5'd0;
-        else if (rail_count < RAIL_CYCLES) rail_count <= rail_count + 5'd1;
-        else                               rail_count <= RAIL_CYCLES;
+    // Count cycles with the rail switch on, saturating so that any start state ends at 16. In
+    // the boosted range the same counter counts runs of one valid decision from READY's rise;
+    // a run longer than its limit means a stalled loop (VREF lost or beyond the pump's reach,
+    // or a stopped pump).
+    // A run continues while the decision repeats. READY falls at its limit, so the count never
+    // passes TARGET_RUNS in the boosted range.
+    assign run_on   = (count != 5'd0) & (dec_sample == last_dec);
+    assign stalled  = ready_state & dec_valid & run_on & (count >= (dec_sample ? REQUEST_RUNS : TARGET_RUNS));
 
-    // Remember a request for charge since ungating or the last mode change
     always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n)                        charge_seen <= 1'b0;
-        else if (!pump_enable | mode_change) charge_seen <= 1'b0;
-        else if (dec_valid & dec_sample)     charge_seen <= 1'b1;
+        if (!reset_n)                     count <= 5'd0;
+        else if (rail_ground)             count <= (count < RAIL_CYCLES) ? count + 5'd1 : RAIL_CYCLES;
+        else if (ready_state & dec_valid) count <= run_on ? count + 5'd1 : 5'd1;
+        else                              count <= 5'd0;
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) last_dec <= 1'b1;
+        else          last_dec <= dec_sample;
+
+    // The wanted arm is on and released. A change of TXEN clears it at once, and a change of
+    // BOOST stops the pump or opens the rail switch, so READY clears on any mode change.
+    assign arm_settled = arm_reached & ~parked;
+
+    // Remember a stall until the arms change or the pump stops
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n)                         stall_seen <= 1'b0;
+        else if (!pump_enable | !arm_settled) stall_seen <= 1'b0;
+        else if (stalled)                     stall_seen <= 1'b1;
+
+    // Remember a request for charge since ungating, the last arm change or a stall. After a stall
+    // only a request that follows an at-target decision counts, because the run that a VREF step
+    // breaks says nothing of the rail.
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n)                                                charge_seen <= 1'b0;
+        else if (!pump_enable | !arm_settled | stalled)              charge_seen <= 1'b0;
+        else if (dec_valid & dec_sample & (~stall_seen | ~last_dec)) charge_seen <= 1'b1;
 
     // Ready: rail grounded 16 cycles, or a fresh at-target decision after a request. It is
     // held off until the arms have been released for a whole cycle, because the arm drivers
-    // need that cycle to settle.
-    assign ready_hold = arm_reached & ~mode_change & ~parked &
-                        (boost_synced ? (dec_valid & charge_seen) : (rail_count == RAIL_CYCLES));
+    // need that cycle to settle, and cleared by a stall until the rail regulates again.
+    assign ready_hold = arm_settled &
+                        (boost_synced ? (dec_valid & charge_seen) : (rail_ground & (count == RAIL_CYCLES)));
     assign ready_rise = boost_synced ? (~dec_sample) : 1'b1;
 
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) ready_state <= 1'b0;
-        else          ready_state <= ready_hold & (ready_state | ready_rise);
+        else          ready_state <= ready_hold & ~stalled & (ready_state | ready_rise);
 
     assign READY = ready_state;
 

@@ -7,19 +7,26 @@ module ctrl_tb;
     // Clock and bounds, in cycles of CLK
     localparam real PERIOD              = 100.0;
     localparam int  ARM_CYCLES          = 4;
+    localparam int  HOLD_CYCLES         = 4;
     localparam int  RELEASE_CYCLES      = 5;
     localparam int  NORMAL_READY_CYCLES = 21;
     localparam int  FALLING_READY_CYCLES = 12;
     localparam int  RISING_READY_CYCLES = 40;
+    localparam int  RESTORED_READY_CYCLES = 70;
     localparam int  BOOSTED_LIMIT_CYCLES = 150;
     localparam int  STEADY_CYCLES       = 10;
     localparam int  RANDOM_STARTS       = 500;
     localparam int  DISABLE_TESTS       = 60;
     localparam int  MAX_PRINTED         = 40;
+    localparam int  TOGGLE_CYCLES       = 60;
+    localparam int  STALL_CYCLES        = 24;
 
     // Rail model
     localparam real VDD          = 1.8;
     localparam real VREF         = 1.0;
+    localparam real ARM_ON_DUMP  = 4.0e-12;
+    localparam real RELEASE_DUMP = 1.5e-12;
+    localparam real HELD_LEVEL   = -1.3;
     localparam real FLY_CAP      = 3.0e-12;
     localparam real RAIL_CAP     = 100.0e-12;
     localparam real DIVIDER_OHMS = 500.0e3;
@@ -48,6 +55,16 @@ module ctrl_tb;
 
     // Bench state
     real        vneg = 0.0;
+    real        vref_pin = VREF;
+    logic       pump_stopped = 1'b0;
+    logic       rail_held = 1'b0;
+    logic       rail_watch = 1'b0;
+    logic       fault_active = 1'b0;
+    int         hold_bound = 0;
+    int         rising_bound = RISING_READY_CYCLES;
+    int         arm_changes = 0;
+    logic       ready_judged = 1'b1;
+    real        vneg_change_high = -10.0;
     real        vneg_low = 10.0;
     real        vneg_high = -10.0;
     logic       comp_latch = 1'b1;
@@ -101,21 +118,40 @@ module ctrl_tb;
 
     // Rail: the divider and leakage charge it, the rail switch grounds it
     always #(RAIL_TICK) begin
-        vneg = vneg + (VREF - vneg) / DIVIDER_OHMS * RAIL_TICK * 1.0e-9 / RAIL_CAP;
+        vneg = vneg + (vref_pin - vneg) / DIVIDER_OHMS * RAIL_TICK * 1.0e-9 / RAIL_CAP;
         if (vneg < 0.0) vneg = vneg + LEAK_AMPS * RAIL_TICK * 1.0e-9 / RAIL_CAP;
         if (RAIL_GND === 1'b1) vneg = vneg * $exp(-RAIL_TICK * 1.0e-9 / (SWITCH_OHMS * RAIL_CAP));
-        if (READY === 1'b1 && BOOST && boost_pipe[2] && settled && !disabled) begin
+        if (rail_held) vneg = HELD_LEVEL;
+        if (READY === 1'b1 && BOOST && boost_pipe[2] && settled && !disabled && ready_judged) begin
             if (!in_window(vneg))
                 fail($sformatf("READY high in the boosted range with the rail at %.3f V", vneg));
             if (vneg < vneg_low) vneg_low = vneg;
             if (vneg > vneg_high) vneg_high = vneg;
         end
+
+        // Hold the rail in its window from READY's first rise in the boosted range, READY high or not
+        if (!BOOST || !boost_pipe[2] || !settled || disabled || fault_active || RAIL_GND === 1'b1) rail_watch = 1'b0;
+        else if (!rail_watch && READY === 1'b1) rail_watch = 1'b1;
+        else if (rail_watch && !in_window(vneg)) begin
+            fail($sformatf("rail left its window at %.3f V with READY %b", vneg, READY));
+            rail_watch = 1'b0;
+        end
+        if (rail_watch && vneg > vneg_change_high) vneg_change_high = vneg;
     end
+
+    // Dump the new arm's shunt gate charge and the released arm's series gate charge into the rail
+    always @(posedge TX_ON or posedge RX_ON) begin
+        if (!depositing && vneg < 0.0) vneg = vneg + ARM_ON_DUMP / RAIL_CAP;
+        arm_changes++;
+    end
+
+    always @(negedge TX_PARK or negedge RX_PARK)
+        if (!depositing && vneg < 0.0) vneg = vneg + RELEASE_DUMP / RAIL_CAP;
 
     // Pump: each phase toggle shares the flying capacitor, charged to VDD, with the rail
     always @(PUMP_PH) begin
         if ((PUMP_PH === 1'b0 || PUMP_PH === 1'b1) && pump_known && !depositing) begin
-            vneg = (RAIL_CAP * vneg - FLY_CAP * VDD) / (RAIL_CAP + FLY_CAP);
+            if (!pump_stopped) vneg = (RAIL_CAP * vneg - FLY_CAP * VDD) / (RAIL_CAP + FLY_CAP);
             toggles++;
             if (disabled && $realtime > disabled_at)
                 fail("PUMP_PH toggled while disabled");
@@ -132,7 +168,7 @@ module ctrl_tb;
             decisions = 0;
         end else begin
             if (garbled_start && decisions < 2) comp_latch <= #(COMP_DELAY) (decisions == 0);
-            else                                comp_latch <= #(COMP_DELAY) ((VREF + vneg) / 2.0 > COMP_OFFSET);
+            else                                comp_latch <= #(COMP_DELAY) ((vref_pin + vneg) / 2.0 > COMP_OFFSET);
             decisions++;
         end
 
@@ -234,7 +270,7 @@ module ctrl_tb;
                 else if (TX_ON !== txen_pipe[2])
                     fail("READY high before the arm is reached");
                 if (boost_pipe[2]) begin
-                    if (!in_window(vneg))
+                    if (!in_window(vneg) && ready_judged)
                         fail($sformatf("READY high in the boosted range with the rail at %.3f V", vneg));
                     if (RAIL_GND !== 1'b0) fail("READY high in the boosted range with the rail switch on");
                 end else if (RAIL_GND !== 1'b1 || grounded_cycles < 16) begin
@@ -266,7 +302,7 @@ module ctrl_tb;
         int   bound = 0;
         real  previous = vneg;
         while (READY !== 1'b1) begin
-            if (count >= RELEASE_CYCLES && (TX_PARK !== 1'b0 || RX_PARK !== 1'b0)) begin
+            if (count >= RELEASE_CYCLES + hold_bound && (TX_PARK !== 1'b0 || RX_PARK !== 1'b0)) begin
                 fail($sformatf("%s: arm still parked %0d cycles after the change (TX_PARK %b RX_PARK %b)",
                                label, count, TX_PARK, RX_PARK));
                 return;
@@ -274,7 +310,7 @@ module ctrl_tb;
             if (BOOST) begin
                 if (entry < 0 && in_window(vneg)) begin
                     entry = count;
-                    bound = (previous > WINDOW_HIGH) ? FALLING_READY_CYCLES : RISING_READY_CYCLES;
+                    bound = (previous > WINDOW_HIGH) ? FALLING_READY_CYCLES : rising_bound;
                 end
                 if (entry >= 0 && count - entry >= bound) begin
                     fail($sformatf("%s: READY not high %0d cycles after the rail reached its window", label, bound));
@@ -305,16 +341,20 @@ module ctrl_tb;
         end
     endtask
 
-    // Check arms, rail switch and pump four cycles after a change, then READY
+    // Check arms, rail switch and pump four cycles after a change, or after the hold where the
+    // pump runs, then READY. A random start can hold twice, because the synchroniser's random
+    // state can ask for a change of its own before the pin's.
     task automatic expect_mode(string label);
-        wait_cycles(ARM_CYCLES);
+        hold_bound = !settled ? 2 * HOLD_CYCLES : (BOOST || dut.pump_enable !== 1'b0) ? HOLD_CYCLES : 0;
+        wait_cycles(ARM_CYCLES + hold_bound);
         settled = 1'b1;
         if (TX_ON !== TXEN || RX_ON !== !TXEN)
-            fail($sformatf("%s: arm not reached in %0d cycles (TX_ON %b RX_ON %b)", label, ARM_CYCLES, TX_ON, RX_ON));
+            fail($sformatf("%s: arm not reached in %0d cycles (TX_ON %b RX_ON %b)", label, ARM_CYCLES + hold_bound,
+                           TX_ON, RX_ON));
         if (RAIL_GND !== !BOOST || dut.pump_enable !== BOOST)
             fail($sformatf("%s: rail switch or pump wrong after %0d cycles (RAIL_GND %b pump %b)",
-                           label, ARM_CYCLES, RAIL_GND, dut.pump_enable));
-        wait_ready(label, ARM_CYCLES);
+                           label, ARM_CYCLES + hold_bound, RAIL_GND, dut.pump_enable));
+        wait_ready(label, ARM_CYCLES + hold_bound);
     endtask
 
     function automatic string mode_name(logic transmit, logic boosted);
@@ -413,8 +453,8 @@ module ctrl_tb;
         vneg = -1.3 + 1.6 * random_below(1001) / 1000.0;
         comp_latch = random_below(2);
         dut.reset_sync   = random_below(4);
-        dut.txen_sync    = random_below(8);
-        dut.boost_sync   = random_below(8);
+        dut.txen_sync    = random_below(4);
+        dut.boost_sync   = random_below(4);
         dut.arm          = random_below(4);
         dut.parked       = random_below(2);
         dut.pump_enable  = random_below(2);
@@ -423,18 +463,100 @@ module ctrl_tb;
         dut.dec_sample   = random_below(2);
         dut.ignore_count = random_below(4);
         dut.pump_phase   = random_below(2);
-        dut.rail_count   = random_below(32);
+        dut.count        = random_below(32);
         dut.charge_seen  = random_below(2);
+        dut.settle_count = random_below(8);
+        dut.last_dec     = random_below(2);
+        dut.stall_seen   = random_below(2);
         dut.ready_state  = random_below(2);
         txen_pipe  = {3{TXEN}};
         boost_pipe = {3{BOOST}};
         if (dut.reset_sync[1]) starts_out_of_reset++;
-        grounded_cycles = (dut.rail_ground && dut.reset_sync[1]) ? (dut.rail_count < 16 ? dut.rail_count : 16) : 0;
+        grounded_cycles = (dut.rail_ground && dut.reset_sync[1]) ? (dut.count < 16 ? dut.count : 16) : 0;
         #1 depositing = 1'b0;
 
         // Count a start with both arms off as a power-up, off since long before
         if (arms_off) arms_off_since = -1.0e9;
         expect_mode(label);
+    endtask
+
+    // Toggle TXEN every two cycles in the boosted range; the rail must hold its window throughout
+    task automatic toggle_case(logic transmit);
+        string label = {"TXEN toggled every two cycles, ", mode_name(transmit, 1'b1)};
+        int    changes;
+        set_mode({1'b1, transmit});
+        expect_mode({label, ", before"});
+        vneg_change_high = -10.0;
+        changes = arm_changes;
+        for (int index = 0; index < TOGGLE_CYCLES / 2; index++) begin
+            TXEN = ~TXEN;
+            wait_cycles(2);
+        end
+        $display("logic bench: %s, %0d arm changes in %0d cycles, rail up to %.3f V", label,
+                 arm_changes - changes, TOGGLE_CYCLES, vneg_change_high);
+        expect_mode(label);
+    endtask
+
+    // Stall the loop with READY high; READY must fall within STALL_CYCLES, before the rail leaves
+    // its window where the loop is what moves it, stay low while the stall lasts, and rise again
+    // once the loop regulates
+    task automatic stall_case(int kind, logic transmit);
+        string names [4] = '{"VREF lost", "VREF beyond the pump's reach", "pump stopped", "rail held below its window"};
+        string label = $sformatf("%s, %s", names[kind], mode_name(transmit, 1'b1));
+        int    count = 0;
+        set_mode({1'b1, transmit});
+        expect_mode({label, ", before"});
+
+        fault_active = 1'b1;
+        case (kind)
+            0: vref_pin = 0.0;
+            1: vref_pin = 1.8;
+            2: pump_stopped = 1'b1;
+            3: begin
+                ready_judged = 1'b0;
+                rail_held = 1'b1;
+            end
+        endcase
+        while (READY === 1'b1 && count < STALL_CYCLES) begin
+            if (kind != 3 && !in_window(vneg))
+                fail($sformatf("%s: rail at %.3f V with READY high", label, vneg));
+            wait_cycles(1);
+            count++;
+        end
+        if (READY === 1'b1) fail($sformatf("%s: READY still high %0d cycles after the stall", label, count));
+        else $display("logic bench: %s, READY fell %0d cycles after the stall, rail at %.3f V", label, count, vneg);
+
+        repeat (STALL_CYCLES) begin
+            wait_cycles(1);
+            if (READY === 1'b1) fail($sformatf("%s: READY high during the stall", label));
+        end
+
+        vref_pin = VREF;
+        pump_stopped = 1'b0;
+        rail_held = 1'b0;
+        fault_active = 1'b0;
+        ready_judged = 1'b1;
+
+        // From below the window READY waits for the rail to decay to its target and ask for charge
+        rising_bound = RESTORED_READY_CYCLES;
+        wait_ready({label, ", restored"}, 0);
+        rising_bound = RISING_READY_CYCLES;
+    endtask
+
+    // VREF outside its range but within the loop's reach; what READY does is printed, not judged
+    task automatic vref_case(real level);
+        set_mode(2'b10);
+        expect_mode($sformatf("VREF at %.2f V, before", level));
+        fault_active = 1'b1;
+        ready_judged = 1'b0;
+        vref_pin = level;
+        wait_cycles(100);
+        $display("logic bench: VREF at %.2f V, READY %b after 100 cycles with the rail at %.3f V", level, READY, vneg);
+        vref_pin = VREF;
+        wait_cycles(150);
+        fault_active = 1'b0;
+        ready_judged = 1'b1;
+        expect_mode($sformatf("VREF at %.2f V, restored", level));
     endtask
 
     initial begin
@@ -476,6 +598,20 @@ module ctrl_tb;
             garbled_decisions(mode[0]);
         end
         $display("logic bench: stale decision cases done, %0d failures", failures);
+
+        // Fast TXEN in the boosted range
+        toggle_case(1'b0);
+        toggle_case(1'b1);
+        $display("logic bench: TXEN toggle cases done, %0d failures", failures);
+
+        // Stalled loop with READY high
+        for (int kind = 0; kind < 4; kind++) begin
+            stall_case(kind, 1'b0);
+            stall_case(kind, 1'b1);
+        end
+        vref_case(0.7);
+        vref_case(1.25);
+        $display("logic bench: stall cases done, %0d failures", failures);
 
         // Disable at random points
         for (int index = 0; index < DISABLE_TESTS; index++) disable_test(index);
