@@ -25,8 +25,8 @@ rboost boost_src boost 200
 vtxen txen_src 0 pwl(0 0 10.2u 0 10.2002u {vdd} 11.0u {vdd} 11.0002u 0)
 rtxen txen_src txen 200
 
-* rf ports in 50 ohm, a -10 dBm tone into ANT for the last 60 ns, from 13.85 us
-vant ant_src 0 sin(0 0.2 2.42g 13.85u)
+* rf ports in 50 ohm, a -10 dBm tone into ANT for the last 60 ns, from 11.85 us
+vant ant_src 0 sin(0 0.2 2.42g 11.85u)
 rant ant_src ant 50
 rtx tx 0 50
 rrx rx 0 50
@@ -40,14 +40,19 @@ cready ready 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(xdut.vneg) i(vsup) v(ant_src) v(rx) v(ready)
-tran 10n 13.91u uic
+save v(en) v(xdut.vneg) i(vsup) v(ant_src) v(rx) v(ready) v(xdut.xctrl.dec_sample)
+* The standard cells' inner nodes move 1 to 5 fC, below ngspice's default charge tolerance of
+* 10 fC, so without a smaller one the step can pass over a flop's transition and the flop
+* captures the wrong value.
+option chgtol=1e-15
+tran 10n 11.91u uic
 let en = v(en)
 let vneg = v(xdut.vneg)
 let isup = i(vsup)
 let antsrc = v(ant_src)
 let rxout = v(rx)
 let readyout = v(ready)
-wrdata boost.txt en vneg isup antsrc rxout readyout
+let decision = v(xdut.xctrl.dec_sample)
+wrdata boost.txt en vneg isup antsrc rxout readyout decision
 .endc
 .end

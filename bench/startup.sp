@@ -36,6 +36,10 @@ cready ready 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(xdut.vneg) v(xdut.tx_gs) v(xdut.rx_gs) v(ready)
+* The standard cells' inner nodes move 1 to 5 fC, below ngspice's default charge tolerance of
+* 10 fC, so without a smaller one the step can pass over a flop's transition and the flop
+* captures the wrong value.
+option chgtol=1e-15
 tran 10n 31u uic
 let supply = v(vdd)
 let vneg = v(xdut.vneg)

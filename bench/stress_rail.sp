@@ -39,6 +39,10 @@ cready ready 0 20f
 set filetype=binary
 * reltol 1e-4: at the default 1e-3 a long step flipped comp's SR latch at ff_hot and left its
 * stack node 1 V above VDD, which the tighter run does not show
+* The standard cells' inner nodes move 1 to 5 fC, below ngspice's default charge tolerance of
+* 10 fC, so without a smaller one the step can pass over a flop's transition and the flop
+* captures the wrong value.
+option chgtol=1e-15
 option reltol=1e-4
 tran 10n 6.4u 4.6u uic
 write stress.raw

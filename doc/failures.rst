@@ -51,6 +51,18 @@ PA drive into the on TX shunt across a change
 Comparator input-pair drains below VSS
    In every cycle, as the tail of ``comp`` rose, the input pair (8 um, L 1.5 um) drew its added channel charge from its drains x1 and x2, which carried only 1 fF of wire once their resets let go. They fell to -0.72 V, forward-biasing the drains of the reset NMOS MR1 and MR2 (``stress_rail`` at tt, ff_hot and ss_cold). A 5 x 5 um MIM (about 55 fF) on each drain holds the dip to -0.10 V at tt, -0.14 V at ff_hot and -0.07 V at ss_cold in ``stress_rail``, and delays the decision by about 2.5 ns of the 50 ns half-cycle.
 
+Rail lost with READY high
+   Once READY was high in the boosted range, it needed only a valid decision and an earlier request to stay high. With VREF at 0 V, TAP sits at VNEG/2, the comparator never asks for charge, and the rail decays through the divider past -0.8 V with READY high; with VREF above its range the pump runs flat out past -1.2 V. ``ctrl`` now counts runs of one decision from READY's rise and clears READY when a request run passes 4 or an at-target run passes 16. After such a stall only a request that follows an at-target decision counts towards READY, because in the logic bench READY otherwise rose at once with the rail at -1.3 V when VREF came back from 1.8 V.
+
+Fast TXEN changes outran the pump
+   With TXEN toggled every two cycles in the boosted range, each arm change dumped 50 to 93 mV into the rail before the pump had recovered the last, and the rail rose to -0.71 V. The logic bench's rail model, given 5.5 pC per change, took the rail past -0.8 V in 29 changes in 60 cycles. A boosted arm change now waits, before the old arm turns off, for an at-target decision taken after the last move of the arms, or for 4 cycles.
+
+Hold counter wrapped from a random start
+   The first hold counter counted up to its limit with ``!=``, so a random start at 5 to 7 counted on through 7 and wrapped, and three of the logic bench's random starts missed the arm bound. It now saturates with ``<``.
+
+Counter miscounts at skewed corners
+   At fs and sf, cold and hot, at both supply ends, the synthesised ``ctrl`` alone with ideal inputs (``bench/logic_corners.toml``) counted 0, 1, 2, 3, 5 or restarted from 0, and at sf, 0 C, 1.98 V its pump started on its own, while a single dfrtp_1 toggling through an inverter kept every count. The time points at a failing edge at fs, 70 C, 1.98 V showed the cause: the first step after the clock edge was 0.54 ns, across the whole 200 ps clock ramp and the flops' switching, and bit 0 fell to 0.04 V and came back to 1.95 V in the next step. The cells' inner nodes move 1 to 5 fC, below ngspice's default charge tolerance (chgtol) of 10 fC, so the truncation-error control never sees them and the step is set by the larger analog nodes, up to the 10 ns limit. Gear integration failed the same way. A 0.2 ns step limit, chgtol 1e-16 and chgtol 1e-15 each gave every count right at the eight corners, before and after the flops of the watchdog and the hold were added. Every deck that holds ``ctrl`` now sets chgtol to 1e-15, below the smallest inner-node charge. The same cause flipped ``charge_seen`` and ``pump_phase`` in the tt ``system`` run (below), which now runs with the trapezoidal rule again. It costs about 1.5 times the steps.
+
 RF path
 -------
 
@@ -145,7 +157,7 @@ Operating point of the whole circuit
    The operating point of the whole circuit failed through gmin and source stepping, and the transient operating point that ngspice falls back to ran for over ten minutes. The whole-circuit benches start from initial conditions (``uic``) with the supply present and the clamp trigger charged, so no operating point is needed. The control logic is reset by EN low and the clock detector at the start of each run.
 
 Flops flipped by a long trapezoidal step
-   In one sign-off run the ``system`` deck failed "boosted receive" at tt: READY fell 1.25 us after the change to receive and stayed low for 0.75 us with no pin change. Saving ctrl's registers in the same run showed ``charge_seen`` and ``pump_phase`` falling in single 2 to 3 ns steps in the middle of a clock half-cycle, with no clock edge, while DEC and the registers rang by 0.03 V from step to step, the trapezoidal rule's ringing. ngspice with the same deck gave another trajectory in a plain shell, so the flip depends on rounding. The ``system`` deck now runs with Gear integration, which passes every check at tt; it damps the tones by about 0.17 dB, so its loss checks are pessimistic. ``stress_rail`` runs at reltol 1e-4 for the same kind of flip in comp's SR latch.
+   In one sign-off run the ``system`` deck failed "boosted receive" at tt: READY fell 1.25 us after the change to receive and stayed low for 0.75 us with no pin change. Saving ctrl's registers in the same run showed ``charge_seen`` and ``pump_phase`` falling in single 2 to 3 ns steps in the middle of a clock half-cycle, with no clock edge, while DEC and the registers rang by 0.03 V from step to step, the trapezoidal rule's ringing. ngspice with the same deck gave another trajectory in a plain shell, so the flip depends on rounding. The ``system`` deck first ran with Gear integration, which damped the tones by about 0.17 dB; the cause was the charge tolerance of "Counter miscounts at skewed corners", and with chgtol 1e-15 the deck runs with the trapezoidal rule again. ``stress_rail`` runs at reltol 1e-4 for the same kind of flip in comp's SR latch.
 
 Planted fault out of the model range
    The first planted fault gave the RX series device its per-finger width as the total width. Its fingers then fell under the smallest width that the PDK models bin, so ngspice stopped with no model instead of showing a loss, and the fault was not caught. The planted slip is now a channel length of 1.5 um for 0.15 um, which simulates and misses rx_loss (1.78 dB at ss_cold).

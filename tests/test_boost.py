@@ -36,14 +36,30 @@ def run(folder):
     return run_script("boost.py", folder)
 
 
-def columns(vneg_of):
-    """Columns of a good run whose rail is given as a function of time."""
-    time = np.concatenate([np.linspace(0, 13.85e-6, 14001), np.linspace(13.85e-6 + 1e-12, 13.91e-6, 8001)])
+def per_cycle(time, values):
+    """A logic waveform that holds values[k] over the cycle before the rising edge at 50 ns + k * 100 ns."""
+    index = np.clip(np.ceil((time - 50e-9) / 100e-9).astype(int), 0, len(values) - 1)
+    return 1.8 * np.asarray(values, dtype=float)[index]
+
+
+def columns(vneg_of, request=None, ready=None):
+    """Columns of a good run whose rail is given as a function of time.
+
+    By default READY is high from cycle 60 to the end except for 5 cycles after each TXEN edge,
+    and the loop asks for charge on every fifth cycle."""
+    time = np.concatenate([np.linspace(0, 11.85e-6, 12001), np.linspace(11.85e-6 + 1e-12, 11.91e-6, 8001)])
+    cycles = 121
+    if request is None:
+        request = [1 if cycle < 40 or cycle % 5 == 0 else 0 for cycle in range(cycles)]
+    if ready is None:
+        ready = [1 if cycle >= 60 and not 102 <= cycle < 107 and not 110 <= cycle < 115 else 0
+                 for cycle in range(cycles)]
     en = np.where(time > 0.2e-6, 1.8, 0.0)
     isup = np.full_like(time, -30e-6)
-    antsrc = np.where(time > 13.85e-6, 0.2 * np.sin(2 * math.pi * 2.42e9 * time), 0.0)
+    antsrc = np.where(time > 11.85e-6, 0.2 * np.sin(2 * math.pi * 2.42e9 * time), 0.0)
     rxout = 0.09 / 0.2 * antsrc
-    return {"time": time, "en": en, "vneg": vneg_of(time), "isup": isup, "antsrc": antsrc, "rxout": rxout}
+    return {"time": time, "en": en, "vneg": vneg_of(time), "isup": isup, "antsrc": antsrc, "rxout": rxout,
+            "readyout": per_cycle(time, ready), "decision": per_cycle(time, request)}
 
 
 def synthetic(folder, excursion):
@@ -102,14 +118,14 @@ def test_arm_change_steps_keep_their_edges(tmp_path, first, second):
 
 
 def test_recovery_stays_out_of_the_supply_current(tmp_path):
-    # one pump transfer of the recovery at 11.85 us, outside the window, and one at 12.5 us in it
+    # one pump transfer of the recovery at 10.25 us, outside the window, and one at 9.5 us in it
     table = columns(lambda time: np.clip(-0.8 * (time - 0.2e-6) / 4.8e-6, -1.0, 0.0))
-    for start in (11.85e-6, 12.5e-6):
+    for start in (10.25e-6, 9.5e-6):
         table["isup"] = np.where((table["time"] >= start) & (table["time"] < start + 100e-9), -330e-6, table["isup"])
     write_table(tmp_path / "boost.txt", table)
     code, figures = run(tmp_path)
     assert code == 0
-    assert abs(figures["idd_ua"] - (30.0 + 300.0 * 0.1 / 1.8)) < 0.1
+    assert abs(figures["idd_ua"] - (30.0 + 300.0 * 0.1 / 2.0)) < 0.1
 
 
 def test_truncated_run_fails(tmp_path):
@@ -134,6 +150,50 @@ def test_garbled_rail_fails(tmp_path):
 
 
 def test_missing_table_fails(tmp_path):
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def rail_settled(time):
+    return np.clip(-0.8 * (time - 0.2e-6) / 4.8e-6, -1.0, 0.0)
+
+
+def test_settled_runs_count_from_ready(tmp_path):
+    # READY rises at cycle 60; the runs before it, the longest of all, do not count
+    request = [1] * 40 + [0] * 20 + [1, 1, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0, 0] * 3 + [0] * 19
+    write_table(tmp_path / "boost.txt", columns(rail_settled, request=request))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["settled_request_run"] == 3
+    assert figures["settled_target_run"] == 7
+
+
+def test_change_runs_apart_from_settled_runs(tmp_path):
+    # a request run of 4 after the 10.2 us edge, where READY is low, and of 2 while it is high
+    request = [1] * 40 + [0, 0, 1, 1, 0, 0, 0] * 8 + [0] * 6 + [1, 1, 1, 1] + [0] * 15
+    write_table(tmp_path / "boost.txt", columns(rail_settled, request=request))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["change_request_run"] == 4
+    assert figures["settled_request_run"] == 2
+    assert figures["settled_target_run"] == 9
+
+
+def test_runs_in_the_other_order(tmp_path):
+    # the longer request run now lies in settled regulation and the shorter after the change
+    request = [1] * 40 + [0, 0, 1, 1, 1, 1, 1, 0] * 7 + [0] * 8 + [1, 1] + [0] * 15
+    write_table(tmp_path / "boost.txt", columns(rail_settled, request=request))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["change_request_run"] == 2
+    assert figures["settled_request_run"] == 5
+
+
+def test_missing_decision_column_fails(tmp_path):
+    table = columns(rail_settled)
+    del table["decision"]
+    write_table(tmp_path / "boost.txt", table)
     code, figures = run(tmp_path)
     assert code != 0
     assert not figures

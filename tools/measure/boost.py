@@ -2,6 +2,8 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
 
@@ -10,16 +12,46 @@ READ_DELAY = 10e-6
 ARM_EDGES = {"rx_tx": 10.2e-6, "tx_rx": 11.0e-6}
 STEP_WINDOW = 0.7e-6
 CLOCK_PERIOD = 100e-9
-# Open the supply window 1 us after the last TXEN edge. The off arm is released one cycle after
-# the new arm is on, and the pump recovers the rail until about 0.85 us after an edge at tt.
-IDLE = (12.0e-6, 13.8e-6)
-TONE = (13.87e-6, 13.91e-6)
+FIRST_RISE = 50e-9
+# Average the supply over 2 us before the first TXEN edge, 3 us after the rail settles at the
+# slowest corner
+IDLE = (8.0e-6, 10.0e-6)
+TONE = (11.87e-6, 11.91e-6)
 TONE_HZ = 2.42e9
 WINDOW = (-1.2, -0.8)
+# Read each decision 5 ns before the rising edge that acts on it
+DECISION_LEAD = 5e-9
+
+
+def decisions(time, data):
+    """Decision and READY as the control sees them at each rising clock edge."""
+    edges = np.arange(FIRST_RISE, time[-1], CLOCK_PERIOD)
+    supply = max(data["readyout"].max(), data["decision"].max())
+    if supply < 1.0:
+        raise waveform.MeasureError("neither READY nor the decision ever reaches a logic high")
+    request = np.interp(edges - DECISION_LEAD, time, data["decision"]) > 0.5 * supply
+    ready = np.interp(edges - DECISION_LEAD, time, data["readyout"]) > 0.5 * supply
+    return edges, request, ready
+
+
+def longest_runs(request, counted):
+    """Longest runs of requests and of at-target decisions within stretches where counted holds.
+
+    A run starts at the first counted decision of a stretch and restarts on every change."""
+    longest = {True: 0, False: 0}
+    length = 0
+    for index in range(len(request)):
+        if not counted[index]:
+            length = 0
+            continue
+        length = length + 1 if length and request[index] == request[index - 1] else 1
+        longest[bool(request[index])] = max(longest[bool(request[index])], length)
+    return longest[True], longest[False]
 
 
 def measure(folder):
-    data = waveform.load(os.path.join(folder, "boost.txt"), ["en", "vneg", "isup", "antsrc", "rxout"])
+    data = waveform.load(os.path.join(folder, "boost.txt"), ["en", "vneg", "isup", "antsrc", "rxout", "readyout",
+                                                              "decision"])
     time = data["time"]
     print(f"read {len(time)} points to {time[-1] * 1e6:.3f} us", flush=True)
 
@@ -43,6 +75,21 @@ def measure(folder):
         before = waveform.mean(time, data["vneg"], edge - CLOCK_PERIOD, edge)
         peak, _ = waveform.extremes(time, data["vneg"], edge, edge + STEP_WINDOW)
         waveform.report(f"rail_step_{name}_mv", (peak - before) * 1e3)
+
+    # Runs of one decision while READY is high, as the control counts them, and from each TXEN edge
+    # until READY rises again
+    edges, request, ready = decisions(time, data)
+    settled_request, settled_target = longest_runs(request, ready)
+    after_change = np.zeros_like(ready)
+    for edge in ARM_EDGES.values():
+        back = np.flatnonzero((edges > edge) & ready)
+        stop = edges[back[0]] if len(back) else edges[-1] + CLOCK_PERIOD
+        after_change |= (edges > edge) & (edges < stop)
+    change_request, change_target = longest_runs(request, after_change)
+    waveform.report("settled_request_run", settled_request)
+    waveform.report("settled_target_run", settled_target)
+    waveform.report("change_request_run", change_request)
+    waveform.report("change_target_run", change_target)
 
     # supply current flows out of the source's positive end
     waveform.report("idd_ua", -waveform.mean(time, data["isup"], *IDLE) * 1e6)

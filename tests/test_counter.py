@@ -1,0 +1,101 @@
+"""Counter and flop check tests"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+from test_boost import run_script  # noqa: E402
+from test_waveform import write_table  # noqa: E402
+
+CYCLES = 70
+
+
+def per_cycle(time, values):
+    """A logic waveform that takes values[k] 10 ns after the rising edge at 50 ns + k * 100 ns."""
+    index = np.clip(np.floor((time - 60e-9) / 100e-9).astype(int), -1, len(values) - 1)
+    levels = np.where(index < 0, 0.0, np.asarray(values, dtype=float)[np.maximum(index, 0)])
+    return 1.62 * levels
+
+
+def counter_table(counts, grounded):
+    time = np.arange(0, CYCLES * 100e-9, 1e-9)
+    clock = np.where(((time - 50e-9) % 100e-9) < 50e-9, 1.62, 0.0)
+    table = {"time": time, "clk": clock, "rail_gnd": per_cycle(time, grounded)}
+    for bit in range(5):
+        table[f"count_{bit}"] = per_cycle(time, [(count >> bit) & 1 for count in counts])
+    return table
+
+
+def good_counter():
+    # the rail switch on from cycle 0, off from 30 to 40, on again after
+    grounded = [0 if 30 <= cycle < 40 else 1 for cycle in range(CYCLES)]
+    counts, count = [], 0
+    for cycle in range(CYCLES):
+        counts.append(count)
+        count = min(count + 1, 16) if grounded[cycle] else 0
+    return counts, grounded
+
+
+def figures(folder):
+    code, found = run_script("counter.py", folder)
+    return code, found
+
+
+def test_good_counter_has_no_miss(tmp_path):
+    write_table(tmp_path / "counter.txt", counter_table(*good_counter()))
+    code, found = figures(tmp_path)
+    assert code == 0 and found["miscounts"] == 0
+
+
+def test_skipped_count_is_caught(tmp_path):
+    # 3 then 5, as at fs, 70 C, 1.98 V: the skip and the count after it are both wrong
+    counts, grounded = good_counter()
+    counts[4] = 5
+    write_table(tmp_path / "counter.txt", counter_table(counts, grounded))
+    code, found = figures(tmp_path)
+    assert code == 0 and found["miscounts"] == 2
+
+
+def test_count_that_holds_with_the_rail_switch_off_is_caught(tmp_path):
+    counts, grounded = good_counter()
+    # the next count is 0 whatever this one was, so only this cycle is wrong
+    counts[35] = 7
+    write_table(tmp_path / "counter.txt", counter_table(counts, grounded))
+    code, found = figures(tmp_path)
+    assert code == 0 and found["miscounts"] == 1
+
+
+def test_flop_missed_toggle_is_caught(tmp_path):
+    time = np.arange(0, CYCLES * 100e-9, 1e-9)
+    clock = np.where(((time - 50e-9) % 100e-9) < 50e-9, 1.62, 0.0)
+    levels = [cycle % 2 for cycle in range(CYCLES)]
+    write_table(tmp_path / "flop.txt", {"time": time, "clk": clock, "q": per_cycle(time, levels)})
+    code, found = figures(tmp_path)
+    assert code == 0 and found["flop_misses"] == 0
+    levels[20] = levels[19]
+    write_table(tmp_path / "flop.txt", {"time": time, "clk": clock, "q": per_cycle(time, levels)})
+    code, found = figures(tmp_path)
+    assert code == 0 and found["flop_misses"] == 2
+
+
+def test_half_level_is_a_miss(tmp_path):
+    counts, grounded = good_counter()
+    table = counter_table(counts, grounded)
+    table["count_2"] = np.where((table["time"] > 1.0e-6) & (table["time"] < 1.1e-6), 0.8, table["count_2"])
+    write_table(tmp_path / "counter.txt", table)
+    code, found = figures(tmp_path)
+    assert code == 0 and found["miscounts"] >= 1
+
+
+def test_missing_column_fails(tmp_path):
+    table = counter_table(*good_counter())
+    del table["count_4"]
+    write_table(tmp_path / "counter.txt", table)
+    code, found = figures(tmp_path)
+    assert code != 0 and not found
+
+
+def test_missing_table_fails(tmp_path):
+    code, found = figures(tmp_path)
+    assert code != 0 and not found
