@@ -26,7 +26,7 @@ module ctrl (
     localparam logic [4:0] RAIL_CYCLES = 5'd16;
 
     // A boosted arm change waits this long after the last one unless the rail is back at target
-    localparam logic [2:0] HOLD_CYCLES = 3'd4;
+    localparam logic [4:0] HOLD_CYCLES = 5'd4;
 
     // Longest runs of one decision that READY survives: a pump running flat out from the lowest
     // regulated level stays above -1.2 V for REQUEST_RUNS transfers, and the rail decays for
@@ -49,7 +49,6 @@ module ctrl (
     logic       arm_settled;
     logic       arm_moving;
     logic       change_allowed;
-    logic [2:0] settle_count;
     logic       parked;
     logic       parked_next;
 
@@ -65,6 +64,7 @@ module ctrl (
     logic       pump_phase;
     logic       ready_hold;
     logic       ready_rise;
+    logic       ready_next;
     logic       last_dec;
     logic       run_on;
     logic       stalled;
@@ -118,18 +118,13 @@ module ctrl (
     assign TX_PARK = parked & ~TX_ON;
     assign RX_PARK = parked & ~RX_ON;
 
-    // Count cycles since the arms or the parking last moved. Each move dumps charge into the rail,
-    // so while the pump runs the next change waits for an at-target decision taken after the last
-    // move, or for HOLD_CYCLES.
+    // Each move of the arms or the parking dumps charge into the rail, so while the pump runs the
+    // next change waits for READY, for an at-target decision taken after the last move, or for
+    // HOLD_CYCLES. While READY is low, count holds the cycles since the last move.
     assign arm_moving = (arm_next != arm) | (parked_next != parked);
 
-    always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n)                        settle_count <= 3'd0;
-        else if (arm_moving)                 settle_count <= 3'd0;
-        else if (settle_count < HOLD_CYCLES) settle_count <= settle_count + 3'd1;
-
-    assign change_allowed = ~pump_enable | (settle_count >= HOLD_CYCLES) |
-                            ((settle_count != 3'd0) & dec_valid & ~dec_sample);
+    assign change_allowed = ~pump_enable | ready_state | (count >= HOLD_CYCLES) |
+                            ((count != 5'd0) & dec_valid & ~dec_sample);
 
     // Rail switch and pump enable: released before pumping, pumping stopped first
     always_ff @(posedge CLK or negedge reset_n)
@@ -172,19 +167,19 @@ module ctrl (
     assign PUMP_PH = pump_phase;
 
     // Count cycles with the rail switch on, saturating so that any start state ends at 16. In
-    // the boosted range the same counter counts runs of one valid decision from READY's rise;
-    // a run longer than its limit means a stalled loop (VREF lost or beyond the pump's reach,
-    // or a stopped pump).
-    // A run continues while the decision repeats. READY falls at its limit, so the count never
-    // passes TARGET_RUNS in the boosted range.
+    // the boosted range the same counter counts runs of one valid decision from READY's rise,
+    // and cycles since the arms last moved while READY is low. A run longer than its limit means
+    // a stalled loop (VREF lost or beyond the pump's reach, or a stopped pump). READY falls at
+    // the limit, so a run never counts past TARGET_RUNS.
     assign run_on   = (count != 5'd0) & (dec_sample == last_dec);
     assign stalled  = ready_state & dec_valid & run_on & (count >= (dec_sample ? REQUEST_RUNS : TARGET_RUNS));
 
     always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n)                     count <= 5'd0;
-        else if (rail_ground)             count <= (count < RAIL_CYCLES) ? count + 5'd1 : RAIL_CYCLES;
-        else if (ready_state & dec_valid) count <= run_on ? count + 5'd1 : 5'd1;
-        else                              count <= 5'd0;
+        if (!reset_n)                                   count <= 5'd0;
+        else if (rail_ground)                           count <= (count < RAIL_CYCLES) ? count + 5'd1 : RAIL_CYCLES;
+        else if (ready_state)                           count <= !dec_valid ? 5'd0 : run_on ? count + 5'd1 : 5'd1;
+        else if (!pump_enable | arm_moving | ready_next) count <= 5'd0;
+        else if (count < HOLD_CYCLES)                   count <= count + 5'd1;
 
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) last_dec <= 1'b1;
@@ -213,11 +208,12 @@ module ctrl (
     // need that cycle to settle, and cleared by a stall until the rail regulates again.
     assign ready_hold = arm_settled &
                         (boost_synced ? (dec_valid & charge_seen) : (rail_ground & (count == RAIL_CYCLES)));
-    assign ready_rise = boost_synced ? (~dec_sample) : 1'b1;
+    assign ready_rise = boost_synced ? (~dec_sample & (count != 5'd0)) : 1'b1;
+    assign ready_next = ready_hold & ~stalled & (ready_state | ready_rise);
 
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) ready_state <= 1'b0;
-        else          ready_state <= ready_hold & ~stalled & (ready_state | ready_rise);
+        else          ready_state <= ready_next;
 
     assign READY = ready_state;
 

@@ -465,7 +465,6 @@ module ctrl_tb;
         dut.pump_phase   = random_below(2);
         dut.count        = random_below(32);
         dut.charge_seen  = random_below(2);
-        dut.settle_count = random_below(8);
         dut.last_dec     = random_below(2);
         dut.stall_seen   = random_below(2);
         dut.ready_state  = random_below(2);
