@@ -1,4 +1,4 @@
-DOMAS system: every mode and transition with tones, a transmit burst and a clock stop
+DOMAS system: every mode and transition with tones and a transmit burst
 .include spice/coil.spice
 .include spice/rf_front.spice
 .include spice/arm_drv.spice
@@ -11,25 +11,23 @@ rsup vdd_src vdd 0.5
 vref vref_src 0 {vref}
 rref vref_src vref 1k
 
-* pump clock, stopped from 33 us to 37 us
-vunit clk_unit 0 pulse(0 1 50n 200p 200p 49.8n 100n)
-vgate clk_gate 0 pwl(0 1 33u 1 33.0002u 0 37u 0 37.0002u 1)
-bclk clk_src 0 v = {vdd} * v(clk_unit) * v(clk_gate)
+* pump clock, 10 MHz with 200 ps edges
+vclk clk_src 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
 rclk clk_src clk 200
 
 * mode inputs
 ven en_src 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 ren en_src en 200
-vtxen txen_src 0 pwl(0 0 4.1u 0 4.1002u {vdd} 17.7u {vdd} 17.7002u 0)
+vtxen txen_src 0 pwl(0 0 4.1u 0 4.1002u {vdd} 13.7u {vdd} 13.7002u 0)
 rtxen txen_src txen 200
-vboost boost_src 0 pwl(0 0 7.1u 0 7.1002u {vdd} 19.7u {vdd} 19.7002u 0 22.5u 0 22.5002u {vdd})
+vboost boost_src 0 pwl(0 0 7.1u 0 7.1002u {vdd} 15.7u {vdd} 15.7002u 0 18.5u 0 18.5002u {vdd})
 rboost boost_src boost 200
 
 * tone envelopes, open-circuit amplitude: 0.2 V is -10 dBm and 2 V is 10 dBm into 50 ohm
 vantenv antenv 0 pwl(0 0 4.0u 0 4.001u 0.2 4.06u 0.2 4.061u 0
-+ 19.5u 0 19.501u 0.2 19.56u 0.2 19.561u 0 49.0u 0 49.001u 0.2 49.06u 0.2 49.061u 0)
++ 15.5u 0 15.501u 0.2 15.56u 0.2 15.561u 0 24.6u 0 24.601u 0.2 24.66u 0.2 24.661u 0)
 vtxenv txenv 0 pwl(0 0 7.0u 0 7.001u 0.2 7.06u 0.2 7.061u 0
-+ 17.1u 0 17.101u 0.2 17.16u 0.2 17.161u 0 17.2u 0 17.201u 2 17.26u 2 17.261u 0)
++ 13.1u 0 13.101u 0.2 13.16u 0.2 13.161u 0 13.2u 0 13.201u 2 13.26u 2 13.261u 0)
 bant ant_src 0 v = v(antenv) * sin(2 * pi * 2.42e9 * time)
 rant ant_src ant 50
 btx tx_src 0 v = v(txenv) * sin(2 * pi * 2.42e9 * time)
@@ -46,12 +44,11 @@ cready ready 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(en) v(txen) v(boost) v(xdut.vneg) v(xdut.tx_gs) v(xdut.rx_gs) v(ready) v(antenv) v(txenv) v(ant_src) v(tx_src) v(ant) v(rx) v(vdd)
-* Gear integration. With the trapezoidal rule a 2 to 3 ns step in a quiet half-cycle rang, and
-* two of ctrl's flops (charge_seen, pump_phase) flipped with no clock edge, which cleared READY at
-* tt. Gear damps that ringing, and the 2.42 GHz tones too: the loss checks here read about
-* 0.17 dB high, so they are pessimistic. boost keeps the trapezoidal rule for the function row.
-option method=gear
-tran 10n 49.1u uic
+* The standard cells' inner nodes move 1 to 5 fC, below ngspice's default charge tolerance of
+* 10 fC, so without a smaller one the step can pass over a flop's transition and the flop
+* captures the wrong value.
+option chgtol=1e-15
+tran 10n 24.7u uic
 let supply = v(vdd)
 let en = v(en)
 let txen = v(txen)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the locked limits, working concrete cases in numbers from the PDK model files. No simulation was run for the review itself. The table keeps each failing case with its fix and the run that now covers it. A second review of the plan added case S1, the reviews of the first landing and of the next work added F1 to F4 and G1 to G9, the review of the drawn core and of the changed plan added H1, H5, H6, H10 and J1 to J3 and J6, and the reviews of the stacked core and of the changed plan added K1 to K3, K5, L1, L3 and L4 below (H2 to H4, H7 to H9, J4, J5, K4, K6, K7, L2 and L5 are still open).
+The plan was reviewed before design work by reading the specification, the plan and the locked limits, working concrete cases in numbers from the PDK model files. No simulation was run for the review itself. The table keeps each failing case with its fix and the run that now covers it. A second review of the plan added case S1, the reviews of the first landing and of the next work added F1 to F4 and G1 to G9, the review of the drawn core and of the changed plan added H1, H5, H6, H10 and J1 to J3 and J6, the reviews of the stacked core and of the changed plan added K1 to K3, K5, L1, L3 and L4, and the work on READY added H3, H4, J4, K6, K7 and L2 below (H2, H7 to H9, J5, K4 and L5 are still open).
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,16 @@ The plan was reviewed before design work by reading the specification, the plan 
      - Serious
      - Every switch device is a stack of two devices of about twice the width, each in its own p-well with its own gate and body feeds. The TX series and RX shunt are stacked too, because receive at 16 dBm puts the same swing on them. Every device holds its rating to 16 dBm in both ranges at tt, ss_cold, ss_hot and fs_cold. At ff_hot the on devices' gates sit at the 1.98 V supply and the channel drop adds 0.03 to 0.05 V, so the row stays open there.
      - ``stress`` to 18 dBm in both ranges and both states at every corner (row ``stress_rf`` up to 16 dBm), and ``compress`` to 24 dBm
+   * - H3
+     - Once set, READY needed only a valid decision and an earlier request to stay high. With VREF at 0 V the comparator never asks for charge and the rail decays past -0.8 V about 4 us later, READY high; with VREF too high the rail runs past -1.2 V, READY high.
+     - Serious
+     - ``ctrl`` counts runs of one valid decision from READY's rise, restarting on any change, and clears READY when a request run passes 4 or an at-target run passes 16 (J4, L2). After such a stall only a request that follows an at-target decision counts towards READY again. A planted fault without the watchdog is caught by the logic bench.
+     - The logic bench (VREF lost, VREF at 1.8 V, a stopped pump, the rail held at -1.3 V) and ``modes`` at every corner (VREF lost through its 1 kohm and restored, VREF at 1.8 V)
+   * - H4
+     - The synthesised counter missed counts at fs, 0 C, 1.62 V in the whole-circuit run, and the normal-range READY never returned.
+     - Serious
+     - The cause is ngspice's charge tolerance, not the cells or the netlist: the cells' inner nodes move 1 to 5 fC, below the default chgtol of 10 fC, so the step passed over the flops' transitions. ``ctrl`` alone with ideal inputs missed counts at five of the eight fs and sf corners (cold and hot, 1.62 and 1.98 V), one dfrtp_1 toggling alone did not, and a 0.2 ns step limit, chgtol 1e-16 or chgtol 1e-15 each mended every corner, before and after the flops of H3 and K6 were added. Every deck that holds ``ctrl`` now runs at chgtol 1e-15 (``doc/failures.rst``), and ``system`` runs with the trapezoidal rule again.
+     - ``make logic-corners`` (``doc/logic_corners.txt``) and ``modes`` at every corner
    * - H5
      - ``signoff/domas.toml`` included the merged and edited extractions as ``netlist``, so nothing tied the simulated netlists to the checked layouts.
      - Serious
@@ -172,6 +182,11 @@ The plan was reviewed before design work by reading the specification, the plan 
      - Serious
      - The reservoir is 100 pF (MIMs on metal4 over those on metal3) and the flying capacitors 3 pF. The rail step fell from 130 to 75 mV at tt and from 163 to 93 mV at ff_hot on the stacked schematic.
      - ``boost`` at every corner and its 16 samples (``rail_step_rx_tx_mv``, ``rail_step_tx_rx_mv``), and 16 samples at ff_hot outside CI
+   * - J4
+     - A run-length watchdog cannot see a VREF that the loop still regulates: at 1.25 V or 0.7 V the loop regulates to -VREF with ordinary runs, READY high with the rail outside its window, and no window derived from VDD does better over 1.62 to 1.98 V.
+     - Serious
+     - The port tables of the README and the datasheet give VREF a range of 0.8 to 1.2 V, and READY's promise is narrowed to a stalled loop (VREF at 0 V or open, beyond the pump's reach, a stopped pump). The logic bench prints what READY does at 0.7 and 1.25 V (high, the rail at -0.70 and -1.23 V), a listed case that is not judged.
+     - The logic bench, and ``modes`` (VREF at 0 V through its 1 kohm, and at 1.8 V)
    * - J6
      - A 560 um gate at 20 kohm has a time constant near 19 ns.
      - Minor
@@ -192,6 +207,16 @@ The plan was reviewed before design work by reading the specification, the plan 
      - Serious
      - The gates stay at VDD as specified. ``make stress-rf-attempts`` runs each of the three attempts in a scratch copy of a committed tree, and ``records/stress_rf/attempt1.txt`` to ``attempt3.txt`` keep their runs. The row names them in ``out_of_reach``, and its pending reason gives the analysis. ``make rated-supply`` rates the RF inputs against VDD (L3).
      - ``stress`` at every corner, and the three records
+   * - K6
+     - Fast TXEN changes took the rail out of its window: changes every 200 ns at ff_hot took it to -0.705 V while READY was low, because each change dumps 50 to 93 mV and the pump recovers one change in about four cycles.
+     - Serious
+     - In the boosted range an arm change waits, before the old arm turns off, for an at-target decision taken after the last move of the arms or for 4 cycles. The datasheet states the hold, the latency (at most 8 cycles from the TXEN edge) and that a shorter TXEN pulse is not seen. The logic bench's rail model dumps 5.5 pC per change and holds the rail window whether READY is high or not; without the hold (a planted fault) the rail passes -0.8 V.
+     - ``modes`` (twelve changes every two cycles) at every corner and the logic bench
+   * - K7
+     - The normal-range READY failed at a skewed corner outside the locked set, with the symptom of H4.
+     - Serious
+     - As H4, at its cause.
+     - ``make logic-corners`` at fs and sf, cold and hot, 1.62 and 1.98 V
    * - K5
      - The whole-circuit runs waited behind each other, and ``system`` set the critical path.
      - Minor
@@ -202,6 +227,11 @@ The plan was reviewed before design work by reading the specification, the plan 
      - Serious
      - Each ``arm_drv`` has a PARK input (``park_sw``: two g5v0d10v5 NMOS in the VNEG p-well that switch the buffers' low rail to VSS or VNEG). ``ctrl`` parks both series stacks for the all-off cycle and while disabled, and releases the off arm one cycle after the new arm is on; ``tb/ctrl_tb.sv`` checks PARK in the all-off cycle and in reset, never with an arm on. ``stress_hot`` now adds nothing at 18 dBm at ANT in the normal range at every corner but ff_hot, and at 17 dBm in the boosted range. The receive-to-transmit rail step of ``boost`` fell from 75 to 43 mV at tt and from 93 to 65 mV at ff_hot. ``stress_rail`` and ``cp_neg_junction`` keep every g5v0d10v5 device within its rating and every junction outside the logic within 0.3 V forward.
      - ``stress_hot``, ``boost``, the logic bench and ``make blocks``
+   * - L2
+     - A run-length watchdog set above every run seen in regulation could not act in time, because after an arm change the request runs last 4 to 7 cycles while a pump running flat out passes -1.2 V after 7 to 12 transfers from -1.065 V.
+     - Serious
+     - The watchdog counts only while READY is high, from its rise, and restarts on any change of decision, so the post-change runs, which end before READY rises, are not counted. The request limit (4) lets a pump running flat out with 24 mV transfers take the rail from -1.065 V to at most -1.161 V before READY falls. ``boost`` prints the longest settled runs and the post-change runs apart.
+     - ``boost`` at every corner and over its 16 samples, and ``modes``
    * - L3
      - "Rated for supplies up to 1.95 V" was untrue at 1.95 V, where an on gate already sits at its rating with no drive.
      - Serious

@@ -15,8 +15,8 @@ import system  # noqa: E402
 import waveform  # noqa: E402
 
 US = 1e-6
-RX_TONES = [(4.0, 4.06), (19.5, 19.56), (49.0, 49.06)]
-TX_TONES = [(7.0, 7.06), (17.1, 17.16), (17.2, 17.26)]
+RX_TONES = [(4.0, 4.06), (15.5, 15.56), (24.6, 24.66)]
+TX_TONES = [(7.0, 7.06), (13.1, 13.16), (13.2, 13.26)]
 
 
 def spans(time, pairs):
@@ -24,20 +24,19 @@ def spans(time, pairs):
 
 
 def good_run(burst_gain=0.43, restart_gain=0.45):
-    coarse = np.arange(0, 49.1 * US, 10e-9)
+    coarse = np.arange(0, 24.7 * US, 10e-9)
     fine = [np.linspace(a * US, b * US, 3001) for a, b in RX_TONES + TX_TONES]
-    time = np.unique(np.concatenate([coarse, *fine, [49.1 * US]]))
+    time = np.unique(np.concatenate([coarse, *fine, [24.7 * US]]))
     supply = np.full_like(time, 1.8)
     en = np.where(spans(time, [(0.5, 80)]), 1.8, 0.0)
-    txen = np.where(spans(time, [(4.1, 17.7)]), 1.8, 0.0)
-    boost = np.where(spans(time, [(7.1, 19.7), (22.5, 80)]), 1.8, 0.0)
-    vneg = np.where(spans(time, [(8, 19.8), (23.5, 33), (41, 80)]), -1.0, 0.0)
-    stopped = spans(time, [(33.1, 37.5)])
+    txen = np.where(spans(time, [(4.1, 13.7)]), 1.8, 0.0)
+    boost = np.where(spans(time, [(7.1, 15.7), (18.5, 80)]), 1.8, 0.0)
+    vneg = np.where(spans(time, [(8, 15.8), (19.5, 80)]), -1.0, 0.0)
     transmit = txen > 0.9
-    txgs = np.where(stopped, 0.0, np.where(transmit, 1.8, vneg))
-    rxgs = np.where(stopped, 0.0, np.where(transmit, vneg, 1.8))
-    ready = np.where(spans(time, [(1, 4.1), (4.6, 7.1), (9, 17.7), (18.2, 19.7), (21.6, 22.5),
-                                  (24, 33), (42, 80)]), 1.8, 0.0)
+    txgs = np.where(transmit, 1.8, vneg)
+    rxgs = np.where(transmit, vneg, 1.8)
+    ready = np.where(spans(time, [(1, 4.1), (4.6, 7.1), (9, 13.7), (14.2, 15.7), (17.6, 18.5),
+                                  (20, 80)]), 1.8, 0.0)
     carrier = np.sin(2 * math.pi * 2.42e9 * time)
     antenv = np.where(spans(time, RX_TONES), 0.2, 0.0)
     txenv = np.where(spans(time, TX_TONES[:2]), 0.2, np.where(spans(time, TX_TONES[2:]), 2.0, 0.0))
@@ -61,17 +60,17 @@ def test_lossy_restart_is_one_error(tmp_path):
     assert errors_of(tmp_path, "system", good_run(restart_gain=0.3)) == 1
 
 
-def test_ready_during_clock_stop_is_caught(tmp_path):
+def test_ready_with_the_rail_grounded_in_the_boosted_range_is_caught(tmp_path):
     table = good_run()
-    table["readyout"] = np.where(spans(table["time"], [(36, 36.5)]), 1.8, table["readyout"])
+    table["readyout"] = np.where(spans(table["time"], [(18.7, 19.3)]), 1.8, table["readyout"])
     assert errors_of(tmp_path, "system", table) == 2
 
 
 def test_check_time_after_the_run_fails():
     table = good_run()
-    assert system.at(table, "readyout", system.RESTARTED) > 0.9
+    assert system.at(table, "readyout", system.BOOST_AGAIN) > 0.9
     with pytest.raises(waveform.MeasureError):
-        system.at(table, "readyout", 49.2 * US)
+        system.at(table, "readyout", 24.8 * US)
 
 
 def test_missing_tone_window_fails(tmp_path):

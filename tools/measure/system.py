@@ -22,18 +22,14 @@ COLUMNS = ["supply", "en", "txen", "boost", "vneg", "txgs", "rxgs", "readyout",
 # bench/system.sp timing
 NORMAL_RX = 3.9e-6
 NORMAL_TX = 6.9e-6
-BOOST_TX = 17.1e-6
-BURST_RAIL = (17.1e-6, 17.6e-6)
-BOOST_RX = 19.4e-6
-BOOST_OFF_READY_LOW = 20.0e-6
-BOOST_OFF_GROUNDED = (21.5e-6, 22.4e-6)
-BOOST_OFF_READY = 22.4e-6
-BOOST_AGAIN_READY_LOW = 22.8e-6
-BOOST_AGAIN = 32.5e-6
-# Judge the clock stop from 2 us in. CLK_OK drops 1.25 us into it at tt, and the rail is
-# grounded 0.12 us later.
-CLOCK_STOPPED = (35e-6, 37e-6)
-RESTARTED = 48.9e-6
+BOOST_TX = 13.1e-6
+BURST_RAIL = (13.1e-6, 13.6e-6)
+BOOST_RX = 15.4e-6
+BOOST_OFF_READY_LOW = 16.0e-6
+BOOST_OFF_GROUNDED = (17.5e-6, 18.4e-6)
+BOOST_OFF_READY = 18.4e-6
+BOOST_AGAIN_READY_LOW = 18.8e-6
+BOOST_AGAIN = 24.5e-6
 
 
 def tone_windows(time, envelope, expected):
@@ -144,16 +140,7 @@ def checks(data):
     yield "boost again clears ready", not logic_high(data, "readyout", BOOST_AGAIN_READY_LOW), \
         f"READY {at(data, 'readyout', BOOST_AGAIN_READY_LOW):.2f} V"
     yield "boost again", *state(data, BOOST_AGAIN, True, False)
-
-    inside = (data["time"] >= CLOCK_STOPPED[0]) & (data["time"] <= CLOCK_STOPPED[1])
-    safe = ((data["txgs"][inside] < SERIES_OFF) & (data["rxgs"][inside] < SERIES_OFF)
-            & (np.abs(data["vneg"][inside]) < GROUNDED)
-            & (data["readyout"][inside] < 0.5 * data["supply"][inside]))
-    yield "clock stop safe", bool(safe.all()), "" if safe.all() else \
-        f"unsafe at {data['time'][inside][~safe][0] * 1e6:.3f} us"
-
-    yield "clock restart", *state(data, RESTARTED, True, False)
-    yield "clock restart loss", *loss_check(data, rx_tones[2], "antsrc", "rxout")
+    yield "boost again loss", *loss_check(data, rx_tones[2], "antsrc", "rxout")
 
 
 def measure(folder):

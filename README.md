@@ -78,7 +78,7 @@ You need the tools of this machine image on the PATH (ngspice, xschem, Magic, Ne
 | `make` | Installs the Python packages, netlists every cell, draws the core, synthesises `ctrl`, and runs the whole circuit in the `boost` bench at tt, printing its figures |
 | `make test` | Installs the Python packages and runs the measurement tests |
 
-`.ci/run` is the whole CI job: build, tests, then `signoff run` on each configuration in `signoff/`, then the pending list. The runs outside CI are `make blocks` (block decks), `make crossings` (the crossings of the ranges), `make esd-bipolar` (the ESD string's parasitic bipolars), `make layout-png` (the layout pictures in `doc/`), `make model-sweeps` (the model's sweeps in `doc/model/`), `make touchstone` (the Touchstone files in `doc/touchstone/`), `make plots` and `make datasheet` (the datasheet from the last `signoff run`), and `make logic` and `make flow` (the logic bench and the flow, outside `signoff`).
+`.ci/run` is the whole CI job: build, tests, then `signoff run` on each configuration in `signoff/`, then the pending list. The runs outside CI are `make blocks` (block decks), `make crossings` (the crossings of the ranges), `make esd-bipolar` (the ESD string's parasitic bipolars), `make layout-png` (the layout pictures in `doc/`), `make model-sweeps` (the model's sweeps in `doc/model/`), `make touchstone` (the Touchstone files in `doc/touchstone/`), `make plots` and `make datasheet` (the datasheet from the last `signoff run`), `make logic` and `make flow` (the logic bench and the flow, outside `signoff`), and `make logic-corners` (one flop and the synthesised counter at the skewed corners).
 
 ## Sign-off
 
@@ -105,7 +105,7 @@ Without `--samples 0`, `boost` also runs its 16 mismatch samples. `signoff extra
 | VDD | supply | 1.62 to 1.98 V | Only supply |
 | VSS | ground | 0 V | Substrate and ground |
 | CLK | in | VDD logic | 10 MHz pump clock |
-| VREF | in | 1.0 V | Reference, sets VNEG = -VREF |
+| VREF | in | 0.8 to 1.2 V, 1.0 V nominal | Reference, sets VNEG = -VREF |
 | EN | in | VDD logic | Enable. Low resets the control and isolates both paths |
 | TXEN | in | VDD logic | 1 transmits (TX to ANT), 0 receives (ANT to RX) |
 | BOOST | in | VDD logic | Range select, 1 is the boosted range |
@@ -149,7 +149,7 @@ Leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `bu
 
 The blocks that are still schematics carry estimated wire loads (capacitors named `Cw`). The p-well-to-deep-n-well junctions of the level shifters and body drivers are left out, and those of the pump are read from node voltages, because the PDK diode gives a false operating point on such nodes in ngspice (see `doc/failures.rst`).
 
-The control logic runs on CLK. EN low or CLK_OK low resets it at once, and a two-flop synchroniser releases the reset. TXEN and BOOST pass through two-flop synchronisers. The arm state is one 2-bit register (off, transmit, receive), so both arms are never on together, and a change of TXEN passes through off for one cycle. BOOST high releases RAIL_GND and enables the pump one cycle later. The comparator clock is CLK gated by an enable that changes on the falling edge, and COMP_SET holds the comparator latch set while the clock is gated. DEC is sampled on the falling CLK edge, the first two decisions after ungating are ignored, and PUMP_PH toggles only on a valid request for charge. READY needs the arm at its wanted state and, in the normal range, the rail switch on for 16 cycles, or in the boosted range a fresh "at target" decision after a request for charge.
+The control logic runs on CLK. EN low or CLK_OK low resets it at once, and a two-flop synchroniser releases the reset. TXEN and BOOST pass through two-flop synchronisers. The arm state is one 2-bit register (off, transmit, receive), so both arms are never on together, and a change of TXEN passes through off for one cycle. BOOST high releases RAIL_GND and enables the pump one cycle later. The comparator clock is CLK gated by an enable that changes on the falling edge, and COMP_SET holds the comparator latch set while the clock is gated. DEC is sampled on the falling CLK edge, the first two decisions after ungating are ignored, and PUMP_PH toggles only on a valid request for charge. READY needs the arm at its wanted state and, in the normal range, the rail switch on for 16 cycles, or in the boosted range a fresh "at target" decision after a request for charge. In the boosted range an arm change waits, before the old arm turns off, for READY, for an "at target" decision taken after the arms last moved, or for 4 cycles, so that fast TXEN changes cannot dump charge faster than the pump recovers it; READY itself rises only on a decision taken after the arms last moved. One counter serves three purposes: it counts the rail switch's cycles in the normal range, the cycles since the arms last moved while READY is low in the boosted range, and runs of one decision while READY is high, where a run of more than 4 requests or 16 "at target" decisions clears READY: a stalled loop (VREF lost, VREF beyond the pump's reach, a stopped pump). A planted fault removes each of the two.
 
 ## Layout
 
@@ -297,11 +297,13 @@ The agreement is close because the decks and `rf_front` share their netlists, an
 
 ## Control logic checks
 
-`tb/ctrl_tb.sv` is a self-checking Icarus bench of `rtl/ctrl.sv` around a model of the rail: each pump transfer lowers VNEG by (VDD + VNEG) Cf / (Cf + Cout) with 3 pF and 100 pF, the divider and leakage raise it every cycle, RAIL_GND pulls it to 0 V, and the comparator decides on each COMP_CLK edge with a 15 mV offset, held set by COMP_SET. It enables every mode, runs all twelve transitions, holds DEC at "at target" across the BOOST rise for 0 to 40 cycles, disables the logic 60 times by EN, CLK_OK or a stopped clock at random points, and starts from 500 fixed-seed random register states, the illegal arm code and rail counts of 17 to 31 among them. It checks at every edge that TX_ON and RX_ON are never both high, that an arm change passes through a whole cycle with both arms off, that READY is high only with the arm reached and the modelled rail in its window or the rail switch on for 16 cycles, that a disable reaches the safe state at once, and that from a random start the arms, RAIL_GND and the pump enable are right within four cycles and READY within the rail count plus five (21 cycles in the normal range). `tb/ctrl_reset_tb.sv` runs two copies of the synthesised gate netlist on the kit's cell models with every flop unknown, one held in reset by EN and one by CLK_OK, and counts any output that is X or Z after reset and after release.
+`tb/ctrl_tb.sv` is a self-checking Icarus bench of `rtl/ctrl.sv` around a model of the rail: each pump transfer lowers VNEG by (VDD + VNEG) Cf / (Cf + Cout) with 3 pF and 100 pF, the divider and leakage raise it every cycle, each arm change dumps 4 pC as the new arm turns on and 1.5 pC as the old one is released, RAIL_GND pulls it to 0 V, and the comparator decides on each COMP_CLK edge with a 15 mV offset, held set by COMP_SET. It enables every mode, runs all twelve transitions, holds DEC at "at target" across the BOOST rise for 0 to 40 cycles, toggles TXEN every two cycles for 60 cycles in the boosted range, stalls the loop with READY high in four ways (VREF lost, VREF at 1.8 V beyond the pump's reach, a stopped pump, and the rail held at -1.3 V), prints what READY does with VREF at 0.7 and 1.25 V, disables the logic 60 times by EN, CLK_OK or a stopped clock at random points, and starts from 500 fixed-seed random register states, the illegal arm code and counts of 17 to 31 among them. From READY's first rise in the boosted range the rail must stay in its window whether READY is high or not, until BOOST falls, the logic is disabled or a stall is applied. A stall must clear READY within 24 cycles, before the rail leaves its window where the loop moves it, READY must stay low while the stall lasts, and rise again once the loop regulates. It checks at every edge that TX_ON and RX_ON are never both high, that an arm change passes through a whole cycle with both arms off, that READY is high only with the arm reached and the modelled rail in its window or the rail switch on for 16 cycles, that a disable reaches the safe state at once, and that the arms, RAIL_GND and the pump enable are right within four cycles of a change in the normal range, eight in the boosted range (the hold), and twelve from a random start, whose random synchroniser state can ask for a change of its own, with READY within the rail count plus five (21 cycles in the normal range). `tb/ctrl_reset_tb.sv` runs two copies of the synthesised gate netlist on the kit's cell models with every flop unknown, one held in reset by EN and one by CLK_OK, and counts any output that is X or Z after reset and after release.
 
 `tools/flow/run_flow.py` runs the kit's OpenROAD flow (`$FLOW_HOME`, sky130hd) on the same RTL with `tools/flow/config.mk` and `ctrl.sdc` (10 MHz CLK, 20 ns of input and output delay on the ports, EN and CLK_OK as asynchronous resets), repairing at the slow and fast Liberty corners with a 0.5 ns hold margin. It then times the routed database with OpenSTA at ss_100C_1v60 and ss_n40C_1v60 for setup and at ff_n40C_1v95 and ff_100C_1v95 for hold, each with a 5% derate, and counts the detailed router's violations. Its work folder is the run folder, so nothing is written under `$FLOW_HOME`.
 
-One weakness is known and has no row. Once READY is high in the boosted range, the logic does not clear it if the rail leaves its window without a change of EN, TXEN or BOOST. From a random register state that already reads "boosted and ready" with the rail at 0 V, READY stays high for about 20 cycles while the pump brings the rail back. The clock detector resets the logic at power-up, so normal operation does not reach that state, and none of the bench's 500 random starts does.
+The watchdog sees a stalled loop, not a wrong VREF that the loop still follows: with VREF at 0.7 or 1.25 V the loop regulates to -VREF with ordinary runs and READY stays high with the rail outside its window (printed by the logic bench, and listed, not judged). No window derived from VDD could do better over 1.62 to 1.98 V, so the port table gives VREF its range of 0.8 to 1.2 V. From a random register state that already reads "boosted and ready" with the rail at 0 V, READY stays high until the first run passes its limit; the clock detector resets the logic at power-up, so normal operation does not reach that state.
+
+`make logic-corners` runs one dfrtp_1 toggling through an inverter and the synthesised `ctrl` alone with ideal inputs (`bench/ctrl_flop.sp`, `bench/ctrl_counter.sp`) at fs and sf, 0 and 70 C, 1.62 and 1.98 V, once with ngspice's default charge tolerance (`bench/logic_corners.toml`) and once with the 1e-15 of the decks that hold `ctrl` (`bench/logic_corners_chgtol.toml`), and writes `doc/logic_corners.txt`. `tools/measure/counter.py` counts the cycles where the counter is not its last count plus one with the rail switch on (saturating at 16), or 0 with it off, and the edges where the flop does not toggle.
 
 ## Datasheet and Touchstone files
 
@@ -318,9 +320,10 @@ Every bench is a plain ngspice deck in `bench/` that prints the figure names of 
 | `sparam` | `rf_front` with both arm drivers, VNEG from the row, S-parameters over 2.36 to 2.48 GHz in both states | rx_loss_db, s11_rx_db, s11_tx_db, iso_ant_tx_db |
 | `compress` | Same circuit in transmit, TX driven through 50 ohm at 2.42 GHz in 20 amplitude steps from -4 to 24 dBm, 6 ns a step after 8 ns (parameters `first` and `step`) | ip1db_dbm and the gate and body follow ratios of both off devices |
 | `stress` | Same circuit, an arm change at 2 ns, then TX (mode 1) or ANT (mode 0) driven in steps from 4 to 18 dBm after 130 ns with no drive | the rating figures of Device ratings |
-| `boost` | Whole `domas`, EN rising at 0.2 us in boosted receive, TXEN to transmit at 10.2 us and back at 11.0 us, current averaged from 12.0 to 13.8 us (from 1 us after the last TXEN edge, once the pump has recovered the rail), a -10 dBm tone from ANT to RX from 13.85 us to the end at 13.91 us, measured over its last 40 ns (97 periods) | settle_us, vneg_high_v, vneg_low_v (from 10 us after EN), idd_ua, rx_loss_db, rail_step_rx_tx_mv and rail_step_tx_rx_mv (the rail's rise within 0.7 us of each TXEN edge over its mean in the cycle before) |
+| `boost` | Whole `domas`, EN rising at 0.2 us in boosted receive, current averaged from 8.0 to 10.0 us (3 us after the rail settles at the slowest corner, before any TXEN change), TXEN to transmit at 10.2 us and back at 11.0 us, a -10 dBm tone from ANT to RX from 11.85 us to the end at 11.91 us, measured over its last 40 ns (97 periods) | settle_us, vneg_high_v, vneg_low_v (from 10 us after EN), idd_ua, rx_loss_db, rail_step_rx_tx_mv and rail_step_tx_rx_mv (the rail's rise within 0.7 us of each TXEN edge over its mean in the cycle before), and the longest runs of one comparator decision while READY is high (settled_request_run, settled_target_run) and from each TXEN edge until READY returns (change_request_run, change_target_run) |
 | `startup` | Whole `domas`, VDD ramped from 0 in 20 us with EN and BOOST high, and .ic setting both arms' level-shifter latches toward "on" at the start of the ramp | errors: arms joined, rail out of its window 10 us after VDD reaches 1.62 V, READY high in a wrong state, READY low at the end |
-| `system` | Whole `domas` through normal and boosted receive and transmit, a 10 dBm transmit burst, BOOST 1 to 0 to 1 and a 4 us stop of CLK (judged from 2 us into it, after the clock detector has dropped CLK_OK and the rail switch has grounded the rail), with tones, under Gear integration (`doc/failures.rst`), whose damping puts its loss checks about 0.17 dB high | errors, one for each failed step |
+| `system` | Whole `domas` at tt through normal and boosted receive and transmit, a 10 dBm transmit burst and BOOST 1 to 0 to 1, with a tone in each state | errors, one for each failed step |
+| `modes` | Whole `domas` without RF at every corner: EN rising in boosted transmit, the change to receive, TXEN toggled every two cycles (twelve changes), VREF lost through its 1 kohm to 0 V for 1.9 us and restored, BOOST 1 to 0 to 1 with normal receive and transmit between, a 2.6 us stop of CLK (judged from 2 us into it), VREF stepped to 1.8 V and EN falling in the boosted range. Each step is checked for READY, the arms, the parking (the off series gate and body at VNEG when released, at VSS when parked) and the rail | errors, one for each failed step; vref_lost_ready_fall_ns and vref_high_ready_fall_ns with the rail at READY's fall |
 | `stress_hot` | `rf_front` with both arm drivers, a constant drive at TX from transmit (mode 1) or at ANT from receive (mode 0) at `hot_dbm` from 5 ns, through an arm change and back and a disable, with the arm drivers' ON and PARK inputs stepped at the control's clock edges | hot_excess_v and its parts, steady_excess_v, hot_recover_ns, hot_body_forward_v (see Hot switching) |
 | `rf_switch_ron` | `rf_switch` alone, 1 mA from COM into each grounded arm with its series gate at VDD | ron_tx_ohm, ron_rx_ohm, ron_ohm |
 | `ant_esd_leak` | `ant_esd` alone, ANT at -1.6 and +1.6 V DC | leak_neg_ua, leak_pos_ua, leak_ua |
