@@ -197,3 +197,20 @@ def test_missing_decision_column_fails(tmp_path):
     code, figures = run(tmp_path)
     assert code != 0
     assert not figures
+
+
+def test_change_window_waits_for_ready_to_fall(tmp_path):
+    # READY stays high for two cycles after each TXEN edge, as through the synchroniser
+    ready = [1 if cycle >= 60 and not 104 <= cycle < 107 and not 112 <= cycle < 115 else 0 for cycle in range(121)]
+    request = [1] * 40 + [0, 0, 1, 1, 0, 0, 0] * 8 + [0] * 6 + [0, 0, 1, 1, 1] + [0] * 14
+    write_table(tmp_path / "boost.txt", columns(rail_settled, request=request, ready=ready))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["change_request_run"] == 3
+
+
+def test_ready_that_never_falls_after_a_change_fails(tmp_path):
+    ready = [1 if cycle >= 60 else 0 for cycle in range(121)]
+    write_table(tmp_path / "boost.txt", columns(rail_settled, ready=ready))
+    code, figures = run(tmp_path)
+    assert code != 0

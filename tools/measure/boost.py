@@ -82,7 +82,11 @@ def measure(folder):
     settled_request, settled_target = longest_runs(request, ready)
     after_change = np.zeros_like(ready)
     for edge in ARM_EDGES.values():
-        back = np.flatnonzero((edges > edge) & ready)
+        # READY falls two to three cycles after the TXEN edge, through the synchroniser
+        fall = np.flatnonzero((edges > edge) & ~ready)
+        if not len(fall):
+            raise waveform.MeasureError(f"READY never falls after the TXEN edge at {edge * 1e6:g} us")
+        back = np.flatnonzero((edges > edges[fall[0]]) & ready)
         stop = edges[back[0]] if len(back) else edges[-1] + CLOCK_PERIOD
         after_change |= (edges > edge) & (edges < stop)
     change_request, change_target = longest_runs(request, after_change)
