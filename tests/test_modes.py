@@ -22,22 +22,22 @@ def spans(time, pairs):
 
 def good_run():
     """A run that follows bench/modes.sp, with READY falling 1.6 us after VREF is lost and 0.5 us after it steps high."""
-    time = np.arange(0, 37.3 * US + 1e-12, 10e-9)
+    time = np.arange(0, 32.2 * US + 1e-12, 10e-9)
     supply = np.full_like(time, 1.8)
-    en = np.where(spans(time, [(0.2, 31.7), (32.7, 80)]), 1.8, 0.0)
-    toggles = [(13.0 + 0.4 * k, 13.2 + 0.4 * k) for k in range(6)]
-    txen = np.where(spans(time, [(2.9, 11.2), *toggles]), 1.8, 0.0)
-    boost = np.where(spans(time, [(3.9, 20.7), (23.6, 80)]), 1.8, 0.0)
-    vref = np.where(spans(time, [(17.0, 18.9)]), 0.0, np.where(spans(time, [(30.9, 80)]), 1.8, 1.0))
-    vneg = np.where(spans(time, [(8.0, 20.8), (27.0, 31.75), (33.5, 35.9)]), -1.0, 0.0)
-    vneg = np.where(spans(time, [(17.0, 18.9)]), -1.0 + 0.12e6 * (time - 17.0 * US), vneg)
-    vneg = np.where(spans(time, [(30.9, 31.75)]), -1.0 - 0.2e6 * (time - 30.9 * US), vneg)
-    disabled = spans(time, [(31.75, 32.75), (35.9, 80)])
+    en = np.where(spans(time, [(0.2, 27.7), (28.7, 80)]), 1.8, 0.0)
+    toggles = [(9.1 + 0.4 * k, 9.3 + 0.4 * k) for k in range(6)]
+    txen = np.where(spans(time, [(0, 7.5), *toggles, (18.9, 80)]), 1.8, 0.0)
+    boost = np.where(spans(time, [(0, 16.4), (19.8, 80)]), 1.8, 0.0)
+    vref = np.where(spans(time, [(12.9, 14.8)]), 0.0, np.where(spans(time, [(26.9, 80)]), 1.8, 1.0))
+    vneg = np.where(spans(time, [(5.0, 16.5), (24.0, 27.75), (29.2, 30.9)]), -1.0, 0.0)
+    vneg = np.where(spans(time, [(12.9, 14.8)]), -1.0 + 0.12e6 * (time - 12.9 * US), vneg)
+    vneg = np.where(spans(time, [(26.9, 27.75)]), -1.0 - 0.2e6 * (time - 26.9 * US), vneg)
+    disabled = spans(time, [(27.75, 28.75), (30.9, 80)])
     transmit = txen > 0.9
     txgs = np.where(disabled, 0.0, np.where(transmit, 1.8, vneg))
     rxgs = np.where(disabled, 0.0, np.where(transmit, vneg, 1.8))
-    ready = np.where(spans(time, [(2.5, 2.9), (3.4, 3.9), (9.0, 11.2), (12.0, 13.0), (16.0, 18.6),
-                                  (19.6, 20.7), (23.0, 23.6), (29.0, 31.4)]), 1.8, 0.0)
+    ready = np.where(spans(time, [(6.5, 7.5), (8.5, 9.1), (12.2, 14.5), (15.8, 16.4), (18.5, 18.9),
+                                  (19.5, 19.8), (26.0, 27.4)]), 1.8, 0.0)
     return {"time": time, "supply": supply, "en": en, "txen": txen, "boost": boost, "vrefpin": vref,
             "vneg": vneg, "txgs": txgs, "rxgs": rxgs, "txbs": txgs.copy(), "rxbs": rxgs.copy(), "readyout": ready}
 
@@ -58,27 +58,27 @@ def test_ready_falls_are_reported(tmp_path):
 
 def test_rail_out_of_its_window_in_the_toggle_is_one_error(tmp_path):
     table = good_run()
-    table["vneg"] = np.where(spans(table["time"], [(14.0, 14.1)]), -0.75, table["vneg"])
+    table["vneg"] = np.where(spans(table["time"], [(10.0, 10.1)]), -0.75, table["vneg"])
     assert errors_of(tmp_path, "modes", table) == 1
 
 
 def test_ready_kept_after_vref_is_lost_is_caught(tmp_path):
-    # READY stays high until the rail passes -0.8 V: the check at 12.1 us and READY's truth both fail
+    # READY stays high after the rail passes -0.8 V: the check at 14.7 us and READY's truth both fail
     table = good_run()
-    table["readyout"] = np.where(spans(table["time"], [(16.0, 20.7)]), 1.8, table["readyout"])
+    table["readyout"] = np.where(spans(table["time"], [(12.2, 16.4)]), 1.8, table["readyout"])
     assert errors_of(tmp_path, "modes", table) == 2
 
 
 def test_unparked_arm_while_disabled_is_one_error(tmp_path):
     table = good_run()
-    table["txbs"] = np.where(spans(table["time"], [(32.0, 32.7)]), -0.9, table["txbs"])
+    table["txbs"] = np.where(spans(table["time"], [(28.0, 28.7)]), -0.9, table["txbs"])
     assert errors_of(tmp_path, "modes", table) == 1
 
 
 def test_released_arm_left_parked_is_caught(tmp_path):
     # the off arm's body at VSS in boosted receive reads as parked: that step and READY's truth fail
     table = good_run()
-    table["txbs"] = np.where(spans(table["time"], [(12.5, 13.0)]), 0.0, table["txbs"])
+    table["txbs"] = np.where(spans(table["time"], [(8.6, 9.1)]), 0.0, table["txbs"])
     assert errors_of(tmp_path, "modes", table) == 2
 
 
@@ -86,7 +86,7 @@ def test_check_time_after_the_run_fails():
     table = good_run()
     assert modes.at(table, "readyout", modes.BOOST_AGAIN) > 0.9
     with pytest.raises(waveform.MeasureError):
-        modes.at(table, "readyout", 37.4 * US)
+        modes.at(table, "readyout", 32.3 * US)
 
 
 def test_missing_column_fails(tmp_path):
@@ -105,5 +105,5 @@ def test_missing_table_fails(tmp_path):
 def test_ready_from_enable_with_vref_high_is_caught(tmp_path):
     # the rail passes through its window on the way down, so only the step's own check fails
     table = good_run()
-    table["readyout"] = np.where(spans(table["time"], [(34.0, 34.3)]), 1.8, table["readyout"])
+    table["readyout"] = np.where(spans(table["time"], [(29.3, 29.6)]), 1.8, table["readyout"])
     assert errors_of(tmp_path, "modes", table) == 1

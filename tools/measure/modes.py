@@ -15,24 +15,24 @@ SERIES_ON = 0.4
 GRACE = 0.5e-6
 COLUMNS = ["supply", "en", "txen", "boost", "vrefpin", "vneg", "txgs", "rxgs", "txbs", "rxbs", "readyout"]
 
-# bench/modes.sp timing. Each boosted entry allows 7.2 us for the rail to ramp at the slowest
-# corner, each change in the boosted range 1.7 us, and the normal range's READY 2.8 us.
-NORMAL_RX = 2.8e-6
-NORMAL_TX = 3.8e-6
-BOOSTED_TX = 11.1e-6
-BOOSTED_RX = 12.9e-6
-TOGGLE = (13.0e-6, 16.9e-6)
-TOGGLE_END = 16.9e-6
-VREF_LOST = 17.0e-6
-VREF_LOST_READY_LOW = 18.8e-6
-VREF_RESTORED = 20.6e-6
-BOOST_OFF = 23.5e-6
-BOOST_AGAIN = 30.8e-6
-VREF_HIGH = 30.9e-6
-VREF_HIGH_READY_LOW = 31.6e-6
-DISABLED = (32.5e-6, 32.6e-6)
-ENABLED_VREF_HIGH = (32.8e-6, 34.7e-6)
-CLOCK_STOPPED = (36.7e-6, 37.3e-6)
+# bench/modes.sp timing. Each boosted entry allows 7.0 us from BOOST (7.2 us from EN) for the
+# rail to ramp at the slowest corner, each change in the boosted range 1.5 us, the normal range's
+# READY 2.4 us and its arm change 0.8 us.
+BOOSTED_TX = 7.4e-6
+BOOSTED_RX = 9.0e-6
+TOGGLE = (9.1e-6, 12.8e-6)
+TOGGLE_END = 12.8e-6
+VREF_LOST = 12.9e-6
+VREF_LOST_READY_LOW = 14.7e-6
+VREF_RESTORED = 16.3e-6
+NORMAL_RX = 18.8e-6
+NORMAL_TX = 19.7e-6
+BOOST_AGAIN = 26.8e-6
+VREF_HIGH = 26.9e-6
+VREF_HIGH_READY_LOW = 27.6e-6
+DISABLED = (28.5e-6, 28.6e-6)
+ENABLED_VREF_HIGH = (28.8e-6, 29.7e-6)
+CLOCK_STOPPED = (31.7e-6, 32.2e-6)
 
 
 def at(data, name, when):
@@ -151,8 +151,6 @@ def checks(data):
     yield "arms never joined", *never_joined(data)
     yield "ready truthful", *ready_truthful(data)
 
-    yield "normal receive", *state(data, NORMAL_RX, False, False)
-    yield "normal transmit", *state(data, NORMAL_TX, False, True)
     yield "boosted transmit", *state(data, BOOSTED_TX, True, True)
     yield "boosted receive", *state(data, BOOSTED_RX, True, False)
 
@@ -162,8 +160,9 @@ def checks(data):
     yield "VREF lost clears READY", *ready_low(data, VREF_LOST_READY_LOW)
     yield "VREF restored", *state(data, VREF_RESTORED, True, False)
 
-    yield "boost off", *state(data, BOOST_OFF, False, False)
-    yield "boost again", *state(data, BOOST_AGAIN, True, False)
+    yield "boost off", *state(data, NORMAL_RX, False, False)
+    yield "normal transmit", *state(data, NORMAL_TX, False, True)
+    yield "boost again", *state(data, BOOST_AGAIN, True, True)
 
     yield "VREF high clears READY", *ready_low(data, VREF_HIGH_READY_LOW)
     yield "EN falling", *disabled(data, *DISABLED)

@@ -323,7 +323,7 @@ Every bench is a plain ngspice deck in `bench/` that prints the figure names of 
 | `boost` | Whole `domas`, EN rising at 0.2 us in boosted receive, current averaged from 8.0 to 10.0 us (3 us after the rail settles at the slowest corner, before any TXEN change), TXEN to transmit at 10.2 us and back at 11.0 us, a -10 dBm tone from ANT to RX from 11.85 us to the end at 11.91 us, measured over its last 40 ns (97 periods) | settle_us, vneg_high_v, vneg_low_v (from 10 us after EN), idd_ua, rx_loss_db, rail_step_rx_tx_mv and rail_step_tx_rx_mv (the rail's rise within 0.7 us of each TXEN edge over its mean in the cycle before), and the longest runs of one comparator decision while READY is high (settled_request_run, settled_target_run) and from each TXEN edge until READY returns (change_request_run, change_target_run) |
 | `startup` | Whole `domas`, VDD ramped from 0 in 20 us with EN and BOOST high, and .ic setting both arms' level-shifter latches toward "on" at the start of the ramp | errors: arms joined, rail out of its window 10 us after VDD reaches 1.62 V, READY high in a wrong state, READY low at the end |
 | `system` | Whole `domas` at tt through normal and boosted receive and transmit, a 10 dBm transmit burst and BOOST 1 to 0 to 1, with a tone in each state | errors, one for each failed step |
-| `modes` | Whole `domas` without RF at every corner: EN rising in boosted transmit, the change to receive, TXEN toggled every two cycles (twelve changes), VREF lost through its 1 kohm to 0 V for 1.9 us and restored, BOOST 1 to 0 to 1 with normal receive and transmit between, a 2.6 us stop of CLK (judged from 2 us into it), VREF stepped to 1.8 V and EN falling in the boosted range. Each step is checked for READY, the arms, the parking (the off series gate and body at VNEG when released, at VSS when parked) and the rail | errors, one for each failed step; vref_lost_ready_fall_ns and vref_high_ready_fall_ns with the rail at READY's fall |
+| `modes` | Whole `domas` without RF at every corner, 32.2 us: EN rising in boosted transmit, the change to receive, TXEN toggled every two cycles (twelve changes), VREF lost through its 1 kohm to 0 V for 1.9 us and restored, BOOST 1 to 0 to 1 with normal receive and transmit between, VREF stepped to 1.8 V, EN falling and rising again in the boosted range, and a 2.5 us stop of CLK (judged from 2 us into it). Each boosted entry is given 7.0 us from BOOST (7.2 us from EN), each boosted arm change 1.5 us, the normal range's READY 2.4 us and its arm change 0.8 us; the tt and ss_cold runs of the 37.3 us deck of commit d5878c1 (extracted core, the rest schematic) took at most 5.45, 0.95, 2.05 and 0.55 us for them, and the `boost` rows put fs_cold's settling 0.39 us behind ss_cold's. Each step is checked for READY, the arms, the parking (the off series gate and body at VNEG when released, at VSS when parked) and the rail | errors, one for each failed step; vref_lost_ready_fall_ns and vref_high_ready_fall_ns with the rail at READY's fall |
 | `stress_hot` | `rf_front` with both arm drivers, a constant drive at TX from transmit (mode 1) or at ANT from receive (mode 0) at `hot_dbm` from 5 ns, through an arm change and back and a disable, with the arm drivers' ON and PARK inputs stepped at the control's clock edges | hot_excess_v and its parts, steady_excess_v, hot_recover_ns, hot_body_forward_v (see Hot switching) |
 | `rf_switch_ron` | `rf_switch` alone, 1 mA from COM into each grounded arm with its series gate at VDD | ron_tx_ohm, ron_rx_ohm, ron_ohm |
 | `ant_esd_leak` | `ant_esd` alone, ANT at -1.6 and +1.6 V DC | leak_neg_ua, leak_pos_ua, leak_ua |
