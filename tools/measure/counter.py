@@ -12,6 +12,7 @@ FIRST_RISE = 50e-9
 CLOCK_PERIOD = 100e-9
 SAMPLE_DELAY = 45e-9
 RAIL_CYCLES = 16
+HOLD_CYCLES = 4
 BITS = 5
 
 
@@ -22,24 +23,39 @@ def samples(time, value, supply):
     return [None if 0.2 < level < 0.8 else bool(level >= 0.8) for level in levels]
 
 
+def expected_count(last, grounded, ready, pumping):
+    """The count after a cycle with these levels, as ctrl counts in bench/ctrl_counter.sp.
+
+    The rail switch on counts up to RAIL_CYCLES and holds. With it off the same register is
+    the arm-change hold: it restarts at 0 while the pump is stopped or READY is high (the
+    bench's DEC asks for charge, so READY is high there only in the first boosted cycle,
+    before a decision is valid) and otherwise counts up to HOLD_CYCLES and holds.
+    """
+    if grounded:
+        return min(last + 1, RAIL_CYCLES)
+    if ready or not pumping:
+        return 0
+    return min(last + 1, HOLD_CYCLES)
+
+
 def counter_misses(data):
-    """Cycles where the count is not the last count plus one (saturating at 16) with the rail switch on, or 0 with it off."""
+    """Cycles where the count is not the one that the last cycle's count and levels give."""
     supply = data["clk"].max()
     if supply < 1.0:
         raise waveform.MeasureError("the clock never reaches a logic high")
     bits = [samples(data["time"], data[f"count_{bit}"], supply) for bit in range(BITS)]
-    grounded = samples(data["time"], data["rail_gnd"], supply)
+    levels = {name: samples(data["time"], data[name], supply) for name in ("rail_gnd", "ready", "pump_en")}
     counts = []
-    for cycle in range(len(grounded)):
-        levels = [bits[bit][cycle] for bit in range(BITS)]
-        counts.append(None if None in levels else sum(1 << bit for bit, level in enumerate(levels) if level))
+    for cycle in range(len(levels["rail_gnd"])):
+        cycle_bits = [bits[bit][cycle] for bit in range(BITS)]
+        counts.append(None if None in cycle_bits else sum(1 << bit for bit, level in enumerate(cycle_bits) if level))
     misses = 0
     for cycle in range(1, len(counts)):
-        if counts[cycle] is None or counts[cycle - 1] is None or grounded[cycle - 1] is None:
+        before = [levels[name][cycle - 1] for name in ("rail_gnd", "ready", "pump_en")]
+        if counts[cycle] is None or counts[cycle - 1] is None or None in before:
             misses += 1
             continue
-        expected = min(counts[cycle - 1] + 1, RAIL_CYCLES) if grounded[cycle - 1] else 0
-        misses += counts[cycle] != expected
+        misses += counts[cycle] != expected_count(counts[cycle - 1], *before)
     print("counts " + " ".join("?" if count is None else str(count) for count in counts), flush=True)
     return misses
 
@@ -57,7 +73,7 @@ def flop_misses(data):
 def measure(folder):
     counter = os.path.join(folder, "counter.txt")
     if os.path.isfile(counter):
-        data = waveform.load(counter, ["clk", "rail_gnd"] + [f"count_{bit}" for bit in range(BITS)])
+        data = waveform.load(counter, ["clk", "rail_gnd", "ready", "pump_en"] + [f"count_{bit}" for bit in range(BITS)])
         waveform.report("miscounts", counter_misses(data))
     else:
         data = waveform.load(os.path.join(folder, "flop.txt"), ["clk", "q"])
