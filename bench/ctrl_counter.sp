@@ -11,17 +11,16 @@ xctrl clk en clk_ok txen boost dec tx_on rx_on tx_park rx_park pump_ph rail_gnd 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rail_gnd) v(ready) v(xctrl.pump_enable) v(xctrl.count_0) v(xctrl.count_1) v(xctrl.count_2) v(xctrl.count_3) v(xctrl.count_4)
+save v(clk) v(rail_gnd) v(xctrl.pump_enable) v(xctrl.count_0) v(xctrl.count_1) v(xctrl.count_2) v(xctrl.count_3) v(xctrl.count_4)
 tran 10n 7.05u uic
 let clk = v(clk)
 let rail_gnd = v(rail_gnd)
-let ready = v(ready)
 let pump_en = v(xctrl.pump_enable)
 let count_0 = v(xctrl.count_0)
 let count_1 = v(xctrl.count_1)
 let count_2 = v(xctrl.count_2)
 let count_3 = v(xctrl.count_3)
 let count_4 = v(xctrl.count_4)
-wrdata counter.txt clk rail_gnd ready pump_en count_0 count_1 count_2 count_3 count_4
+wrdata counter.txt clk rail_gnd pump_en count_0 count_1 count_2 count_3 count_4
 .endc
 .end

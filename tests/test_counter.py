@@ -30,15 +30,15 @@ def counter_table(counts, levels):
 
 
 def good_counter():
-    """The counts of bench/ctrl_counter.sp, written out by hand: the rail switch on, READY from
-    cycle 17, a boosted stretch with the rail switch off from 30 to 39 and the pump on from 30
-    to 38, READY still high in its first cycle, then the rail switch on again."""
+    """The counts of bench/ctrl_counter.sp at fs, 0 C, 1.62 V, written out by hand: reset to
+    cycle 3, the rail switch on, a boosted stretch with the rail switch off from 32 to 42 and
+    the pump on from 33 to 41, then the rail switch on again."""
     levels = {
-        "rail_gnd": [0 if 30 <= cycle < 40 else 1 for cycle in range(CYCLES)],
-        "ready": [1 if 17 <= cycle <= 30 else 0 for cycle in range(CYCLES)],
-        "pump_en": [1 if 30 <= cycle <= 38 else 0 for cycle in range(CYCLES)],
+        "rail_gnd": [0 if 32 <= cycle <= 42 else 1 for cycle in range(CYCLES)],
+        "pump_en": [1 if 33 <= cycle <= 41 else 0 for cycle in range(CYCLES)],
     }
-    counts = list(range(17)) + [16] * 14 + [0, 1, 2, 3, 4, 4, 4, 4, 4] + [0] + [min(cycle - 40, 16) for cycle in range(41, CYCLES)]
+    counts = ([0] * 4 + list(range(1, 17)) + [16] * 13 + [0, 1, 2, 3, 4, 4, 4, 4, 4, 4] + [0]
+              + list(range(1, 17)) + [16] * 10)
     assert len(counts) == CYCLES
     return counts, levels
 
@@ -57,7 +57,7 @@ def test_good_counter_has_no_miss(tmp_path):
 def test_skipped_count_is_caught(tmp_path):
     # 3 then 5, as at fs, 70 C, 1.98 V: the skip and the count after it are both wrong
     counts, levels = good_counter()
-    counts[4] = 5
+    counts[7] = 5
     write_table(tmp_path / "counter.txt", counter_table(counts, levels))
     code, found = figures(tmp_path)
     assert code == 0 and found["miscounts"] == 2
@@ -66,7 +66,7 @@ def test_skipped_count_is_caught(tmp_path):
 def test_hold_count_past_its_limit_is_caught(tmp_path):
     counts, levels = good_counter()
     # 7 where the hold stays at 4; the next count is 4 again from 7, so only this cycle is wrong
-    counts[35] = 7
+    counts[39] = 7
     write_table(tmp_path / "counter.txt", counter_table(counts, levels))
     code, found = figures(tmp_path)
     assert code == 0 and found["miscounts"] == 1
@@ -74,21 +74,21 @@ def test_hold_count_past_its_limit_is_caught(tmp_path):
 
 def test_hold_that_keeps_counting_with_the_pump_stopped_is_caught(tmp_path):
     counts, levels = good_counter()
-    # 4 where the stopped pump restarts the hold at 0; the next count, 1, is then wrong too
-    counts[40] = 4
+    # 4 where the stopped pump restarts the hold at 0; the 1 after it, which should then be 5,
+    # is wrong too
+    counts[43] = 4
     write_table(tmp_path / "counter.txt", counter_table(counts, levels))
     code, found = figures(tmp_path)
     assert code == 0 and found["miscounts"] == 2
 
 
-def test_count_that_misses_the_ready_restart_is_caught(tmp_path):
+def test_count_during_reset_is_caught(tmp_path):
     counts, levels = good_counter()
-    # 1 where READY's first boosted cycle restarts the count at 0; the 1 after it, which should
-    # then be 2, is wrong too
-    counts[31] = 1
+    # 1 in cycle 2, while the reset synchroniser still holds the logic; the 0 after it is right
+    counts[2] = 1
     write_table(tmp_path / "counter.txt", counter_table(counts, levels))
     code, found = figures(tmp_path)
-    assert code == 0 and found["miscounts"] == 2
+    assert code == 0 and found["miscounts"] == 1
 
 
 def test_flop_missed_toggle_is_caught(tmp_path):
@@ -120,9 +120,9 @@ def test_missing_column_fails(tmp_path):
     assert code != 0 and not found
 
 
-def test_missing_ready_column_fails(tmp_path):
+def test_missing_pump_column_fails(tmp_path):
     table = counter_table(*good_counter())
-    del table["ready"]
+    del table["pump_en"]
     write_table(tmp_path / "counter.txt", table)
     code, found = figures(tmp_path)
     assert code != 0 and not found

@@ -14,6 +14,9 @@ SAMPLE_DELAY = 45e-9
 RAIL_CYCLES = 16
 HOLD_CYCLES = 4
 BITS = 5
+# EN rises at 200 ns and the reset synchroniser releases the logic on the edge at 350 ns, so
+# the count is 0 up to cycle 3 and the first count shows in cycle 4 (450 ns)
+FIRST_COUNT = 4
 
 
 def samples(time, value, supply):
@@ -23,17 +26,19 @@ def samples(time, value, supply):
     return [None if 0.2 < level < 0.8 else bool(level >= 0.8) for level in levels]
 
 
-def expected_count(last, grounded, ready, pumping):
-    """The count after a cycle with these levels, as ctrl counts in bench/ctrl_counter.sp.
+def expected_count(cycle, last, grounded, pumping):
+    """The count in a cycle after one with this count and these levels, as ctrl counts in
+    bench/ctrl_counter.sp.
 
     The rail switch on counts up to RAIL_CYCLES and holds. With it off the same register is
-    the arm-change hold: it restarts at 0 while the pump is stopped or READY is high (the
-    bench's DEC asks for charge, so READY is high there only in the first boosted cycle,
-    before a decision is valid) and otherwise counts up to HOLD_CYCLES and holds.
+    the arm-change hold: 0 while the pump is stopped, otherwise up to HOLD_CYCLES and held
+    (DEC asks for charge throughout, so READY stays low in the boosted range).
     """
+    if cycle < FIRST_COUNT:
+        return 0
     if grounded:
         return min(last + 1, RAIL_CYCLES)
-    if ready or not pumping:
+    if not pumping:
         return 0
     return min(last + 1, HOLD_CYCLES)
 
@@ -44,18 +49,19 @@ def counter_misses(data):
     if supply < 1.0:
         raise waveform.MeasureError("the clock never reaches a logic high")
     bits = [samples(data["time"], data[f"count_{bit}"], supply) for bit in range(BITS)]
-    levels = {name: samples(data["time"], data[name], supply) for name in ("rail_gnd", "ready", "pump_en")}
+    grounded = samples(data["time"], data["rail_gnd"], supply)
+    pumping = samples(data["time"], data["pump_en"], supply)
     counts = []
-    for cycle in range(len(levels["rail_gnd"])):
+    for cycle in range(len(grounded)):
         cycle_bits = [bits[bit][cycle] for bit in range(BITS)]
         counts.append(None if None in cycle_bits else sum(1 << bit for bit, level in enumerate(cycle_bits) if level))
     misses = 0
     for cycle in range(1, len(counts)):
-        before = [levels[name][cycle - 1] for name in ("rail_gnd", "ready", "pump_en")]
-        if counts[cycle] is None or counts[cycle - 1] is None or None in before:
+        before = (counts[cycle - 1], grounded[cycle - 1], pumping[cycle - 1])
+        if counts[cycle] is None or None in before:
             misses += 1
             continue
-        misses += counts[cycle] != expected_count(counts[cycle - 1], *before)
+        misses += counts[cycle] != expected_count(cycle, *before)
     print("counts " + " ".join("?" if count is None else str(count) for count in counts), flush=True)
     return misses
 
@@ -73,7 +79,7 @@ def flop_misses(data):
 def measure(folder):
     counter = os.path.join(folder, "counter.txt")
     if os.path.isfile(counter):
-        data = waveform.load(counter, ["clk", "rail_gnd", "ready", "pump_en"] + [f"count_{bit}" for bit in range(BITS)])
+        data = waveform.load(counter, ["clk", "rail_gnd", "pump_en"] + [f"count_{bit}" for bit in range(BITS)])
         waveform.report("miscounts", counter_misses(data))
     else:
         data = waveform.load(os.path.join(folder, "flop.txt"), ["clk", "q"])

@@ -303,7 +303,7 @@ The agreement is close because the decks and `rf_front` share their netlists, an
 
 The watchdog sees a stalled loop, not a wrong VREF that the loop still follows: with VREF at 0.7 or 1.25 V the loop regulates to -VREF with ordinary runs and READY stays high with the rail outside its window (printed by the logic bench, and listed, not judged). No window derived from VDD could do better over 1.62 to 1.98 V, so the port table gives VREF its range of 0.8 to 1.2 V. From a random register state that already reads "boosted and ready" with the rail at 0 V, READY stays high until the first run passes its limit; the clock detector resets the logic at power-up, so normal operation does not reach that state.
 
-`make logic-corners` runs one dfrtp_1 toggling through an inverter and the synthesised `ctrl` alone with ideal inputs (`bench/ctrl_flop.sp`, `bench/ctrl_counter.sp`) at fs and sf, 0 and 70 C, 1.62 and 1.98 V, once with ngspice's default charge tolerance (`bench/logic_corners.toml`) and once with the 1e-15 of the decks that hold `ctrl` (`bench/logic_corners_chgtol.toml`), and writes `doc/logic_corners.txt`. `tools/measure/counter.py` counts the cycles where the counter is not its last count plus one with the rail switch on (saturating at 16), or 0 with it off, and the edges where the flop does not toggle.
+`make logic-corners` runs one dfrtp_1 toggling through an inverter and the synthesised `ctrl` alone with ideal inputs (`bench/ctrl_flop.sp`, `bench/ctrl_counter.sp`) at fs and sf, 0 and 70 C, 1.62 and 1.98 V, once with ngspice's default charge tolerance (`bench/logic_corners.toml`) and once with the charge tolerance of 1e-15 and the device bypass of the whole-circuit decks (`bench/logic_corners_chgtol.toml`), and writes `doc/logic_corners.txt`. `tools/measure/counter.py` counts the cycles where the count is not the one that ctrl's rules give from the last cycle: with the rail switch on, the last count plus one up to 16; with it off, where the same register holds the arm-change hold, 0 while the pump is stopped or READY is high, otherwise the last count plus one up to 4. It also counts the edges where the flop does not toggle.
 
 ## Datasheet and Touchstone files
 
