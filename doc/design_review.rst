@@ -150,7 +150,7 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - H4
      - The synthesised counter missed counts at fs, 0 C, 1.62 V in the whole-circuit run, and the normal-range READY never returned.
      - Serious
-     - The cause is ngspice's charge tolerance, not the cells or the netlist: the cells' inner nodes move 1 to 5 fC, below the default chgtol of 10 fC, so the step passed over the flops' transitions. ``ctrl`` alone with ideal inputs missed counts at five of the eight fs and sf corners (cold and hot, 1.62 and 1.98 V), one dfrtp_1 toggling alone did not, and a 0.2 ns step limit, chgtol 1e-16 or chgtol 1e-15 each mended every corner, before and after the flops of H3 and K6 were added. Every deck that holds ``ctrl`` now runs at chgtol 1e-15 (``doc/failures.rst``), and ``system`` runs with the trapezoidal rule again.
+     - The cause is ngspice's charge tolerance, not the cells or the netlist: the cells' inner nodes move 1 to 5 fC, below the default chgtol of 10 fC, so the step passed over the flops' transitions. ``ctrl`` alone with ideal inputs missed counts at five of the eight fs and sf corners (cold and hot, 1.62 and 1.98 V), one dfrtp_1 toggling alone did not, and a 0.2 ns step limit, chgtol 1e-16 or chgtol 1e-15 each mended every corner, before and after the flops of H3 and K6 were added; with those flops the default tolerance misses counts at six of the eight (``doc/logic_corners.txt``). Every deck that holds ``ctrl`` now runs at chgtol 1e-15 (``doc/failures.rst``), and ``system`` runs with the trapezoidal rule again.
      - ``make logic-corners`` (``doc/logic_corners.txt``) and ``modes`` at every corner
    * - H5
      - ``signoff/domas.toml`` included the merged and edited extractions as ``netlist``, so nothing tied the simulated netlists to the checked layouts.
@@ -240,5 +240,5 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - L4
      - CI under 20 minutes could not hold with everything added.
      - Serious
-     - CI runs one hot-switching case per corner at the stated rating (row ``hot_switch``); the level searches, the rated supply and the stress_rf attempts are recorded make targets. The ``system`` deck is shorter (K5). The README gives each bench's measured time.
-     - CI's own time: 1334 s on a clean clone of commit 389701a, under 30 minutes and 2.2 minutes over the 20-minute aim
+     - CI runs one hot-switching case per corner at the stated rating (row ``hot_switch``); the level searches, the rated supply and the stress_rf attempts are recorded make targets. The ``system`` deck is shorter (K5), ``modes`` is 32.2 us, and the whole-circuit decks run with device bypass. The README gives each bench's measured time. Not fixed: the charge tolerance that keeps the transistor-level flops right (H4) takes 1.6 times the time points, and with ``modes`` at five corners the runs take 16402 s, more than 30 minutes of 8 cores (pending, ``ci-time``).
+     - CI's own time: ``signoff/domas.toml`` took 2373 s on a clean clone of commit 723a29a, about 41 minutes of CI with the rest, over the 30-minute limit; 1334 s on commit 389701a, before H4's fix and ``modes``

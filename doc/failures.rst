@@ -61,7 +61,7 @@ Hold counter wrapped from a random start
    The first hold counter, a register of its own, counted up to its limit with ``!=``, so a random start at 5 to 7 counted on through 7 and wrapped, and three of the logic bench's random starts missed the arm bound. It saturated with ``<`` after that, and the hold now shares the counter of the rail switch and the watchdog. Sharing it first let a hold count carry into the normal range, where READY then rose after 13 to 15 cycles of the rail switch in the logic bench; the counter now clears while the pump is stopped.
 
 Counter miscounts at skewed corners
-   At fs and sf, cold and hot, at both supply ends, the synthesised ``ctrl`` alone with ideal inputs (``bench/logic_corners.toml``) counted 0, 1, 2, 3, 5 or restarted from 0, and at sf, 0 C, 1.98 V its pump started on its own, while a single dfrtp_1 toggling through an inverter kept every count. The time points at a failing edge at fs, 70 C, 1.98 V showed the cause: the first step after the clock edge was 0.54 ns, across the whole 200 ps clock ramp and the flops' switching, and bit 0 fell to 0.04 V and came back to 1.95 V in the next step. The cells' inner nodes move 1 to 5 fC, below ngspice's default charge tolerance (chgtol) of 10 fC, so the truncation-error control never sees them and the step is set by the larger analog nodes, up to the 10 ns limit. Gear integration failed the same way. A 0.2 ns step limit, chgtol 1e-16 and chgtol 1e-15 each gave every count right at the eight corners, before and after the flops of the watchdog and the hold were added. Every deck that holds ``ctrl`` now sets chgtol to 1e-15, below the smallest inner-node charge. The same cause flipped ``charge_seen`` and ``pump_phase`` in the tt ``system`` run (below), which now runs with the trapezoidal rule again. It costs about 1.5 times the steps.
+   At fs and sf, cold and hot, at both supply ends, the synthesised ``ctrl`` alone with ideal inputs (``bench/logic_corners.toml``) counted 0, 1, 2, 3, 5 or restarted from 0, and at sf, 0 C, 1.98 V its pump started on its own, while a single dfrtp_1 toggling through an inverter kept every count. The time points at a failing edge at fs, 70 C, 1.98 V showed the cause: the first step after the clock edge was 0.54 ns, across the whole 200 ps clock ramp and the flops' switching, and bit 0 fell to 0.04 V and came back to 1.95 V in the next step. The cells' inner nodes move 1 to 5 fC, below ngspice's default charge tolerance (chgtol) of 10 fC, so the truncation-error control never sees them and the step is set by the larger analog nodes, up to the 10 ns limit. Gear integration failed the same way. A 0.2 ns step limit, chgtol 1e-16 and chgtol 1e-15 each gave every count right at the eight corners, before and after the flops of the watchdog and the hold were added. Every deck that holds ``ctrl`` now sets chgtol to 1e-15, below the smallest inner-node charge. The same cause flipped ``charge_seen`` and ``pump_phase`` in the tt ``system`` run (below), which now runs with the trapezoidal rule again. It costs about 1.5 times the steps. The whole-circuit decks also run with ngspice's device bypass, which saves about a quarter of the time with the same steps, and with it the counter and the flop keep every count at the eight corners (``make logic-corners``, ``doc/logic_corners.txt``), while with the default charge tolerance the counter still misses 1 to 6 counts at six of them.
 
 RF path
 -------

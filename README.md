@@ -19,7 +19,7 @@ The core (`rf_switch`, `ant_esd` and `rail_clamp`) is drawn in Magic, every posi
 
 ## Results
 
-The figures below come from the `signoff run signoff/domas.toml` of one clean-clone `.ci/run` of commit 389701a, which differs from this version only in the README and the generated datasheet (`spec/values.csv` keeps its figures, and `spec/run.txt` names the run), on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high), ff_hot (1.98 V, 70 C, low) and fs_cold (fs, 1.62 V, 0 C, high resistors and low capacitors). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
+The figures below come from one `signoff run signoff/domas.toml` on a clean clone of commit 723a29a with an empty HOME (`spec/values.csv` keeps its figures, and `spec/run.txt` names the run), which differs from this version only in the documents, the generated datasheet and the pending list, on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high), ff_hot (1.98 V, 70 C, low) and fs_cold (fs, 1.62 V, 0 C, high resistors and low capacitors). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -30,12 +30,13 @@ The figures below come from the `signoff run signoff/domas.toml` of one clean-cl
 | ip1db_boost, VNEG -0.8 V (dBm) | at least 10 | 22.3 | 22.2 | 21.6 | 22.3 | 22.1 | compress |
 | ip1db_boost_stretch (dBm) | at least 13, stretch | 22.3 | 22.2 | 21.6 | 22.3 | 22.1 | compress |
 | ip1db_normal, VNEG 0 (dBm) | at least 5, tt only | 20.4 | | | | | compress |
-| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.961 | -0.956 | -0.962 | -0.946 | -0.953 | boost |
-| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.030 | -1.016 | -1.021 | -1.037 | -1.015 | boost |
-| vneg_settle, EN to rail in window (us) | at most 10 | 3.67 | 4.38 | 4.27 | 3.46 | 4.77 | boost |
-| idd_boost, boosted supply current (uA) | at most 80, tt only | 15.5 | | | | | boost |
-| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.540 | 0.578 | 0.632 | 0.549 | 0.534 | boost |
+| vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.950 | -0.963 | -0.954 | -0.952 | -0.955 | boost |
+| vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.017 | -1.018 | -1.011 | -1.027 | -1.008 | boost |
+| vneg_settle, EN to rail in window (us) | at most 10 | 3.67 | 4.38 | 4.26 | 3.46 | 4.77 | boost |
+| idd_boost, boosted supply current (uA) | at most 80, tt only | 15.4 | | | | | boost |
+| function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.532 | 0.570 | 0.624 | 0.542 | 0.527 | boost |
 | function_tt, failed steps of the mode sequence | 0, tt only | 0 | | | | | system |
+| modes, failed steps of the control sequence without RF, own row | 0 | 0 | 0 | 0 | 0 | 0 | modes |
 | startup, failed power-up checks | 0 | 0 | 0 | 0 | 0 | 0 | startup |
 | stress_rf, excess over a device rating added by the RF drive up to 16 dBm (V), own row | at most 0 | 0 | 0 | 0 | 0.050 | 0 | stress |
 | hot_switch, excess over a device rating added by an arm change or a disable under 14 dBm at TX or 17 dBm at ANT, boosted (V), own row | at most 0 | 0 | 0 | 0 | 0.181 | 0 | stress_hot |
@@ -43,13 +44,13 @@ The figures below come from the `signoff run signoff/domas.toml` of one clean-cl
 | model_rx_loss, model receive loss (dB), own row | at most 1.5 | 0.533 | 0.574 | 0.631 | 0.540 | 0.530 | model |
 | logic_bench, failed checks of the RTL bench | 0 | 0 | | | | | logic |
 | logic_reset, unknown outputs of the gate netlist after reset | 0 | 0 | | | | | logic |
-| flow_setup, worst setup slack, slow Liberty, 5% derate (ns) | at least 0 | 27.361 | | | | | flow |
-| flow_hold, worst hold slack, fast Liberty, 5% derate (ns) | at least 0 | 0.477 | | | | | flow |
+| flow_setup, worst setup slack, slow Liberty, 5% derate (ns) | at least 0 | 27.311 | | | | | flow |
+| flow_hold, worst hold slack, fast Liberty, 5% derate (ns) | at least 0 | 0.476 | | | | | flow |
 | flow_route, routing violations | 0 | 0 | | | | | flow |
 
 The stress_rf and hot_switch rows are missed at ff_hot only and stay in `signoff/pending` (see Device ratings and Hot switching); stress_rf is printed as out of reach with its three records. Every other row is met.
 
-The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.975 and -0.941 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.076 and -1.005 V (vneg_low_mismatch).
+The mismatch rows come from the 16 fixed-seed samples of the tt `boost` run in the same sign-off run. Over the samples the rail's highest level lies between -0.971 and -0.938 V (vneg_high_mismatch, limit -1.2 to -0.8 V) and its lowest between -1.035 and -1.006 V (vneg_low_mismatch). In the `modes` runs of the same sign-off run, at the five corners, READY fell 1050 to 1750 ns after VREF was lost, with the rail at -0.978 to -0.988 V, and 450 to 551 ns after VREF stepped to 1.8 V, with the rail at -1.023 to -1.050 V.
 
 Every compression point is found within the 24 dBm of the bench. Figures outside a row's corners are printed for information. The logic and flow rows have no process corner, so they stand under tt. The model rows come from the model on parameters simulated on the extracted core, the logic rows from the RTL and its gate netlist, and the flow rows from the routed database.
 
@@ -334,7 +335,7 @@ Every bench is a plain ngspice deck in `bench/` that prints the figure names of 
 
 A figure that a run leaves out fails its row. The compression script prints the largest step with `ip1db_lower_bound = 1` when the gain stays within 1 dB up to it, so such a figure is a lower bound. Steps of 12 ns (`--at step=12n`) put the normal-range point at tt 0.09 dB lower than the 6 ns steps on the stacked schematic, and the boosted point 0.002 dB lower, so the 6 ns figure is within 0.1 dB of a settled one. With the stacks, 4 ns steps were 0.19 dB off.
 
-The circuit fault of `signoff/domas.toml` (`tests/faults/ls_neg_shunt_buffer_swap.patch`) makes the shunt-gate buffer of `ls_neg` read the wrong latch node, so both devices of an arm switch together. It misses rx_loss (11.0 to 13.3 dB over the corners and VNEG levels). The model fault (`tests/faults/ls_neg_output_swap.patch`) swaps the output labels of the two buffers of `ls_neg`, so each arm takes the opposite state to its control. The block decks and the transistors both see it, so model_agreement still holds, and the model's own row model_rx_loss misses (35.2 to 37.7 dB). The logic fault (`tests/faults/ctrl_arm_skips_off.patch`) lets an arm change skip the off cycle, and the logic bench counts 301 failed checks with it. The layout fault of `signoff/rf_switch.toml` (`tests/faults/rf_switch_long_channel.patch`) draws the RX series device with a 1.5 um channel for 0.15 um in `layout/rf_switch.tcl`. It misses series_ron (19.5 to 27.1 ohm), and LVS fails with it too.
+The circuit fault of `signoff/domas.toml` (`tests/faults/ls_neg_shunt_buffer_swap.patch`) makes the shunt-gate buffer of `ls_neg` read the wrong latch node, so both devices of an arm switch together. It misses rx_loss (11.4 to 13.3 dB over the corners and VNEG levels). The model fault (`tests/faults/ls_neg_output_swap.patch`) swaps the output labels of the two buffers of `ls_neg`, so each arm takes the opposite state to its control. The block decks and the transistors both see it, so model_agreement still holds, and the model's own row model_rx_loss misses (33.3 to 36.1 dB). Three logic faults each miss logic_bench: `tests/faults/ctrl_arm_skips_off.patch` lets an arm change skip the off cycle (514 failed checks), `tests/faults/ctrl_no_hold.patch` lets a boosted arm change go without waiting for the rail (2), and `tests/faults/ctrl_no_watchdog.patch` removes the watchdog, so a stalled loop leaves READY high (1556). The figures are from the faults of the sign-off run named under Results. The layout fault of `signoff/rf_switch.toml` (`tests/faults/rf_switch_long_channel.patch`) draws the RX series device with a 1.5 um channel for 0.15 um in `layout/rf_switch.tcl`. It misses series_ron (19.5 to 27.1 ohm), and LVS fails with it too.
 
 ## Block decks
 
@@ -358,28 +359,33 @@ The junction figure covers every n+-to-p-well junction of the pump and its level
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `bench/crossings.toml` with the core simulated from its layout as in `signoff/domas.toml`. The crossings are slow and cold (ss_cold as locked), fast and hot at low supply (ff_hot_1v62: ff, 70 C, 1.62 V, low resistors and capacitors), and passives against transistors (ss_cold_lowrc: ss, 0 C, 1.62 V, low; ff_hot_highrc: ff, 70 C, 1.98 V, high). Every block works at every crossing and every figure is within its row or budget, so no case is added to the locked corners.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, through `bench/crossings.toml` with the core simulated from its layout as in `signoff/domas.toml`. The crossings are slow and cold (ss_cold as locked), fast and hot at low supply (ff_hot_1v62: ff, 70 C, 1.62 V, low resistors and capacitors), passives against transistors (ss_cold_lowrc: ss, 0 C, 1.62 V, low; ff_hot_highrc: ff, 70 C, 1.98 V, high), and the skewed corners, where the transistor-level control once failed: fs (high resistors, low capacitors) and sf (low resistors, high capacitors), at 0 and 70 C and at 1.62 and 1.98 V. The table is one `make -j6 crossings` of commit 3f8970c (the extracted core, the rest schematic). Every block works at every crossing and every figure is within its row or budget, so no case is added to the locked corners.
 
-| Bench | Figure | ss_cold | ff_hot_1v62 | ss_cold_lowrc | ff_hot_highrc |
-|---|---|---|---|---|---|
-| `sparam` | rx_loss, worst VNEG (dB) | 0.478 | 0.475 | 0.471 | 0.454 |
-| | s11_rx, worst VNEG (dB) | -22.2 | -26.4 | -25.7 | -23.2 |
-| | iso_ant_tx, worst VNEG (dB) | 34.5 | 34.9 | 34.5 | 35.7 |
-| `compress` | ip1db, VNEG 0 (dBm) | 15.9 | 14.5 | 15.7 | 14.8 |
-| | ip1db, VNEG -0.8 V (dBm) | 18 or more | 18 or more | 18 or more | 18 or more |
-| `arm_drv_dc` | current into VNEG, worst body net (nA) | 0.004 | 0.103 | 0.004 | 0.103 |
-| `cp_neg_junction` | largest junction forward bias (mV) | 235 | 173 | 237 | 186 |
-| | time from 0 to -0.8 V (us) | 2.51 | 2.71 | 2.91 | 1.63 |
-| | rail step of one transfer (mV) | 11.6 | 9.2 | 9.9 | 24.2 |
-| `boost` | settle (us) | 3.87 | 4.07 | 4.57 | 2.76 |
-| | vneg_high, vneg_low (V) | -0.947, -1.017 | -0.937, -1.004 | -0.949, -1.004 | -0.970, -1.036 |
-| | idd (uA) | 11.5 | 19.0 | 15.9 | 14.6 |
-| | rx_loss (dB) | 0.486 | 0.488 | 0.482 | 0.464 |
-| `rf_switch_ron` | series Ron (ohm) | 3.01 | 3.18 | 3.01 | 2.88 |
-| `ant_esd_leak` | leakage at 1.6 V (uA) | 0.002 | 0.52 | 0.002 | 0.52 |
-| `hbm` | VDD peak (V) | 2.33 | 2.33 | 2.86 | 2.08 |
+| Bench | Figure | ss_cold | ff_hot_1v62 | ss_cold_lowrc | ff_hot_highrc | fs_cold_1v62 | fs_cold_1v98 | fs_hot_1v62 | fs_hot_1v98 | sf_cold_1v62 | sf_cold_1v98 | sf_hot_1v62 | sf_hot_1v98 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `sparam` | rx_loss, worst VNEG (dB) | 0.575 | 0.566 | 0.572 | 0.542 | 0.530 | 0.499 | 0.588 | 0.546 | 0.539 | 0.514 | 0.592 | 0.558 |
+|  | s11_rx, worst VNEG (dB) | -19.3 | -23.0 | -22.0 | -20.2 | -21.9 | -22.1 | -21.4 | -21.6 | -20.6 | -20.8 | -20.1 | -20.4 |
+|  | iso_ant_tx, worst VNEG (dB) | 34.5 | 34.9 | 34.5 | 35.7 | 34.7 | 35.8 | 32.9 | 34.1 | 37.0 | 38.0 | 35.2 | 36.2 |
+| `compress` | ip1db, VNEG 0 (dBm) | 20.5 | 19.6 | 20.2 | 20.3 | 20.4 | 21.0 | 20.2 | 20.9 | 19.9 | 20.2 | 19.6 | 20.2 |
+|  | ip1db, VNEG -0.8 V (dBm) | 22.2 | 21.5 | 22.1 | 22.3 | 22.1 | 22.8 | 21.6 | 22.3 | 22.1 | 22.8 | 21.6 | 22.3 |
+| `arm_drv_dc` | current into VNEG, worst body net (nA) | 0.004 | 0.103 | 0.004 | 0.103 | 0.004 | 0.005 | 0.025 | 0.025 | 0.008 | 0.007 | 0.226 | 0.226 |
+| `cp_neg_junction` | largest junction forward bias (mV) | 219 | 170 | 215 | 192 | 263 | 247 | 232 | 252 | 241 | 205 | 187 | 199 |
+|  | time from 0 to -0.8 V (us) | 2.92 | 3.11 | 3.22 | 2.01 | 3.31 | 2.21 | 3.12 | 2.21 | 2.91 | 2.02 | 2.91 | 2.02 |
+|  | rail step of one transfer (mV) | 11.4 | 9.7 | 9.8 | 19.9 | 10.5 | 20.3 | 10.1 | 19.3 | 10.8 | 20.5 | 10.5 | 19.9 |
+| `boost` | settle (us) | 4.38 | 4.46 | 4.87 | 3.16 | 4.77 | 3.47 | 4.48 | 3.46 | 4.46 | 3.26 | 4.26 | 3.26 |
+|  | vneg_high, vneg_low (V) | -0.956, -1.010 | -0.944, -1.007 | -0.940, -0.997 | -0.964, -1.030 | -0.955, -1.009 | -0.952, -1.031 | -0.951, -1.009 | -0.942, -1.023 | -0.956, -1.003 | -0.949, -1.030 | -0.956, -1.008 | -0.953, -1.032 |
+|  | rail rise at receive to transmit, transmit to receive (mV) | 33, 36 | 58, 10 | 57, 7 | 39, 47 | 35, 38 | 43, 43 | 39, 28 | 24, 79 | 39, 32 | 66, 31 | 50, 29 | 44, 35 |
+|  | longest settled request and at-target runs | 3, 9 | 4, 5 | 3, 4 | 2, 16 | 3, 6 | 2, 9 | 3, 8 | 2, 11 | 3, 7 | 2, 8 | 2, 5 | 2, 9 |
+|  | longest post-change request and at-target runs | 4, 2 | 13, 4 | 12, 2 | 3, 2 | 7, 2 | 4, 4 | 7, 3 | 5, 6 | 6, 3 | 4, 5 | 6, 4 | 4, 4 |
+|  | idd (uA) | 13.3 | 17.8 | 17.3 | 16.8 | 13.8 | 14.5 | 14.5 | 15.4 | 17.7 | 18.6 | 18.0 | 17.2 |
+|  | rx_loss (dB) | 0.570 | 0.569 | 0.572 | 0.545 | 0.527 | 0.500 | 0.581 | 0.536 | 0.543 | 0.521 | 0.591 | 0.558 |
+| `rf_switch_ron` | series Ron (ohm) | 2.99 | 3.16 | 2.99 | 2.86 | 2.80 | 2.44 | 3.46 | 2.98 | 2.55 | 2.26 | 3.16 | 2.76 |
+| `ant_esd_leak` | leakage at 1.6 V (uA) | 0.002 | 0.522 | 0.002 | 0.522 | 0.002 | 0.002 | 0.522 | 0.522 | 0.002 | 0.002 | 0.522 | 0.522 |
+| `hbm` | VDD peak (V) | 2.33 | 2.32 | 2.88 | 2.08 | 2.15 | 2.15 | 2.23 | 2.23 | 2.29 | 2.29 | 2.37 | 2.37 |
 
-The clamp's trigger time constant is shortest at ss_cold_lowrc, so the clamp lets go earlier in the pulse and VDD peaks 0.5 V higher, still under the 3.6 V limit.
+The clamp's trigger time constant is shortest at ss_cold_lowrc, so the clamp lets go earlier in the pulse and VDD peaks 0.5 V higher, still under the 3.6 V limit. At 1.98 V each pump transfer is about twice as large as at 1.62 V, so the rail settles faster and sits lower.
+
+The runs of `boost` are the watchdog's margins. The longest settled request run reaches the limit of 4 at ff_hot_1v62, where a transfer at 1.62 V is small and the leakage large, and the longest settled at-target run reaches the limit of 16 at ff_hot_highrc, where the high-resistance divider lets the rail decay slowly after a 20 mV transfer; a fifth request or a seventeenth at-target decision would clear READY, and neither run cleared it, but neither limit has a decision to spare there (pending, `watchdog-margin`). After an arm change the request run lasts 12 to 13 cycles at ff_hot_1v62 and ss_cold_lowrc against 3 to 7 elsewhere, so READY returns later there: at ff_hot_1v62 it had not risen again 0.8 us after the first TXEN edge, when the second came, nor 0.9 us after the second, at the end of the run, with the rail at -0.95 V or below throughout.
 
 ## ESD string bipolars
 
@@ -399,21 +405,24 @@ Negative supply currents flow back into VDD. The leakage stays under 1 uA at eve
 
 ## Run time
 
-One run of `.ci/run` on a clean clone of commit 389701a, with an empty HOME, took 1334 s (22.2 minutes) of wall time on 8 cores and exited 0. `signoff run signoff/domas.toml` took 1254 s of it (1214 s for its rows and 39 s for the three faults), and the three analog configurations 6 to 17 s each. A second clean-clone run, of commit 1c68c4d, which changes only how the recorded searches and plots name their tree, the plots themselves and the documents, took 1531 s (25.5 minutes), 1445 s of it for `signoff/domas.toml`, with the same verdicts; the 197 s between the two runs is this machine's spread from run to run. The time of each bench below comes from the file times of its run folders in that run (from the start of each ngspice run to its measurement log, counted from the first run's start); the commands `model`, `logic` and `flow` are not timed this way.
+CI takes about 41 minutes, over the 30 minutes that it must stay under (pending, `ci-time`). On a clean clone of commit 723a29a with an empty HOME, `signoff run signoff/domas.toml` took 2373 s on 8 cores, the configurations of the three drawn blocks 28, 8 and 13 s, and the install, build and tests of `.ci/run` 52 s before them. The time of each bench below comes from the file times of its run folders in that run (from the start of each ngspice run to its measurement log, counted from the start of `signoff run`); the commands `model`, `logic` and `flow` and the five faults (72 s) are not timed this way.
 
 | Bench | Runs | Longest run (s) | Sum of runs (s) | Started (s) | Ended (s) |
 |---|---|---|---|---|---|
-| `sparam` | 15 | 1 | 7 | 0 | 1 |
-| `compress` | 6 | 7 | 37 | 1 | 8 |
-| `boost` (5 corners and 16 tt samples) | 21 | 226 | 4384 | 4 | 637 |
-| `system` (tt) | 1 | 772 | 772 | 435 | 1208 |
-| `startup` | 5 | 325 | 1549 | 437 | 940 |
-| `stress_hot` | 10 | 62 | 484 | 669 | 874 |
-| `stress` | 20 | 12 | 225 | 836 | 910 |
+| `sparam` | 15 | 1 | 8 | 8 | 9 |
+| `compress` | 6 | 6 | 34 | 9 | 15 |
+| `boost` (5 corners and 16 tt samples) | 21 | 390 | 7580 | 12 | 1095 |
+| `system` (tt) | 1 | 711 | 711 | 747 | 1458 |
+| `startup` | 5 | 620 | 3050 | 762 | 1706 |
+| `modes` | 5 | 845 | 4149 | 1128 | 2301 |
+| `stress_hot` | 10 | 65 | 599 | 1669 | 1894 |
+| `stress` | 20 | 17 | 271 | 1892 | 1978 |
 
-`signoff` starts the runs in the order of the rows that need them, locked rows first, and has no key to start the longest first (pending, as a tool limit), so the tt `system` run, the longest, waits 435 s for the `boost` runs ahead of it and sets the critical path. Its deck is shorter than before: the clock stop lasts 4 us, judged from 2 us into it, instead of 30 us, so the deck runs 49 us instead of 75 us. Gear integration, which `system` now needs (`doc/failures.rst`), takes more steps, so the run took 772 s against 677 s for the 75 us deck in the clean-clone run before. `[spice] options = "klu"` ran the tt `boost` deck in 206 s against 320 s with ngspice's default solver, with the same figures to four digits, and the merged fingers of the drawn switch and clamp and the 60 ns tone at the end of `boost` shortened the runs before.
+The runs take 16402 s together, so even with all 8 cores busy from start to end they need 2050 s, 34 minutes. The whole-circuit decks simulate `ctrl` at transistor level, 1201 of their about 1450 MOS devices, with the charge tolerance of 1e-15 that keeps its flops right (`doc/failures.rst`); in the same 3 us copy of the tt `boost` run that takes 3574 time points against 2223 with ngspice's default. `signoff` starts the runs in the order of the rows that need them, locked rows first, and has no key to start the longest first (pending, as a tool limit), so the `modes` runs start only after the `boost` runs, at 1128 s, and end the run.
 
-Two other speed-ups were tried on the tt runs and dropped. A clock stop made of two counted pulse trains, which leaves the solver free to take long steps in the 30 us stop of `system`, made that run slower: it had not finished after 1500 s, against 858 s for the deck as it is, though with more runs beside it. ngspice's device bypass (`.options bypass=1`) ran the first 3 us of `boost` 7 to 30% faster, which is within this machine's spread from run to run, and it moved idd_boost by 1.2 uA, so it is not used. The supply current of `boost` moves by about 1 uA between runs that differ only in the solver's steps anyway, because one pump transfer more or less in its 2 us window is about 0.8 uA.
+What shortened the runs: `[spice] options = "klu"` ran the tt `boost` deck in 206 s against 320 s with ngspice's default solver, with the same figures to four digits; the merged fingers of the drawn switch and clamp, the 60 ns tone at the end of `boost`, a `system` deck of 24.7 us and a `modes` deck of 32.2 us in place of 37.3 us; and ngspice's device bypass in the four whole-circuit decks, which reuses a device's last evaluation while its voltages stay within the tolerances. In a copy of the tt `boost` run of commit a3769a7 cut to 3 us (outside the committed benches), the bypass took 75 s against 97 s with the same time points, and moved the rail by 0.6 mV and the supply current by 0.01 uA; with it the flop and the counter keep every count at the eight skewed corners (`doc/logic_corners.txt`). The same run without it, on commit a3769a7, took 2699 s for `signoff/domas.toml`, with 19574 s of runs.
+
+Two other changes were tried and dropped. A clock stop made of two counted pulse trains, which leaves the solver free to take long steps in the clock stop of `system`, made that run slower. Extra breakpoints on the clock 0.1 to 2 ns after each edge, with the default charge tolerance, in a copy of `bench/ctrl_counter.sp` of commit a3769a7 with the clock written as a repeated PWL, gave the same counts as the charge tolerance at the eight skewed corners but took more time points (4980 to 5260 against 4310 to 4570), so they are not used.
 
 ## Documents
 
