@@ -35,15 +35,8 @@ ENABLED_VREF_HIGH = (28.8e-6, 29.7e-6)
 CLOCK_STOPPED = (31.7e-6, 32.2e-6)
 
 
-def at(data, name, when):
-    time = data["time"]
-    if not time[0] <= when <= time[-1]:
-        raise waveform.MeasureError(f"{when * 1e6:g} us lies outside the run, {time[0] * 1e6:g} to {time[-1] * 1e6:g} us")
-    return float(np.interp(when, time, data[name]))
-
-
-def logic_high(data, name, when):
-    return at(data, name, when) > 0.5 * at(data, "supply", when)
+at = waveform.at
+logic_high = waveform.logic_high
 
 
 def describe(data, when):
@@ -84,21 +77,10 @@ def disabled(data, start, stop):
     return False, f"not disabled at {data['time'][inside][~safe][0] * 1e6:.3f} us: {describe(data, data['time'][inside][~safe][0])}"
 
 
-def never_joined(data):
-    joined = (data["txgs"] > SERIES_ON) & (data["rxgs"] > SERIES_ON)
-    if joined.any():
-        return False, f"both series gates on at {data['time'][joined][0] * 1e6:.3f} us"
-    return True, ""
-
-
 def ready_truthful(data):
     """READY high only in the state that the pins ask for, outside a grace time after each pin change."""
     time = data["time"]
-    settled = np.ones_like(time, dtype=bool)
-    for name in ("en", "txen", "boost"):
-        level = data[name] > 0.5 * data["supply"]
-        for index in np.flatnonzero(level[1:] != level[:-1]):
-            settled &= ~((time > time[index]) & (time < time[index] + GRACE))
+    settled = waveform.settled_after_pins(data, ("en", "txen", "boost"), GRACE)
     high = (data["readyout"] > 0.5 * data["supply"]) & settled
     boosted = data["boost"] > 0.5 * data["supply"]
     transmit = data["txen"] > 0.5 * data["supply"]
@@ -148,7 +130,7 @@ def ready_fall(data, after):
 
 def checks(data):
     """Yield (name, passed, detail) for each step of the sequence."""
-    yield "arms never joined", *never_joined(data)
+    yield "arms never joined", *waveform.never_joined(data, SERIES_ON)
     yield "ready truthful", *ready_truthful(data)
 
     yield "boosted transmit", *state(data, BOOSTED_TX, True, True)

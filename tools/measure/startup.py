@@ -17,9 +17,7 @@ def checks(data):
     supply = data["supply"]
     logic = 0.5 * supply
 
-    joined = (data["txgs"] > SERIES_ON) & (data["rxgs"] > SERIES_ON)
-    first = time[joined][0] if joined.any() else None
-    yield "arms never joined", first is None, "" if first is None else f"both series gates on at {first * 1e6:.3f} us"
+    yield "arms never joined", *waveform.never_joined(data, SERIES_ON)
 
     reached = waveform.crossing(time, supply, SUPPLY_MIN, "rise")
     if reached is None or reached + RAIL_DELAY >= time[-1]:

@@ -42,15 +42,8 @@ def tone_windows(time, envelope, expected):
     return [(start + TONE_SETTLE, stop) for start, stop in zip(starts, stops)]
 
 
-def at(data, name, when):
-    time = data["time"]
-    if not time[0] <= when <= time[-1]:
-        raise waveform.MeasureError(f"{when * 1e6:g} us lies outside the run, {time[0] * 1e6:g} to {time[-1] * 1e6:g} us")
-    return float(np.interp(when, time, data[name]))
-
-
-def logic_high(data, name, when):
-    return at(data, name, when) > 0.5 * at(data, "supply", when)
+at = waveform.at
+logic_high = waveform.logic_high
 
 
 def rail_ok(data, when, boosted):
@@ -81,20 +74,9 @@ def loss_check(data, span, source, load):
     return value <= LOSS_MAX, f"{value:.3f} dB"
 
 
-def never_joined(data):
-    joined = (data["txgs"] > SERIES_ON) & (data["rxgs"] > SERIES_ON)
-    if joined.any():
-        return False, f"both series gates on at {data['time'][joined][0] * 1e6:.3f} us"
-    return True, ""
-
-
 def ready_truthful(data):
     time = data["time"]
-    settled = np.ones_like(time, dtype=bool)
-    for name in ("en", "txen", "boost"):
-        level = data[name] > 0.5 * data["supply"]
-        for index in np.flatnonzero(level[1:] != level[:-1]):
-            settled &= ~((time > time[index]) & (time < time[index] + GRACE))
+    settled = waveform.settled_after_pins(data, ("en", "txen", "boost"), GRACE)
     high = (data["readyout"] > 0.5 * data["supply"]) & settled
     boosted = data["boost"] > 0.5 * data["supply"]
     transmit = data["txen"] > 0.5 * data["supply"]
@@ -113,7 +95,7 @@ def checks(data):
     rx_tones = tone_windows(data["time"], data["antenv"], 3)
     tx_tones = tone_windows(data["time"], data["txenv"], 3)
 
-    yield "arms never joined", *never_joined(data)
+    yield "arms never joined", *waveform.never_joined(data, SERIES_ON)
     yield "ready truthful", *ready_truthful(data)
 
     yield "normal receive", *state(data, NORMAL_RX, False, False)

@@ -128,6 +128,38 @@ def loss_db(source_amplitude, load_amplitude):
     return -20 * math.log10(2 * load_amplitude / source_amplitude)
 
 
+def at(data, name, when):
+    """The value of column name at time when, which must lie within the run."""
+    time = data["time"]
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when * 1e6:g} us lies outside the run, {time[0] * 1e6:g} to {time[-1] * 1e6:g} us")
+    return float(np.interp(when, time, data[name]))
+
+
+def logic_high(data, name, when):
+    """Column name above half the supply at time when."""
+    return at(data, name, when) > 0.5 * at(data, "supply", when)
+
+
+def never_joined(data, series_on):
+    """(passed, detail): the two series gates never both above series_on."""
+    joined = (data["txgs"] > series_on) & (data["rxgs"] > series_on)
+    if joined.any():
+        return False, f"both series gates on at {data['time'][joined][0] * 1e6:.3f} us"
+    return True, ""
+
+
+def settled_after_pins(data, pins, grace):
+    """True where no pin of pins changed level (at half the supply) within grace before."""
+    time = data["time"]
+    settled = np.ones_like(time, dtype=bool)
+    for name in pins:
+        level = data[name] > 0.5 * data["supply"]
+        for index in np.flatnonzero(level[1:] != level[:-1]):
+            settled &= ~((time > time[index]) & (time < time[index] + grace))
+    return settled
+
+
 def report(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} has no value")
