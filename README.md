@@ -79,7 +79,7 @@ You need the tools of this machine image on the PATH (ngspice, xschem, Magic, Ne
 | `make` | Installs the Python packages, netlists every cell, draws the core, synthesises `ctrl`, and runs the whole circuit in the `boost` bench at tt, printing its figures |
 | `make test` | Installs the Python packages and runs the measurement tests |
 
-`.ci/run` is the whole CI job: build, tests, then `signoff run` on each configuration in `signoff/`, then the pending list. The runs outside CI are `make blocks` (block decks), `make crossings` (the crossings of the ranges), `make esd-bipolar` (the ESD string's parasitic bipolars), `make layout-png` (the layout pictures in `doc/`), `make model-sweeps` (the model's sweeps in `doc/model/`), `make touchstone` (the Touchstone files in `doc/touchstone/`), `make plots` and `make datasheet` (the datasheet from the last `signoff run`), `make logic` and `make flow` (the logic bench and the flow, outside `signoff`), and `make logic-corners` (one flop and the synthesised counter at the skewed corners).
+`.ci/run` is the whole CI job: build, tests, then `signoff run` on each configuration in `signoff/`, then the pending list. The runs outside CI are `make blocks` (block decks), `make crossings` (the crossings of the ranges), `make esd-bipolar` (the ESD string's parasitic bipolars), `make layout-png` (the layout pictures in `doc/`), `make model-sweeps` (the model's sweeps in `doc/model/`), `make touchstone` (the Touchstone files in `doc/touchstone/`), `make plots` and `make datasheet` (the datasheet from the last `signoff run`), `make logic` and `make flow` (the logic bench and the flow, outside `signoff`), `make logic-corners` (one flop and the synthesised counter at the skewed corners), and `make modes-vref` (the `modes` bench at tt with its last VREF step at 0.7 and 1.25 V, `doc/modes_vref.txt`).
 
 ## Sign-off
 
@@ -302,7 +302,7 @@ The agreement is close because the decks and `rf_front` share their netlists, an
 
 `tools/flow/run_flow.py` runs the kit's OpenROAD flow (`$FLOW_HOME`, sky130hd) on the same RTL with `tools/flow/config.mk` and `ctrl.sdc` (10 MHz CLK, 20 ns of input and output delay on the ports, EN and CLK_OK as asynchronous resets), repairing at the slow and fast Liberty corners with a 0.5 ns hold margin. It then times the routed database with OpenSTA at ss_100C_1v60 and ss_n40C_1v60 for setup and at ff_n40C_1v95 and ff_100C_1v95 for hold, each with a 5% derate, and counts the detailed router's violations. Its work folder is the run folder, so nothing is written under `$FLOW_HOME`.
 
-The watchdog sees a stalled loop, not a wrong VREF that the loop still follows: with VREF at 0.7 or 1.25 V the loop regulates to -VREF with ordinary runs and READY stays high with the rail outside its window (printed by the logic bench, and listed, not judged). No window derived from VDD could do better over 1.62 to 1.98 V, so the port table gives VREF its range of 0.8 to 1.2 V. From a random register state that already reads "boosted and ready" with the rail at 0 V, READY stays high until the first run passes its limit; the clock detector resets the logic at power-up, so normal operation does not reach that state.
+The watchdog sees a stalled loop, not a wrong VREF that the loop still follows: with VREF at 0.7 or 1.25 V the loop regulates to -VREF with ordinary runs and READY stays high with the rail outside its window (printed by the logic bench, and listed, not judged). No window derived from VDD could do better over 1.62 to 1.98 V, so the port table gives VREF its range of 0.8 to 1.2 V. `make modes-vref` runs the transistor-level `modes` deck at tt with its last VREF step at 0.7 and 1.25 V in place of 1.8 V (`doc/modes_vref.txt`, commit 3f8970c, listed cases that gate nothing): at 0.7 V READY stays high as the rail decays toward -0.7 V (its check "VREF high clears READY" fails, with the rail at -0.991 V 0.7 us after the step), and at 1.25 V READY falls 550 ns after the step, on the run of requests that takes the rail toward -1.25 V, with the rail at -1.055 V; EN falls 0.8 us after the step, so the deck does not show what READY does once the loop regulates at -1.25 V. Every other step passes in both runs. From a random register state that already reads "boosted and ready" with the rail at 0 V, READY stays high until the first run passes its limit; the clock detector resets the logic at power-up, so normal operation does not reach that state.
 
 `make logic-corners` runs one dfrtp_1 toggling through an inverter and the synthesised `ctrl` alone with ideal inputs (`bench/ctrl_flop.sp`, `bench/ctrl_counter.sp`) at fs and sf, 0 and 70 C, 1.62 and 1.98 V, once with ngspice's default charge tolerance (`bench/logic_corners.toml`) and once with the charge tolerance of 1e-15 and the device bypass of the whole-circuit decks (`bench/logic_corners_chgtol.toml`), and writes `doc/logic_corners.txt`. `tools/measure/counter.py` counts the cycles where the count is not the one that ctrl's rules give from the last cycle: with the rail switch on, the last count plus one up to 16; with it off, where the same register holds the arm-change hold, 0 while the pump is stopped or READY is high, otherwise the last count plus one up to 4. It also counts the edges where the flop does not toggle.
 
