@@ -405,7 +405,7 @@ Negative supply currents flow back into VDD. The leakage stays under 1 uA at eve
 
 ## Run time
 
-CI takes about 41 minutes, over the 30 minutes that it must stay under (pending, `ci-time`). On a clean clone of commit 723a29a with an empty HOME, `signoff run signoff/domas.toml` took 2373 s on 8 cores, the configurations of the three drawn blocks 28, 8 and 13 s, and the install, build and tests of `.ci/run` 52 s before them. The time of each bench below comes from the file times of its run folders in that run (from the start of each ngspice run to its measurement log, counted from the start of `signoff run`); the commands `model`, `logic` and `flow` and the five faults (72 s) are not timed this way.
+CI takes about 41 to 43 minutes, over the 30 minutes that it must stay under (pending, `ci-time`): one `.ci/run` on a clean clone of commit ac21025 with an empty HOME exited 0 after 2556 s, 2461 s of it for `signoff/domas.toml`. On a clean clone of commit 723a29a with an empty HOME, `signoff run signoff/domas.toml` took 2373 s on 8 cores, the configurations of the three drawn blocks 28, 8 and 13 s, and the install, build and tests of `.ci/run` 52 s before them. The time of each bench below comes from the file times of its run folders in that run (from the start of each ngspice run to its measurement log, counted from the start of `signoff run`); the commands `model`, `logic` and `flow` and the five faults (72 s) are not timed this way.
 
 | Bench | Runs | Longest run (s) | Sum of runs (s) | Started (s) | Ended (s) |
 |---|---|---|---|---|---|
