@@ -137,3 +137,37 @@ def test_loss_of_matched_ports():
 def test_report_refuses_nan(capsys):
     with pytest.raises(MeasureError):
         waveform.report("x", float("nan"))
+
+
+def pin_table():
+    """EN rising at 1.0 us and TXEN falling at 3.0 us, with a 1.8 V supply, over 5 us."""
+    time = np.linspace(0, 5e-6, 5001)
+    return {"time": time, "supply": np.full_like(time, 1.8),
+            "en": np.where(time > 1.0e-6, 1.8, 0.0), "txen": np.where(time > 3.0e-6, 0.0, 1.8)}
+
+
+def test_settled_after_pins_masks_the_grace_after_each_edge_of_either_sign():
+    table = pin_table()
+    settled = waveform.settled_after_pins(table, ("en", "txen"), 0.5e-6)
+    at = lambda when: bool(settled[np.searchsorted(table["time"], when)])  # noqa: E731
+    assert at(0.9e-6) and at(1.6e-6) and at(2.9e-6) and at(3.6e-6)
+    assert not at(1.2e-6) and not at(1.4e-6) and not at(3.2e-6) and not at(3.4e-6)
+    # the grace is counted from each edge: twice the grace keeps 1.6 us masked
+    assert not waveform.settled_after_pins(table, ("en",), 1.0e-6)[np.searchsorted(table["time"], 1.6e-6)]
+
+
+def test_settled_after_pins_fails_on_a_missing_pin():
+    with pytest.raises(KeyError):
+        waveform.settled_after_pins(pin_table(), ("en", "boost"), 0.5e-6)
+
+
+@pytest.mark.parametrize("tx_first", [True, False])
+def test_never_joined_names_the_first_overlap_in_either_order(tx_first):
+    time = np.linspace(0, 4e-6, 4001)
+    early = np.where((time > 1.0e-6) & (time < 3.0e-6), 1.8, 0.0)
+    late = np.where(time > 2.0e-6, 1.8, 0.0)
+    table = {"time": time, "txgs": early if tx_first else late, "rxgs": late if tx_first else early}
+    passed, detail = waveform.never_joined(table, 0.4)
+    assert not passed and "2.001 us" in detail
+    table["rxgs" if tx_first else "txgs"] = np.zeros_like(time)
+    assert waveform.never_joined(table, 0.4) == (True, "")
