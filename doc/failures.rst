@@ -63,6 +63,9 @@ Hold counter wrapped from a random start
 Counter miscounts at skewed corners
    At fs and sf, cold and hot, at both supply ends, the synthesised ``ctrl`` alone with ideal inputs (``bench/logic_corners.toml``) counted 0, 1, 2, 3, 5 or restarted from 0, and at sf, 0 C, 1.98 V its pump started on its own, while a single dfrtp_1 toggling through an inverter kept every count. The time points at a failing edge at fs, 70 C, 1.98 V showed the cause: the first step after the clock edge was 0.54 ns, across the whole 200 ps clock ramp and the flops' switching, and bit 0 fell to 0.04 V and came back to 1.95 V in the next step. The cells' inner nodes move 1 to 5 fC, below ngspice's default charge tolerance (chgtol) of 10 fC, so the truncation-error control never sees them and the step is set by the larger analog nodes, up to the 10 ns limit. Gear integration failed the same way. A 0.2 ns step limit, chgtol 1e-16 and chgtol 1e-15 each gave every count right at the eight corners, before and after the flops of the watchdog and the hold were added. Every deck that holds ``ctrl`` now sets chgtol to 1e-15, below the smallest inner-node charge. The same cause flipped ``charge_seen`` and ``pump_phase`` in the tt ``system`` run (below), which now runs with the trapezoidal rule again. It costs about 1.5 times the steps. The whole-circuit decks also run with ngspice's device bypass, which saves about a quarter of the time with the same steps, and with it the counter and the flop keep every count at the eight corners (``make logic-corners``, ``doc/logic_corners.txt``), while with the default charge tolerance the counter still misses 1 to 6 counts at six of them.
 
+Counter check out of date with the shared hold
+   After the hold came to share the counter of the rail switch, ``tools/measure/counter.py`` still expected the count to stay at 0 with the rail switch off, so it reported 12 misses at every skewed corner even with chgtol 1e-15, where the counts were right: the boosted stretch counts 1 to 4 and holds, and the count is 0 during the reset synchroniser. The check now takes the pump enable from the deck and follows ctrl's rules (rail switch on: up to 16; pump stopped: 0; otherwise up to 4; 0 before the logic's release), with a hand-written known count sequence in its tests, and reads 0 misses at the eight corners with the whole-circuit decks' settings.
+
 RF path
 -------
 

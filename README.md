@@ -19,7 +19,7 @@ The core (`rf_switch`, `ant_esd` and `rail_clamp`) is drawn in Magic, every posi
 
 ## Results
 
-The figures below come from one `signoff run signoff/domas.toml` on a clean clone of commit 723a29a with an empty HOME (`spec/values.csv` keeps its figures, and `spec/run.txt` names the run), which differs from this version only in the documents, the generated datasheet and the pending list, on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high), ff_hot (1.98 V, 70 C, low) and fs_cold (fs, 1.62 V, 0 C, high resistors and low capacitors). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
+The figures below come from one `signoff run signoff/domas.toml` on a clean clone of commit 723a29a with an empty HOME (`spec/values.csv` keeps its figures, and `spec/run.txt` names the run), which differs from this version only in the documents, the generated datasheet, the pending list and helpers shared by the measurements of `modes`, `system` and `startup` (the same checks, moved into `tools/measure/waveform.py`), on the extracted core (`rf_switch`, `ant_esd` and `rail_clamp` from their layouts, the other blocks from their schematics). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors), ss_hot (1.62 V, 70 C, high), ff_hot (1.98 V, 70 C, low) and fs_cold (fs, 1.62 V, 0 C, high resistors and low capacitors). The RF rows give the worst of VNEG at 0, -0.8 and -1.2 V over 2.36 to 2.48 GHz.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_cold | Bench |
 |---|---|---|---|---|---|---|---|
