@@ -185,7 +185,7 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - J4
      - A run-length watchdog cannot see a VREF that the loop still regulates: at 1.25 V or 0.7 V the loop regulates to -VREF with ordinary runs, READY high with the rail outside its window, and no window derived from VDD does better over 1.62 to 1.98 V.
      - Serious
-     - The port tables of the README and the datasheet give VREF a range of 0.8 to 1.2 V, and READY's promise is narrowed to a stalled loop (VREF at 0 V or open, beyond the pump's reach, a stopped pump). The logic bench prints what READY does at 0.7 and 1.25 V (high, the rail at -0.70 and -1.23 V), a listed case that is not judged.
+     - VREF is specified at 1.0 V, where every rail row is signed off: at 0.8 or 1.2 V part of the rail lies outside its window, and at 1.2 V the pump cannot reach the target at sf, 1.62 V and 70 C. READY's promise is narrowed to a stalled loop (VREF at 0 V or open, beyond the pump's reach, a stopped pump). The logic bench prints what READY does at 0.7 and 1.25 V (high, the rail at -0.70 and -1.23 V), a listed case that is not judged.
      - The logic bench, and ``modes`` (VREF at 0 V through its 1 kohm, and at 1.8 V)
    * - J6
      - A 560 um gate at 20 kohm has a time constant near 19 ns.

@@ -93,6 +93,13 @@ def test_worst_of_a_minimum_row_in_either_order(tmp_path, order):
     assert table_row(text, "iso")[2:5] == ["32.8", "35.7", "35.7"]
 
 
+def test_a_row_note_follows_its_conditions():
+    note = datasheet.Sheet.condition_text(None, {"name": "idd_boost", "corners": ["tt"]})
+    assert note == ("tt only; the standard cells of ctrl are simulated without junction areas or wiring, "
+                    "so the logic's share reads low")
+    assert datasheet.Sheet.condition_text(None, {"name": "loss"}) == "every corner"
+
+
 def test_source_comes_from_the_layout_keys(tmp_path):
     code, text = generate(tmp_path)
     assert code == 0

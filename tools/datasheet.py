@@ -27,6 +27,9 @@ MODEL_FILES = {
 BAND_GHZ = (2.36, 2.48)
 CONDITION_NAMES = {"vneg": "VNEG", "mode": "mode"}
 MODE_NAMES = {0: "receive", 1: "transmit"}
+# what a row's bench leaves out, said beside its conditions
+ROW_NOTES = {"idd_boost": "the standard cells of ctrl are simulated without junction areas or wiring, "
+                          "so the logic's share reads low"}
 
 
 class DatasheetError(Exception):
@@ -525,7 +528,8 @@ class Sheet:
             else:
                 unit = " V" if key == "vneg" else ""
                 parts.append(f"{CONDITION_NAMES.get(key, key)} {join_words([f'{level:g}' for level in levels])}{unit}")
-        return ", ".join(parts)
+        text = ", ".join(parts)
+        return f"{text}; {ROW_NOTES[spec['name']]}" if spec["name"] in ROW_NOTES else text
 
     def status_text(self, entry):
         if entry["reason"] is None:

@@ -33,7 +33,7 @@ The figures below come from one `signoff run signoff/domas.toml` on a clean clon
 | vneg_high, highest rail from 10 us after EN (V) | -1.2 to -0.8 | -0.950 | -0.963 | -0.954 | -0.952 | -0.955 | boost |
 | vneg_low, lowest rail from 10 us after EN (V) | -1.2 to -0.8 | -1.017 | -1.018 | -1.011 | -1.027 | -1.008 | boost |
 | vneg_settle, EN to rail in window (us) | at most 10 | 3.67 | 4.38 | 4.26 | 3.46 | 4.77 | boost |
-| idd_boost, boosted supply current (uA) | at most 80, tt only | 15.4 | | | | | boost |
+| idd_boost, boosted supply current (uA) | at most 80, tt only; the standard cells of ctrl are simulated without junction areas or wiring, so the logic's share reads low | 15.4 | | | | | boost |
 | function, whole-circuit receive loss with the rail regulating (dB) | at most 1.5 | 0.532 | 0.570 | 0.624 | 0.542 | 0.527 | boost |
 | function_tt, failed steps of the mode sequence | 0, tt only | 0 | | | | | system |
 | modes, failed steps of the control sequence without RF, own row | 0 | 0 | 0 | 0 | 0 | 0 | modes |
@@ -106,7 +106,7 @@ Without `--samples 0`, `boost` also runs its 16 mismatch samples. `signoff extra
 | VDD | supply | 1.62 to 1.98 V | Only supply |
 | VSS | ground | 0 V | Substrate and ground |
 | CLK | in | VDD logic | 10 MHz pump clock |
-| VREF | in | 0.8 to 1.2 V, 1.0 V nominal | Reference, sets VNEG = -VREF |
+| VREF | in | 1.0 V | Reference, sets VNEG = -VREF |
 | EN | in | VDD logic | Enable. Low resets the control and isolates both paths |
 | TXEN | in | VDD logic | 1 transmits (TX to ANT), 0 receives (ANT to RX) |
 | BOOST | in | VDD logic | Range select, 1 is the boosted range |
@@ -302,7 +302,7 @@ The agreement is close because the decks and `rf_front` share their netlists, an
 
 `tools/flow/run_flow.py` runs the kit's OpenROAD flow (`$FLOW_HOME`, sky130hd) on the same RTL with `tools/flow/config.mk` and `ctrl.sdc` (10 MHz CLK, 20 ns of input and output delay on the ports, EN and CLK_OK as asynchronous resets), repairing at the slow and fast Liberty corners with a 0.5 ns hold margin. It then times the routed database with OpenSTA at ss_100C_1v60 and ss_n40C_1v60 for setup and at ff_n40C_1v95 and ff_100C_1v95 for hold, each with a 5% derate, and counts the detailed router's violations. Its work folder is the run folder, so nothing is written under `$FLOW_HOME`.
 
-The watchdog sees a stalled loop, not a wrong VREF that the loop still follows: with VREF at 0.7 or 1.25 V the loop regulates to -VREF with ordinary runs and READY stays high with the rail outside its window (printed by the logic bench, and listed, not judged). No window derived from VDD could do better over 1.62 to 1.98 V, so the port table gives VREF its range of 0.8 to 1.2 V. `make modes-vref` runs the transistor-level `modes` deck at tt with its last VREF step at 0.7 and 1.25 V in place of 1.8 V (`doc/modes_vref.txt`, commit 3f8970c, listed cases that gate nothing): at 0.7 V READY stays high as the rail decays toward -0.7 V (its check "VREF high clears READY" fails, with the rail at -0.991 V 0.7 us after the step), and at 1.25 V READY falls 550 ns after the step, on the run of requests that takes the rail toward -1.25 V, with the rail at -1.055 V; EN falls 0.8 us after the step, so the deck does not show what READY does once the loop regulates at -1.25 V. Every other step passes in both runs. From a random register state that already reads "boosted and ready" with the rail at 0 V, READY stays high until the first run passes its limit; the clock detector resets the logic at power-up, so normal operation does not reach that state.
+The watchdog sees a stalled loop, not a wrong VREF that the loop still follows: with VREF at 0.7 or 1.25 V the loop regulates to -VREF with ordinary runs and READY stays high with the rail outside its window (printed by the logic bench, and listed, not judged). No window derived from VDD could do better over 1.62 to 1.98 V, so VREF is specified at 1.0 V. `make modes-vref` runs the transistor-level `modes` deck at tt with its last VREF step at 0.7 and 1.25 V in place of 1.8 V (`doc/modes_vref.txt`, commit 3f8970c, listed cases that gate nothing): at 0.7 V READY stays high as the rail decays toward -0.7 V (its check "VREF high clears READY" fails, with the rail at -0.991 V 0.7 us after the step), and at 1.25 V READY falls 550 ns after the step, on the run of requests that takes the rail toward -1.25 V, with the rail at -1.055 V; EN falls 0.8 us after the step, so the deck does not show what READY does once the loop regulates at -1.25 V. Every other step passes in both runs. From a random register state that already reads "boosted and ready" with the rail at 0 V, READY stays high until the first run passes its limit; the clock detector resets the logic at power-up, so normal operation does not reach that state.
 
 `make logic-corners` runs one dfrtp_1 toggling through an inverter and the synthesised `ctrl` alone with ideal inputs (`bench/ctrl_flop.sp`, `bench/ctrl_counter.sp`) at fs and sf, 0 and 70 C, 1.62 and 1.98 V, once with ngspice's default charge tolerance (`bench/logic_corners.toml`) and once with the charge tolerance of 1e-15 and the device bypass of the whole-circuit decks (`bench/logic_corners_chgtol.toml`), and writes `doc/logic_corners.txt`. `tools/measure/counter.py` counts the cycles where the count is not the one that ctrl's rules give from the last cycle: with the rail switch on, the last count plus one up to 16; with it off, where the same register holds the arm-change hold, 0 while the pump is stopped or READY is high, otherwise the last count plus one up to 4. It also counts the edges where the flop does not toggle.
 
